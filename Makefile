@@ -1,0 +1,15 @@
+# Derlo: the two commands that the README gives.
+#   make sim   the oscillator at typical: period, duty, current (one bench, one corner)
+#   make test  the extractor's known-answer tests, then the whole sign-off (minutes)
+.PHONY: sim test pytest signoff
+
+sim:
+	signoff sim signoff/derlo.toml osc --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/derlo.toml

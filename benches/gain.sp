@@ -1,0 +1,59 @@
+Derlo op-amp open-loop DC gain over the output range
+* The op-amp alone, its non-inverting input at vg = VDD/2 as in the integrator, 2 uA sunk from
+* ib as derlo_bias does. A DC-only servo (the design review's DR-7) holds the output at each
+* level: out reaches the servo through a 1 GH inductor into 1 F (a low-pass near 5 uHz), and the
+* servo sets inn so that out sits at the level. The level is checked within 5 mV before each AC
+* run; a point off its level prints no figure, which voids the run. Gain is |out/inn| at 1 Hz.
+* Figures: gain_min_db (least over 0.2, 0.35, 0.5, 0.65 and 0.8 VDD) and gain_tt-style points.
+Xop vg inn out ib ph phb enb vdd vss derlo_opamp
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vvg vg 0 {vdd/2}
+Ib ib vss 2u
+Venb enb 0 0
+Vph ph 0 0
+Vphb phb 0 {vdd}
+* servo: outf is out low-passed; inn = vg + (outf - lev) + the AC test signal
+Lsv out outf 1G
+Csv outf 0 1
+Vlev lev 0 {vdd/2}
+Esv innd vg outf lev 1
+Vac inn innd dc 0 ac 1
+.options method=gear reltol=1e-4
+.csparam vddv={vdd}
+.control
+set gleast = 1000
+set bad = 0
+foreach fr 0.2 0.35 0.5 0.65 0.8
+  set gdb = none
+  let target = $fr*vddv
+  let lv = target
+  alter vlev dc = $&lv
+  op
+  let lv = lv - (v(out) - target)
+  alter vlev dc = $&lv
+  op
+  let lv = lv - (v(out) - target)
+  alter vlev dc = $&lv
+  op
+  let err = abs(v(out) - target)
+  set errv = "$&err"
+  if err > 5m
+    echo ERROR: output level $fr VDD not held: off by $&err V
+    set bad = 1
+  end
+  ac dec 1 1 1
+  let g = db(abs(v(out)/v(inn)))
+  let gv = vecmax(g)
+  set gdb = "$&gv"
+  echo level $fr VDD: gain $gdb dB, level held within $errv V
+  if gv < $gleast
+    set gleast = "$&gv"
+  end
+  destroy all
+end
+if $bad = 0
+  echo "gain_min_db = $gleast"
+end
+.endc
+.end

@@ -1,0 +1,101 @@
+Derlo integrator loop phase margin
+* The integrator as it runs in the oscillator: derlo_opamp with derlo_rc (R, C, the TRI pin's
+* 20 kOhm) and derlo_ladder (vg from the real centre tap, ref on the taps, the drive), the
+* comparator derlo_comp on tri_i, and the pin TRI loaded with 2 pF plus 1 pF of pad (the design
+* review's DR-9). inp sees the ladder's real vg (the second review's case on vg's impedance).
+* The loop is broken at the op-amp output by a two-injection (Tian) probe: Vi in series from the
+* op-amp output to tri_i, Ii into tri_i; T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(opo)/v(tri_i)
+* under voltage injection and Ti = i_d/(1 - i_d) under current injection (i_d the share of the
+* injected current that flows into the op-amp output). The phase margin is 180 deg plus the
+* phase of T at the last downward 0 dB crossing (DR-7).
+* DC level: an integrator has no DC feedback, so a DC-only servo holds tri_i at each level: a
+* 1 GH inductor from tri_i and a level source to sum (a follower with a shift at DC, open above
+* a few Hz); the level source is moved by the residual twice and the level is checked within 5 mV
+* before each AC run, else the point prints no figure and the run is void.
+* Points: tri_i at 0.25, 0.5 and 0.75 VDD, each with ph low (drv low) and ph high (drv high).
+* Figure: pm_min_deg, the least phase margin; each point's margin and crossing are echoed.
+Xop vg sum opo ib ph phb enb vdd vss derlo_opamp
+Xrc drv sum tri_i tri rst vss derlo_rc
+Xld ph phb enb vg ref drv vdd vss derlo_ladder
+Xcm tri_i ref cmp ibc enb vdd vss derlo_comp
+Ctri tri 0 3p
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib ib vss 2u
+Ibc ibc vss 2u
+Venb enb 0 0
+Vrst rst 0 0
+Vph ph 0 0
+Vphb phb 0 {vdd}
+* Tian probe
+Vi tri_i opo dc 0 ac 0
+Ii 0 tri_i dc 0 ac 0
+* DC-only servo
+Lsv tri_i nsv 1G
+Vlev nsv sum dc 0
+.options method=gear reltol=1e-4
+.csparam vddv={vdd}
+.control
+set pmleast = 1000
+set bad = 0
+foreach phs 0 1
+  if $phs = 0
+    alter vph dc = 0
+    let phbv = vddv
+    alter vphb dc = $&phbv
+  else
+    let phv = vddv
+    alter vph dc = $&phv
+    alter vphb dc = 0
+  end
+  foreach fr 0.25 0.5 0.75
+    set pmv = none
+    let target = $fr*vddv
+    let sh = target - vddv/2
+    alter vlev dc = $&sh
+    op
+    let sh = sh - (v(tri_i) - target)
+    alter vlev dc = $&sh
+    op
+    let sh = sh - (v(tri_i) - target)
+    alter vlev dc = $&sh
+    op
+    let err = abs(v(tri_i) - target)
+    set errv = "$&err"
+    if err > 5m
+      echo ERROR: tri_i level $fr VDD not held: off by $&err V
+      set bad = 1
+    end
+    alter vi acmag = 1
+    alter ii acmag = 0
+    ac dec 40 1k 1g
+    let tv = -v(opo)/v(tri_i)
+    set vplot = $curplot
+    alter vi acmag = 0
+    alter ii acmag = 1
+    ac dec 40 1k 1g
+    let idr = i(vi)
+    let ti = idr/(1 - idr)
+    let tvv = {$vplot}.tv
+    let t = (tvv*ti - 1)/(tvv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac fc when tdb=0 fall=last
+    meas ac phc find tph when tdb=0 fall=last
+    let pm = 180 + phc
+    set pmv = "$&pm"
+    set fcv = "$&fc"
+    echo point ph=$phs level $fr VDD: phase margin $pmv deg at $fcv Hz, level held within $errv V
+    if pm < $pmleast
+      set pmleast = "$&pm"
+    end
+    alter vi acmag = 0
+    alter ii acmag = 0
+    destroy all
+  end
+end
+if $bad = 0
+  echo "pm_min_deg = $pmleast"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+* derlo_ctl: level-sensitive enable, settling timer, reset and ph gating [DR-6]
+* Ports: en (pin EN), bias_ok (from derlo_bias), cmp (comparator), enb (power-down of bias,
+* op-amp, comparator, ladder, buffer), ph, phb (to ladder, op-amp, buffer), rst (to derlo_rc),
+* vdd, vss. sg13_hv transistors only; no latch anywhere: every output is a function of the
+* present inputs and of the timer capacitor, which is emptied at once whenever en or bias_ok is low.
+* Checked in /work/runs/ladder/ctl_*.sp.
+.subckt derlo_ctl en bias_ok cmp enb ph phb rst vdd vss
+
+* ---- enb = not en: drives all the power-down inputs (a few hundred fF): 2u/5u
+Xp0 enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
+Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
+
+* ---- okb = NAND(en, bias_ok): low only while both are high
+Xp1a okb en      vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xp1b okb bias_ok vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xn1a okb en      n1m vss sg13_hv_nmos w=1u l=0.45u
+Xn1b n1m bias_ok vss vss sg13_hv_nmos w=1u l=0.45u
+
+* ---- settling timer: Rt = 1.64 MOhm (4 rhigh units w=0.5u l=125.5u, about 1000 squares) from
+* a pmos switch into Ct = 1 pF; RC = 1.6 us typ and it tracks the ladder's and the integrator's
+* rhigh and cmim over the corners (1.1 us at ss_hot_lowrc where T is shortest, 2.9 us at ss_cold
+* where everything is slowest). No current while disabled (switch open) or once charged: its
+* charge, Ct*VDD plus the Schmitt's shoot-through, 3-7 pC, is drawn once a start. The discharge
+* nmos (2u, < 3 kOhm) empties Ct in about 10 ns as soon as en or bias_ok falls, so a 100 ns
+* EN-low pulse restarts the time in full.
+Xtp  tsrc okb vdd vdd sg13_hv_pmos w=1u l=0.4u
+XRta tsrc ta  vss rhigh w=0.5u l=125.5u
+XRtb ta   tb  vss rhigh w=0.5u l=125.5u
+XRtc tb   tcc vss rhigh w=0.5u l=125.5u
+XRtd tcc  tc  vss rhigh w=0.5u l=125.5u
+XCt  tc vss cap_cmim w=25.77u l=25.77u
+Xtd  tc okb vss vss sg13_hv_nmos w=2u l=0.45u
+
+* ---- Schmitt trigger on tc (6T), every device 0.3u/10u: bounds the shoot-through current while
+* tc creeps through the window to about 1 uA (0.5u/4u drew 3x more: ctl_tr logs); upper trip
+* about 0.5 VDD, so about 0.7 RC.
+Xsp1 sp  tc   vdd vdd sg13_hv_pmos w=0.3u l=10u
+Xsp2 so  tc   sp  vdd sg13_hv_pmos w=0.3u l=10u
+Xsp3 sp  so   vss vdd sg13_hv_pmos w=0.3u l=10u
+Xsn1 sn  tc   vss vss sg13_hv_nmos w=0.3u l=10u
+Xsn2 so  tc   sn  vss sg13_hv_nmos w=0.3u l=10u
+Xsn3 sn  so   vdd vss sg13_hv_nmos w=0.3u l=10u
+* done = not so
+Xp2 done so vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xn2 done so vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* ---- run = ok AND done (okb low AND done high) = NOR(okb, not done) -> as NAND(ok, done):
+Xp3 ok okb vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xn3 ok okb vss vss sg13_hv_nmos w=0.5u l=0.45u
+Xp4a runb ok   vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xp4b runb done vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xn4a runb ok   n4m vss sg13_hv_nmos w=1u l=0.45u
+Xn4b n4m  done vss vss sg13_hv_nmos w=1u l=0.45u
+Xp5 run runb vdd vdd sg13_hv_pmos w=2u l=0.4u
+Xn5 run runb vss vss sg13_hv_nmos w=1u l=0.45u
+* rst = not run: drives the 16u reset switch gate (about 40 fF); falls one gate after run rises,
+* ph can rise two gates after run: both within about 1 ns
+Xp6 rst run vdd vdd sg13_hv_pmos w=3u l=0.4u
+Xn6 rst run vss vss sg13_hv_nmos w=1.5u l=0.45u
+
+* ---- ph = cmp AND run: the loop path, two gates (NAND2, inverter); cmp's nmos next to the
+* output. ph drives about 30 fF (ladder drive NAND, tap-switch logic, buffer, op-amp switches).
+Xp7a phn cmp vdd vdd sg13_hv_pmos w=2u l=0.4u
+Xp7b phn run vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xn7a phn cmp n7m vss sg13_hv_nmos w=2u l=0.45u
+Xn7b n7m run vss vss sg13_hv_nmos w=2u l=0.45u
+Xp8 ph phn vdd vdd sg13_hv_pmos w=4u l=0.4u
+Xn8 ph phn vss vss sg13_hv_nmos w=1.5u l=0.45u
+* phb = not ph (off the loop path)
+Xp9 phb ph vdd vdd sg13_hv_pmos w=2u l=0.4u
+Xn9 phb ph vss vss sg13_hv_nmos w=1u l=0.45u
+
+* ---- cmp keeper: while en or bias_ok is low the comparator has no bias and cmp would float into
+* the NAND: a weak nmos (0.3u/2u, a few uA at most) holds it at vss. Off while running.
+Xkc cmp okb vss vss sg13_hv_nmos w=0.3u l=2u
+.ends derlo_ctl

@@ -1,0 +1,182 @@
+* derlo_opamp: the integrator op-amp of Derlo.
+*
+* A two-stage class AB amplifier after "Rail-to-Rail Input/Output Bulk Driven Class AB Operational
+* Amplifier with Improved Composite Transistors" (Rodovalho, Rodrigues, Aiello), section 4, adapted
+* to this kit and to an integrator whose inputs sit at mid-rail:
+*   - the input pair is gate-driven PMOS (the paper's pair is bulk-driven): the inputs only need
+*     VDD/2, and a gate-driven pair gives several times the gm of a bulk-driven one for the same
+*     current, which the loop's bandwidth needs. Its n-well sits on its common source.
+*   - the pair folds into NMOS self-cascode (TTA) sinks at their middle nodes, fa and fb.
+*   - a PMOS improved-composite (ICT) mirror load turns the two branches into one (node gp).
+*   - the compact class AB stage: a floating PMOS/NMOS control pair (mfp, mfn) between gp and gn,
+*     biased by two diode stacks, drives a PMOS ICT and an NMOS TTA output pair.
+*   - cascoded Miller: one capacitor from out to the NMOS middle node fb, one to the PMOS middle
+*     node mb of the output-side load.
+*   - forward body bias only on the PMOS arrays' drain-side halves, each in its own n-well, through
+*     an augmented-DTMOS protection device from the array's gate (paper, sections 2 and 3). NMOS
+*     bulks sit at vss.
+* Ports: inp inn out ib ph phb enb vdd vss. ib is a PMOS diode: derlo_bias sinks 2 uA from it.
+* ph and phb are reserved for the ph-switched feedforward of the design review's DR-1; this cut
+* leaves them unconnected (it meets the loop with bandwidth alone at typical).
+* enb high powers the amplifier down: every PMOS gate to vdd, every NMOS gate to vss.
+*
+* Unit devices (re-derived for 3.3 V; the paper's 2.0/0.5 um units are 1.8 V-class):
+*   PMOS unit 4u/1u: sg13_hv_pmos is about four times weaker than the NMOS; 1 um keeps the
+*     self-cascode halves out of short-channel roll-off and gives matching area.
+*   NMOS unit 2u/1u.
+* A composite cell (derlo_pcell, derlo_ncell) is two units in parallel (drain side, D) over two in
+* series (source side, S): W/L of D is four times that of S, so S works in triode and lifts the
+* middle node, the self-cascode condition of the paper's section 3. Every unit is its own
+* instance, so each draws its own mismatch.
+
+* PMOS composite cell. d drain, g gate, s source (its S half's bulk), bd the D half's n-well:
+* bd = s for a trapezoidal array (TTA), bd = a protected FBB well for an ICT.
+.subckt derlo_pcell d g s bd
+xd1 d g m bd sg13_hv_pmos w=4u l=1u
+xd2 d g m bd sg13_hv_pmos w=4u l=1u
+xs1 m g k s sg13_hv_pmos w=4u l=1u
+xs2 k g s s sg13_hv_pmos w=4u l=1u
+.ends derlo_pcell
+
+* NMOS composite cell (TTA): bulks at s, which is vss everywhere it is used.
+.subckt derlo_ncell d g s
+xd1 d g m s sg13_hv_nmos w=2u l=1u
+xd2 d g m s sg13_hv_nmos w=2u l=1u
+xs1 m g k s sg13_hv_nmos w=2u l=1u
+xs2 k g s s sg13_hv_nmos w=2u l=1u
+.ends derlo_ncell
+
+.subckt derlo_opamp inp inn out ib ph phb enb vdd vss
+
+* --- power-down ---------------------------------------------------------------------------
+* en = not enb, for the PMOS clamps. Minimum-ish inverter: it only drives clamp gates.
+xien_p en enb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xien_n en enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+* clamps, on while disabled; small: they only hold gates, no branch current flows then
+xck1 ib   en  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xck2 da   en  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xck3 gp   en  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xck4 vbfp en  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xck5 vbn  enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck6 gn   enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck7 vbfn enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* --- bias ---------------------------------------------------------------------------------
+* ib: one PMOS TTA cell as diode, 2 uA from derlo_bias; every PMOS bias cell mirrors it 1:1.
+xpib   ib   ib vdd vdd derlo_pcell
+* NMOS reference: one PMOS cell feeds 2 uA into one NMOS TTA cell as diode (vbn).
+xpbn   vbn  ib vdd vdd derlo_pcell
+xnbn   vbn  vbn vss derlo_ncell
+
+* --- input stage --------------------------------------------------------------------------
+* tail: five PMOS cells, 10 uA (5 uA a side): the pair's gm sets GBW = gm/Cc.
+xpt1 cs ib vdd vdd derlo_pcell
+xpt2 cs ib vdd vdd derlo_pcell
+xpt3 cs ib vdd vdd derlo_pcell
+xpt4 cs ib vdd vdd derlo_pcell
+xpt5 cs ib vdd vdd derlo_pcell
+* input pair: four 4u/1u units a side, W/L 16 at 5 uA: near weak inversion, gm close to I/(n*Ut).
+* n-well on cs (no body effect). inp drives side b (non-inverting), inn side a.
+xm1a1 fa inn cs cs sg13_hv_pmos w=4u l=1u
+xm1b1 fb inp cs cs sg13_hv_pmos w=4u l=1u
+xm1b2 fb inp cs cs sg13_hv_pmos w=4u l=1u
+xm1a2 fa inn cs cs sg13_hv_pmos w=4u l=1u
+xm1a3 fa inn cs cs sg13_hv_pmos w=4u l=1u
+xm1b3 fb inp cs cs sg13_hv_pmos w=4u l=1u
+xm1b4 fb inp cs cs sg13_hv_pmos w=4u l=1u
+xm1a4 fa inn cs cs sg13_hv_pmos w=4u l=1u
+
+* folded NMOS self-cascode sinks: four cells a side, 8 uA: 5 uA from the pair, 3 uA up each
+* branch. The pair folds in at the middle node (fa, fb): each cell's D half is the cascode.
+* Written out as halves so that the middle node is shared by the four cells of a side.
+xsa_d1 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d2 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d3 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d4 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d5 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d6 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d7 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_d8 da vbn fa vss sg13_hv_nmos w=2u l=1u
+xsa_s1 fa vbn ka1 vss sg13_hv_nmos w=2u l=1u
+xsa_s2 ka1 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsa_s3 fa vbn ka2 vss sg13_hv_nmos w=2u l=1u
+xsa_s4 ka2 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsa_s5 fa vbn ka3 vss sg13_hv_nmos w=2u l=1u
+xsa_s6 ka3 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsa_s7 fa vbn ka4 vss sg13_hv_nmos w=2u l=1u
+xsa_s8 ka4 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsb_d1 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d2 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d3 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d4 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d5 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d6 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d7 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_d8 gn vbn fb vss sg13_hv_nmos w=2u l=1u
+xsb_s1 fb vbn kb1 vss sg13_hv_nmos w=2u l=1u
+xsb_s2 kb1 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsb_s3 fb vbn kb2 vss sg13_hv_nmos w=2u l=1u
+xsb_s4 kb2 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsb_s5 fb vbn kb3 vss sg13_hv_nmos w=2u l=1u
+xsb_s6 kb3 vbn vss vss sg13_hv_nmos w=2u l=1u
+xsb_s7 fb vbn kb4 vss sg13_hv_nmos w=2u l=1u
+xsb_s8 kb4 vbn vss vss sg13_hv_nmos w=2u l=1u
+
+* PMOS ICT mirror load, 3 uA a side: two cells' worth a side, written as halves so that the
+* output side's middle node mb is one node (the Miller capacitor's PMOS end).
+* Drain-side halves forward-body-biased: wla and wlb are their own n-wells.
+xla_s1 ma da ja1 vdd sg13_hv_pmos w=4u l=1u
+xla_s2 ja1 da vdd vdd sg13_hv_pmos w=4u l=1u
+xla_s3 ma da ja2 vdd sg13_hv_pmos w=4u l=1u
+xla_s4 ja2 da vdd vdd sg13_hv_pmos w=4u l=1u
+xla_d1 da da ma wla sg13_hv_pmos w=4u l=1u
+xla_d2 da da ma wla sg13_hv_pmos w=4u l=1u
+xla_d3 da da ma wla sg13_hv_pmos w=4u l=1u
+xla_d4 da da ma wla sg13_hv_pmos w=4u l=1u
+xlb_s1 mb da jb1 vdd sg13_hv_pmos w=4u l=1u
+xlb_s2 jb1 da vdd vdd sg13_hv_pmos w=4u l=1u
+xlb_s3 mb da jb2 vdd sg13_hv_pmos w=4u l=1u
+xlb_s4 jb2 da vdd vdd sg13_hv_pmos w=4u l=1u
+xlb_d1 gp da mb wlb sg13_hv_pmos w=4u l=1u
+xlb_d2 gp da mb wlb sg13_hv_pmos w=4u l=1u
+xlb_d3 gp da mb wlb sg13_hv_pmos w=4u l=1u
+xlb_d4 gp da mb wlb sg13_hv_pmos w=4u l=1u
+* augmented-DTMOS protection, one a well: a diode-connected PMOS from the well to the array's
+* gate; the well floats up to where the source-well junction's current equals this device's
+* sub-threshold current. Narrow and long (0.4u/8u) to keep that current, and so the
+* forward bias, small against the 3 uA branch.
+xfa wla da da wla sg13_hv_pmos w=0.4u l=8u
+xfb wlb da da wlb sg13_hv_pmos w=0.4u l=8u
+
+* --- class AB stage -----------------------------------------------------------------------
+* floating control pair in the output branch, between gp and gn; it carries the 3 uA branch.
+xmfp gn vbfp gp vdd sg13_hv_pmos w=4u l=1u
+xmfn gp vbfn gn vss sg13_hv_nmos w=2u l=1u
+* PMOS stack: a replica of the output PMOS (one cell, TTA) and of mfp, fed 2 uA by one NMOS
+* cell; vbfp = vdd - Vsg(output cell) - Vsg(mfp).
+xrop  x1 x1 vdd vdd derlo_pcell
+xrfp  vbfp vbfp x1 vdd sg13_hv_pmos w=4u l=1u
+xnfp  vbfp vbn vss derlo_ncell
+* NMOS stack: replica of the output NMOS (one cell) and of mfn, fed 2 uA by one PMOS cell.
+xron  y1 y1 vss derlo_ncell
+xrfn  vbfn vbfn y1 vss sg13_hv_nmos w=2u l=1u
+xpfn  vbfn ib vdd vdd derlo_pcell
+* output pair: four cells each, about 8 uA quiescent (four times the stack's 2 uA).
+* PMOS: ICT, drain-side halves in their own forward-biased well wop.
+xop1 out gp vdd wop derlo_pcell
+xop2 out gp vdd wop derlo_pcell
+xop3 out gp vdd wop derlo_pcell
+xop4 out gp vdd wop derlo_pcell
+xfo  wop gp gp wop sg13_hv_pmos w=0.4u l=8u
+xon1 out gn vss derlo_ncell
+xon2 out gn vss derlo_ncell
+xon3 out gn vss derlo_ncell
+xon4 out gn vss derlo_ncell
+
+* --- compensation: cascoded Miller -------------------------------------------------------
+* 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 15 MHz at typical with 74 deg of
+* margin (loop bench); 0.6 pF gave 7 MHz and 95 deg, more margin than the loop needs.
+xccn out fb cap_cmim w=12u l=12u
+xccp out mb cap_cmim w=12u l=12u
+
+.ends derlo_opamp
