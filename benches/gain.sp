@@ -19,7 +19,6 @@ Csv outf 0 1
 Vlev lev 0 {vdd/2}
 Esv innd vg outf lev 1
 Vac inn innd dc 0 ac 1
-.options method=gear reltol=1e-4
 .csparam vddv={vdd}
 .control
 set gleast = 1000

@@ -33,7 +33,6 @@ Ii 0 tri_i dc 0 ac 0
 * DC-only servo
 Lsv tri_i nsv 1G
 Vlev nsv sum dc 0
-.options method=gear reltol=1e-4
 .csparam vddv={vdd}
 .control
 set pmleast = 1000

@@ -15,7 +15,8 @@ Benb enb 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Xc vdd vss ibiasc enc clkc tric derlo_osc
 Iic vdd ibiasc 4u
 Benc enc 0 v = v(vdd)*(min(max((time - 1u)/10n, 0), 1) - min(max((time - 20u)/10n, 0), 1) + min(max((time - 20.1u)/10n, 0), 1))
-Vdd vdd 0 {vdd}
+* b and c: VDD ramps up in 200 ns from an all-zero start (uic), as in the osc bench
+Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Cla clka 0 1p
 Clb clkb 0 1p
@@ -23,11 +24,10 @@ Clc clkc 0 1p
 Cta tria 0 3p
 Ctb trib 0 3p
 Ctc tric 0 3p
-.options method=gear reltol=1e-4
 .csparam vddv={vdd}
 .control
 save v(clka) v(clkb) v(clkc) v(enc)
-tran 2n 60u 0 5n
+tran 2n 60u 0 5n uic
 meas tran tpa when v(clka)=0.5*vddv rise=2
 meas tran tpb when v(clkb)=0.5*vddv rise=2
 meas tran tpc when v(clkc)=0.5*vddv rise=2 td=20.1u

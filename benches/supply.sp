@@ -7,7 +7,10 @@ Derlo period against the supply
 * 70 us covers EN, settling, the first full period and two more at the slowest corner (16 us).
 .include blocks/osc.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-Vdd vdd 0 {vdd}
+* VDD ramps up in 200 ns from an all-zero start (uic), to the point's supply vsup, as in the osc
+* bench (doc/design-notes.md)
+.param vsup={vdd}
+Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
 Iibias vdd ibias 4u
 * the IBIAS pin carries 1 pF of pad, as TRI does
@@ -15,15 +18,15 @@ Cibias ibias 0 1p
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Cclk clk 0 1p
 Ctri tri 0 3p
-.options method=gear reltol=1e-4
 .control
 shell rm -f supply_3.0.txt supply_3.3.txt supply_3.6.txt
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en)
 foreach v 3.0 3.3 3.6
-  alter vdd dc = $v
-  tran 2n 70u 0 5n
+  alterparam vsup = $v
+  reset
+  tran 2n 70u 0 5n uic
   wrdata supply_$v.txt v(clk) v(en)
   destroy all
 end

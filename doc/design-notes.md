@@ -1,0 +1,84 @@
+# Derlo design notes
+
+Each design failure met while building Derlo, with its cause and its fix. Figures name the run
+that made them. "Sizing run" means a block deck run by hand while sizing (plain ngspice on the
+corner's kit sections), which is not committed; every figure of the datasheet and README comes from
+`signoff sim` or `signoff run` on the committed benches.
+
+## First whole oscillator (first cut of every block)
+
+### Op-amp (derlo_opamp)
+1. **Miller capacitors too large.** With 0.6 pF on each cascoded-Miller path the integrator loop
+   crossed at 7 MHz with 95 deg of margin (loop bench at tt, sizing run with a stand-in ladder):
+   half the plan's 15 MHz, and every MHz short of it costs period through the ramp error of the
+   design review's DR-1. Fix: 0.22 pF each (12 um x 12 um cap_cmim): 14.5 to 15.5 MHz and 74.6 deg
+   at tt (`signoff sim ... loop --corner tt`).
+2. **Ramp error above its budget.** At tt the op-amp's input error while slewing is 3.0 mV (osc at
+   tt) against the architecture's 1.2 mV: GBW alone cannot meet DR-1 at any corner. Not fixed in
+   this cut: the ph-switched feedforward current of DR-1 is the fix; it stays on the pending list.
+
+### Benches
+3. **`set gmin` in the gain bench.** The bench kept its least gain in a control variable named
+   `gmin`, which is also ngspice's option of that name: every operating point after it ran with
+   gmin = 1000 S and failed. Fix: the variable is `gleast`.
+4. **A high-gain servo that Newton could not start.** The gain bench's first servo set
+   inn = vg + 10*(out - level); from the all-zero first guess that drove inn to -16 V, the
+   operating point failed at ff_cold and fell back to a transient one that left the output on a
+   rail (and the 5 mV level check caught it). Fix: the servo is a follower with a level shift
+   (gain 1), which converges from any start, and the control loop moves the level source by the
+   residual twice (level held within 1e-8 to 7e-6 V, gain bench at ss_cold).
+5. **Wrong sign in the two-injection probe.** The loop bench first took Ti = -i_d/(1 - i_d) and
+   reported 117 deg where the open-loop gain said about 95 deg. Checked on a loop whose gain is
+   known in closed form (a transconductor with 1 MOhm output into an RC load): Ti = i_d/(1 - i_d)
+   matches it to the digit; the other sign is off by 10 dB at high frequency. Fixed in
+   benches/loop.sp.
+6. **No operating point for the disabled oscillator.** With EN low every block is powered down and
+   many nodes (the op-amp's tail node and forward-biased wells, comparator and control internals)
+   are held only by leakage: ngspice's gmin and source stepping and its transient operating point
+   all failed on the whole oscillator, while each block alone converged. Fix: the osc, supply,
+   start and loop_delay benches start from an all-zero state (uic) with VDD ramping up in 200 ns,
+   and EN rises at 1 us, after the disabled state has settled.
+7. **Transients stopped at random instants.** Runs of the whole oscillator stopped with
+   'timestep too small' (a step of 6e-21 s) on a node fed by a bias current: the IBIAS pin, or the
+   op-amp's ib with an ideal bias block in its place. The instant moved with any change of the
+   time points, and often fell in a quiet part of the ramp. Tried on one failing run (osc at tt
+   with an ideal bias block): trapezoidal integration, gear of order 1 (too slow to finish),
+   itl4 = 100, reltol 1e-3, gmin 1e-15, KLU: all still stopped. 1e12 Ohm shunts on every node
+   passed the osc bench but not the start bench. Cause: the sparse solver's pivot choice on a
+   poorly conditioned matrix. Fix: `pivrel=1e-2 pivtol=1e-15` in `[spice] options`: the osc,
+   supply and start benches run through.
+8. **The loop-delay bench measured the wrong crossing.** Right after the rising decision, ref's
+   switch to the lower tap touches the triangle for an instant, and the bench took that as the
+   falling crossing (5 us of "delay"). Fix: the falling crossing is sought from 100 ns after drv
+   rose.
+
+### Comparator and bias (first cut by a helper; sizing runs)
+9. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
+   crossing and long mirrors loaded the nodes. Fix: alpha 0.5, shorter devices, a second gain stage.
+10. Rising and falling delays of 8 and 17 ns: -3 mV of systematic offset from the short mirrors'
+    drain-voltage error. Fix: the sink device widened 1.25 times (offset -0.17 mV at ss_hot).
+11. 22 uA with the output high: the turn-round copied a whole branch at twice its current, three
+    times with short-channel effects. Fix: a 0.66 copy into a 1:3 PMOS mirror (about 13.4 uA mean).
+12. A three-stage version never switched: a PMOS pair's output cannot rise above its tail node.
+    Fix: the class AB last stage was kept.
+13. Still open: the comparator takes 13.7 to 14.0 ns at ss_hot_lowrc (sizing run), more than the
+    architecture's whole 12 ns loop; see the pending list.
+
+### Ladder, control, buffer (first cut by a helper; sizing runs)
+14. Ladder sized at ff_cold drew 2.80 uA at ss_hot_lowrc: rhigh is lowest at bcs and 125 C
+    (0.596 of typical), not at ff_cold. Fix: Rtot 2.16 MOhm (2.33 uA there).
+15. vg took 9.2 us to settle within 1% with 2 pF from each tap to vss: the tap capacitors charge
+    through 540 kOhm segments. Fix: the capacitors form a divider in the resistors' ratios (tap75
+    to the head node, tap25 to the foot node, 1 pF between them, vg 1 pF to each end), trimmed for
+    the resistors' own capacitance: vg within 1% in 3 ns. The outer taps keep 2.4 pF and 2 pF of
+    stiffness to a supply through less than 80 Ohm, which is what DR-3 asks of them.
+16. The settling timer ran 1.6 to 4.9 us and drew up to 41 pC a start: shoot-through in the
+    Schmitt trigger while its input creeps. Fix: every Schmitt device 0.3u/10u and the timer
+    resistor 1.64 MOhm: 1.07 to 2.93 us.
+
+## The design review's DR-4: tap-switching charge, with and without the dummy
+Sizing run of the ladder alone at each corner (ref loaded with 70 fF, ph toggled): period error
+from the charge that the tap switches put into vg, with the antiphase dummy and without it:
+tt 0.002% and 0.39%, ss_hot 0.035% and 0.36%, ss_hot_lowrc 0.039% and 0.44%, ss_cold 0.032% and
+0.33%, ff_cold 0.039% and 0.44%. The review's own run, the osc bench at tt with and without the
+dummy, is below.
