@@ -4,7 +4,7 @@
 .PHONY: sim test pytest signoff
 
 sim:
-	signoff sim signoff/derlo.toml osc --corner tt
+	signoff sim signoff/derlo.toml osc --corner tt --samples 0
 
 test: pytest signoff
 

@@ -12,7 +12,7 @@ Derlo oscillator at one corner
 Xosc vdd vss ibias en clk tri derlo_osc
 * VDD ramps up in 200 ns from an all-zero start (uic): the whole disabled oscillator, whose
 * power-down leaves many nodes held only by leakage, has no operating point that ngspice finds
-* (doc/design-notes.md); EN then rises at 1 us from a settled EN-low state.
+* (Derlo design notes, "Benches"); EN then rises at 1 us from a settled EN-low state.
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Iibias vdd ibias 4u

@@ -8,7 +8,7 @@ Derlo period against the supply
 .include blocks/osc.spice
 Xosc vdd vss ibias en clk tri derlo_osc
 * VDD ramps up in 200 ns from an all-zero start (uic), to the point's supply vsup, as in the osc
-* bench (doc/design-notes.md)
+* bench (Derlo design notes, "Benches")
 .param vsup={vdd}
 Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
@@ -22,13 +22,24 @@ Ctri tri 0 3p
 shell rm -f supply_3.0.txt supply_3.3.txt supply_3.6.txt
 set wr_singlescale
 set wr_vecnames
+* one run a supply, written out (a loop variable cannot end a file name before '.txt')
+alterparam vsup = 3.0
+reset
 save v(clk) v(en)
-foreach v 3.0 3.3 3.6
-  alterparam vsup = $v
-  reset
-  tran 2n 70u 0 5n uic
-  wrdata supply_$v.txt v(clk) v(en)
-  destroy all
-end
+tran 2n 70u 0 5n uic
+wrdata supply_3.0.txt v(clk) v(en)
+destroy all
+alterparam vsup = 3.3
+reset
+save v(clk) v(en)
+tran 2n 70u 0 5n uic
+wrdata supply_3.3.txt v(clk) v(en)
+destroy all
+alterparam vsup = 3.6
+reset
+save v(clk) v(en)
+tran 2n 70u 0 5n uic
+wrdata supply_3.6.txt v(clk) v(en)
+destroy all
 .endc
 .end

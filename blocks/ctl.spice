@@ -3,7 +3,7 @@
 * op-amp, comparator, ladder, buffer), ph, phb (to ladder, op-amp, buffer), rst (to derlo_rc),
 * vdd, vss. sg13_hv transistors only; no latch anywhere: every output is a function of the
 * present inputs and of the timer capacitor, which is emptied at once whenever en or bias_ok is low.
-* Checked in /work/runs/ladder/ctl_*.sp.
+* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
 .subckt derlo_ctl en bias_ok cmp enb ph phb rst vdd vss
 
 * ---- enb = not en: drives all the power-down inputs (a few hundred fF): 2u/5u

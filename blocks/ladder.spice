@@ -1,7 +1,7 @@
 * derlo_ladder: threshold ladder, tap steering (break-before-make, antiphase dummy) and drive
 * Ports: ph phb (from ctl), enb (power-down, high = off), vg (centre tap, op-amp +), ref (to the
 * comparator's inn), drv (to R of derlo_rc), vdd vss.
-* Sizes checked in /work/runs/ladder/lad_*.sp (see the figures table there).
+* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
 .subckt derlo_ladder ph phb enb vg ref drv vdd vss
 
 * ---- local enable (en = not enb); drives the foot gate (30u) and the drive NAND; not timed
@@ -44,8 +44,8 @@ XR4d r4c  bot  vss rhigh w=1u l=91.2u
 * so the kickback sees 2.7 pF to AC ground), 1 pF joins tap75 and tap25, and vg has 1 pF to each
 * end. The capacitive ratios equal the resistive ones (2p*0.25 = 1p*0.5 at each outer tap), so at
 * enable the taps and vg step straight to 0.75/0.5/0.25 VDD and follow VDD ratiometrically:
-* vg within 1% in 3 ns, within 0.1% in 1.2-6.0 us (lad_tr_*.log); with the plan's caps to vss
-* it took 9.2 us to reach 1% at tt (lad_tr_tt_capsvss.log).
+* vg within 1% in 3 ns, within 0.1% in 1.2-6.0 us (sizing runs); with the plan's caps to vss
+* it took 9.2 us to reach 1% at tt (sizing run).
 * Bottom plates (MINUS, which carry the unmodelled substrate parasitic) on the low-impedance end.
 Xc75 tap75 top cap_cmim w=39.95u l=39.95u
 Xc25 tap25 bot cap_cmim w=36.46u l=36.46u
@@ -53,7 +53,8 @@ Xc25 tap25 bot cap_cmim w=36.46u l=36.46u
 Xcxa tap75 tap25 cap_cmim w=18.2u l=18.2u
 Xcxb tap25 tap75 cap_cmim w=18.2u l=18.2u
 * vg capacitor: 2 pF to AC ground (1 pF to each end, compensated), about 10x a large input
-* pair's Cgs; puts vg's pole (270 kOhm) at 0.3 MHz, far below the op-amp's GBW
+* pair's Cgs; with 540 kOhm behind vg (1.08 MOhm to each end) its pole is at 0.15 MHz, far
+* below the op-amp's GBW, and the op-amp's input sees 2 pF, not a resistive tap (second review, case 2)
 Xcvt vg top cap_cmim w=26.43u l=26.43u
 Xcvb vg bot cap_cmim w=25.78u l=25.78u
 * trim for the fixed loads to vss (rhigh to its bn 13 fF a unit, 52 fF a node; ref or dummy

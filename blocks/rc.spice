@@ -1,7 +1,7 @@
 * derlo_rc: integrating R and C, reset switch across C, 20 kOhm to the TRI pin [DR-9]
 * Ports: drv (from the ladder's drive), sum (op-amp -), tri_i (op-amp output, comparator +),
 * tri (pin), rst (from ctl, high = C shorted), vss.
-* Checked in /work/runs/ladder/rc_*.sp.
+* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
 .subckt derlo_rc drv sum tri_i tri rst vss
 
 * ---- R = 500 kOhm typ: 4 equal units of rhigh w=1u l=84.45u (125 kOhm each; 338 drawn squares,

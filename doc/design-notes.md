@@ -39,18 +39,30 @@ corner's kit sections), which is not committed; every figure of the datasheet an
    start and loop_delay benches start from an all-zero state (uic) with VDD ramping up in 200 ns,
    and EN rises at 1 us, after the disabled state has settled.
 7. **Transients stopped at random instants.** Runs of the whole oscillator stopped with
-   'timestep too small' (a step of 6e-21 s) on a node fed by a bias current: the IBIAS pin, or the
-   op-amp's ib with an ideal bias block in its place. The instant moved with any change of the
-   time points, and often fell in a quiet part of the ramp. Tried on one failing run (osc at tt
-   with an ideal bias block): trapezoidal integration, gear of order 1 (too slow to finish),
-   itl4 = 100, reltol 1e-3, gmin 1e-15, KLU: all still stopped. 1e12 Ohm shunts on every node
-   passed the osc bench but not the start bench. Cause: the sparse solver's pivot choice on a
-   poorly conditioned matrix. Fix: `pivrel=1e-2 pivtol=1e-15` in `[spice] options`: the osc,
-   supply and start benches run through.
+   'timestep too small' (a step of 6.25e-21 s), the trouble node one fed by a bias current: the
+   IBIAS pin, or the op-amp's ib with an ideal bias block in its place. The stop is repeatable for
+   one deck and moves with any change of the time points. The waveform written up to the stop
+   (osc at ff_cold) shows where it falls: at a comparator decision, four half periods after EN,
+   where the supply current starts to rise. Tried: trapezoidal integration, gear of order 1 (too
+   slow to finish), itl4 = 100, reltol 1e-3, gmin 1e-15, KLU, 1e12 Ohm shunts on every node,
+   `pivrel=1e-2 pivtol=1e-15` (osc at tt passed, osc at ff_cold and start at tt still stopped),
+   and on the stopping osc deck at ff_cold: maxord 2, cshunt 1e-16 F, vntol 1e-5 with abstol
+   1e-10, 10 MOhm across the IBIAS source, 10 kOhm in series with it, a PMOS mirror in place of the
+   ideal source: each still stopped. Two cures: a 1 ns step ceiling, and `trtol=1` (the
+   truncation-error step control without its sevenfold allowance), which runs faster. Cause, as
+   far as these runs show: the default step control takes too long a step into the regenerative
+   edge, and Newton cannot recover from the guess. Fix: `trtol=1` in `[spice] options` (kept with
+   the pivot options).
 8. **The loop-delay bench measured the wrong crossing.** Right after the rising decision, ref's
    switch to the lower tap touches the triangle for an instant, and the bench took that as the
    falling crossing (5 us of "delay"). Fix: the falling crossing is sought from 100 ns after drv
-   rose.
+   rose. That still read the crossing at ref: at ss_cold the falling crossing came out 0.67 ns
+   before drv (signoff sim loop_delay), because at the decision ref jumps to the other tap and the
+   dummy's charge kicks both taps, and the triangle met that jump rather than the threshold. Fix:
+   the crossing is where the straight ramp, extended from 200 ns before the comparator's decision,
+   reaches the voltage of the tap that ref is on; the falling slope is measured on the falling
+   half. The same bench then shows a falling t_loop of -1.57 ns at ss_cold, a real early
+   decision: the PMOS pair's systematic offset there (see the pending list).
 
 ### Comparator and bias (first cut by a helper; sizing runs)
 9. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
@@ -81,4 +93,7 @@ Sizing run of the ladder alone at each corner (ref loaded with 70 fF, ph toggled
 from the charge that the tap switches put into vg, with the antiphase dummy and without it:
 tt 0.002% and 0.39%, ss_hot 0.035% and 0.36%, ss_hot_lowrc 0.039% and 0.44%, ss_cold 0.032% and
 0.33%, ff_cold 0.039% and 0.44%. The review's own run, the osc bench at tt with and without the
-dummy, is below.
+dummy: with the dummy (Xd25n, Xd25p, Xd75n, Xd75p and Xcdum in derlo_ladder) the period error
+is +0.85%, with those five lines deleted from a copy it is +1.25% (`signoff sim signoff/derlo.toml
+osc --corner tt --samples 0`, schematic, on the committed tree and on the copy). The dummy takes
+0.40% off the period, as the ladder's sizing run predicted (0.39%), and leaves about 0.002%.
