@@ -4,6 +4,8 @@ Derlo op-amp open-loop DC gain over the output range
 * level: out reaches the servo through a 1 GH inductor into 1 F (a low-pass near 5 uHz), and the
 * servo sets inn so that out sits at the level. The level is checked within 5 mV before each AC
 * run; a point off its level prints no figure, which voids the run. Gain is |out/inn| at 1 Hz.
+* Each op and ac must make a new plot: a failed analysis leaves the last plot current, and its
+* stale values would pass for a result; a failed one voids the run.
 * Figures: gain_min_db (least over 0.2, 0.35, 0.5, 0.65 and 0.8 VDD) and gain_tt-style points.
 Xop vg inn out ib ph phb enb vdd vss derlo_opamp
 Vdd vdd 0 {vdd}
@@ -28,20 +30,44 @@ foreach fr 0.2 0.35 0.5 0.65 0.8
   let target = $fr*vddv
   let lv = target
   alter vlev dc = $&lv
+  set p0 = "$curplot"
   op
+  strcmp same "$curplot" "$p0"
+  if $same = 0
+    echo ERROR: operating point failed at level $fr VDD
+    set bad = 1
+  end
   let lv = lv - (v(out) - target)
   alter vlev dc = $&lv
+  set p0 = "$curplot"
   op
+  strcmp same "$curplot" "$p0"
+  if $same = 0
+    echo ERROR: operating point failed at level $fr VDD
+    set bad = 1
+  end
   let lv = lv - (v(out) - target)
   alter vlev dc = $&lv
+  set p0 = "$curplot"
   op
+  strcmp same "$curplot" "$p0"
+  if $same = 0
+    echo ERROR: operating point failed at level $fr VDD
+    set bad = 1
+  end
   let err = abs(v(out) - target)
   set errv = "$&err"
   if err > 5m
     echo ERROR: output level $fr VDD not held: off by $&err V
     set bad = 1
   end
+  set p0 = "$curplot"
   ac dec 1 1 1
+  strcmp same "$curplot" "$p0"
+  if $same = 0
+    echo ERROR: ac analysis failed at level $fr VDD
+    set bad = 1
+  end
   let g = db(abs(v(out)/v(inn)))
   let gv = vecmax(g)
   set gdb = "$&gv"

@@ -13,6 +13,9 @@ Derlo integrator loop phase margin
 * a few Hz); the level source is moved by the residual twice and the level is checked within 5 mV
 * before each AC run, else the point prints no figure and the run is void.
 * Points: tri_i at 0.25, 0.5 and 0.75 VDD, each with ph low (drv low) and ph high (drv high).
+* Every op and ac is checked to have made a new plot (a failed analysis leaves the last plot
+* current, whose stale values would pass for a result), and a point whose margin is not measured
+* is an error: either voids the run.
 * Figure: pm_min_deg, the least phase margin; each point's margin and crossing are echoed.
 Xop vg sum opo ib ph phb enb vdd vss derlo_opamp
 Xrc drv sum tri_i tri rst vss derlo_rc
@@ -35,6 +38,13 @@ Lsv tri_i nsv 1G
 Vlev nsv sum dc 0
 .csparam vddv={vdd}
 .control
+* DC and AC here take ngspice's default pivot thresholds (the sign-off options' stricter ones are
+* for the oscillator's transients) and a 1 TOhm shunt from every node to ground: at ss_cold
+* ngspice finds no operating point for derlo_ladder alone (Newton and every stepping method
+* fail), and with the shunt it does. 1 TOhm is about a millionth of the ladder's resistance and
+* far below any node's admittance at the crossover; it moves the margin by at most 0.16 deg
+* (Derlo design notes, "Benches").
+option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set pmleast = 1000
 set bad = 0
 foreach phs 0 1
@@ -52,13 +62,31 @@ foreach phs 0 1
     let target = $fr*vddv
     let sh = target - vddv/2
     alter vlev dc = $&sh
+    set p0 = "$curplot"
     op
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: operating point failed at ph=$phs level $fr VDD
+      set bad = 1
+    end
     let sh = sh - (v(tri_i) - target)
     alter vlev dc = $&sh
+    set p0 = "$curplot"
     op
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: operating point failed at ph=$phs level $fr VDD
+      set bad = 1
+    end
     let sh = sh - (v(tri_i) - target)
     alter vlev dc = $&sh
+    set p0 = "$curplot"
     op
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: operating point failed at ph=$phs level $fr VDD
+      set bad = 1
+    end
     let err = abs(v(tri_i) - target)
     set errv = "$&err"
     if err > 5m
@@ -67,21 +95,38 @@ foreach phs 0 1
     end
     alter vi acmag = 1
     alter ii acmag = 0
+    set p0 = "$curplot"
     ac dec 40 1k 1g
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: ac analysis failed at ph=$phs level $fr VDD
+      set bad = 1
+    end
     let tv = -v(opo)/v(tri_i)
     set vplot = $curplot
     alter vi acmag = 0
     alter ii acmag = 1
+    set p0 = "$curplot"
     ac dec 40 1k 1g
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: ac analysis failed at ph=$phs level $fr VDD
+      set bad = 1
+    end
     let idr = i(vi)
     let ti = idr/(1 - idr)
     let tvv = {$vplot}.tv
     let t = (tvv*ti - 1)/(tvv + ti + 2)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
+    let pm = -1000
     meas ac fc when tdb=0 fall=last
     meas ac phc find tph when tdb=0 fall=last
     let pm = 180 + phc
+    if pm < -900
+      echo ERROR: no 0 dB crossing measured at ph=$phs level $fr VDD
+      set bad = 1
+    end
     set pmv = "$&pm"
     set fcv = "$&fc"
     echo point ph=$phs level $fr VDD: phase margin $pmv deg at $fcv Hz, level held within $errv V

@@ -34,9 +34,10 @@ must come down to about 0.5% (7 ns at ss_hot_lowrc) for the whole to fit.
 
 Row: the project's ``period_error_mismatch`` holds osc's period error within ±1.5% in every one of
 30 fixed-seed mismatch samples at ss_hot_lowrc. **Status: still open, listed on the pending list.**
-The first cut misses it before mismatch: the period error at ss_hot_lowrc is 2.1% with nominal
-devices (signoff sim osc at ss_hot_lowrc), the loop delay there is 1.06% of the period
-(signoff sim loop_delay), and the comparator's input pairs are small (4 um x 0.5 um), sized for
+In the sign-off run the period error over the 30 samples at ss_hot_lowrc is 1.26% to 2.91%, 29
+of them outside ±1.5%. The first cut misses the row before mismatch: the period error at
+ss_hot_lowrc is 2.09% with nominal devices and the loop delay there is 1.046% of the period (the
+same run), and the comparator's input pairs are small (4 um x 0.5 um), sized for
 speed, not offset. The comparator's redesign for offset and delay belongs to the next issue
 (corners and mismatch).
 
@@ -52,6 +53,7 @@ What the design does: derlo_ladder puts 2 pF on vg, 1 pF to each end of the ladd
 the tap capacitors so that vg steps straight to VDD/2 at enable (within 1% in 3 ns; sizing run of
 the ladder alone) and needs no settling time of its own; vg's pole is at 0.15 MHz, two decades
 below the loop's crossover. The loop bench drives the op-amp's input from the real derlo_ladder
-(and loads tri_i with the real comparator) at every corner: least phase margin 74.6 deg at tt
-(signoff sim loop at tt), and at every corner in the sign-off run. **Status: already handled by
-the first cut**; the loop bench is the run that shows it.
+(and loads tri_i with the real comparator) at every corner: least phase margin 74.6 deg at tt,
+76.9 at ss_hot, 72.3 at ss_hot_lowrc, 76.8 at ss_cold and 71.4 at ff_cold, each the least of six
+points (``signoff sim signoff/derlo.toml loop --corner C``; the sign-off run repeats them).
+**Status: already handled by the first cut**; the loop bench is the run that shows it.

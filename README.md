@@ -70,9 +70,11 @@ what it uses and runs `make test`.
 
 ## Results
 
-All figures below are from one sign-off run, `signoff run signoff/derlo.toml` on this tree, on the
-schematic (no block is drawn yet, so the rows that the specification judges extracted are judged
-on the schematic here). Corners are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V,
+The figures below are from one sign-off run (`signoff run signoff/derlo.toml`) of this design, on
+the schematic: no block is drawn yet, so the rows that the specification judges extracted are
+judged on the schematic here. The phase margins are from `signoff sim signoff/derlo.toml loop
+--corner C` at each corner, after the loop bench's fix (design notes, "Benches", item 9); the
+sign-off run repeats them. Corners are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V,
 125 C, high R and C), ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C), ff_cold
 (3.6 V, -40 C). A dash is a corner where the row is not judged.
 
@@ -83,18 +85,21 @@ on the schematic here). Corners are those of the locked limits: tt (3.3 V, 27 C)
 | period_error_typical (stretch) | ±0.5 % at tt | **0.85** | – | – | – | – | unmet (pending) |
 | duty | 49 to 51 % | 49.91 | 49.92 | 49.92 | 49.93 | 49.91 | met |
 | duty_mismatch, 30 samples | 49 to 51 % | 49.63 to 50.23 | – | – | – | – | met |
-| period_error_mismatch (project), 30 samples | ±1.5 % | – | – | not yet read | – | – | unmet (pending) |
+| period_error_mismatch (project), 30 samples | ±1.5 % | – | – | **1.26 to 2.91** (29 of 30 outside) | – | – | unmet (pending) |
 | startup (osc, EN at 1 us) | ≤ 30 us | 14.84 | 16.19 | 8.30 | 23.40 | 12.04 | met |
 | supply_current | ≤ 140 uA | 61.5 | – | – | – | – | met |
 | supply_budget (project) | ≤ 70 uA | 61.5 | – | – | – | – | met |
 | supply_sensitivity | ≤ 0.5 % | 0.043 | – | – | – | – | met |
 | opamp_gain (schematic) | ≥ 80 dB | 104.7 | 101.7 | 101.7 | 104.5 | 105.7 | met |
 | opamp_gain_typical (stretch) | ≥ 100 dB | 104.7 | – | – | – | – | met |
-| phase_margin (schematic) | ≥ 55 deg | 74.6 | 76.9 | 72.3 | not yet read | 71.6 | met where read |
+| phase_margin (schematic) | ≥ 55 deg | 74.6 | 76.9 | 72.3 | 76.8 | 71.4 | met |
 | ramp_error (project, DR-1) | ≤ 1.2 mV | **3.04** | **3.50** | **6.04** | **2.11** | **3.58** | unmet (pending) |
 | loop_delay (project), share of T | ≤ 1.0 % | 0.53 | 0.59 | **1.046** | 0.50 | 0.62 | unmet at ss_hot_lowrc (pending) |
 | t_loop, ns (information) | – | 13.3 | 16.2 | 14.1 | 20.3 | 12.3 | – |
-| comparator_delay (project) | ≤ 20 ns | – | not yet read | 12.9 | – | – | met where read |
+| comparator_delay (project) | ≤ 20 ns | – | 15.0 | 12.9 | – | – | met |
+| startup_powerup (project, DR-6) | ≤ 30 us | 14.91 | 16.31 | 8.46 | 23.49 | 11.81 | met |
+| startup_late_ibias (project, DR-6) | ≤ 30 us | 19.54 | 20.92 | 13.03 | 28.11 | 16.62 | met |
+| startup_en_pulse (project, DR-6) | ≤ 30 us | 14.54 | 15.92 | 8.03 | 23.12 | 11.63 | met |
 
 The mean supply current is 57 to 65 uA over the corners (osc bench). Figures in bold miss their
 limit; every such row is on the pending list with its reason. The per-sample figures of the
@@ -113,10 +118,10 @@ each design failure met so far, with cause and fix, is in doc/design-notes.md.
 | DR-3 comparator kickback into a high-resistance tap | 2 pF on the outer taps; ref on the comparator's low-swing side | loop_delay bench drives ref through the tap's own resistance and 2 pF at every corner (as DR-2) |
 | DR-4 switching ref between taps dumps charge into vg | antiphase dummy switches on phb | with-and-without-dummy runs in the design notes (period error at tt +0.85 % with, +1.25 % without); osc bench at every corner |
 | DR-5 a ladder power-down switch breaks the ratio | equal PMOS head and NMOS foot, 73 and 77 Ohm, each under 1e-4 of the 2.16 MOhm ladder | osc bench at every corner: duty 49.91 to 49.93 %, met; the period error as in the results |
-| DR-6 start defined only from a clean EN edge | derlo_ctl level-sensitive on EN and bias_ok | start bench at every corner (power-up with EN high, IBIAS 5 us late, EN pulse): figures not yet read |
-| DR-7 benches could report a state that isn't there | gain and loop hold each level with a DC-only servo and print a failing figure if it is off by more than 5 mV | gain and loop benches at every corner; planted faults servo_level_off and loop_level_off, each caught by the sign-off run  |
+| DR-6 start defined only from a clean EN edge | derlo_ctl level-sensitive on EN and bias_ok | start bench at every corner (power-up with EN high, IBIAS 5 us late, EN pulse): first full period 8.0 to 28.1 us, met at every corner (startup rows in the results) |
+| DR-7 benches could report a state that isn't there | gain and loop hold each level with a DC-only servo and print no figure if it is off by more than 5 mV, or if any op or ac failed | gain and loop benches at every corner; planted faults servo_level_off and loop_level_off: on a patched copy at tt each bench gives no figure and its row is not measured (`signoff sim`); the sign-off run applies both |
 | DR-8 the well-diode current counted the PSP junction alone, not the pnpMPA | not built | next issue (pending: fbb) |
-| DR-9 a load on TRI can destabilise the integrator | TRI behind 20 kOhm, comparator on tri_i; loop and osc benches load TRI with 2 pF plus 1 pF | loop bench, phase_margin at every corner: 71.6 to 76.9 deg where read, met |
-| DR-10 comparator hysteresis counted twice, costing delay | no built-in hysteresis (at most 1 mV held by construction) | loop_delay and osc benches (as DR-2) |
+| DR-9 a load on TRI can destabilise the integrator | TRI behind 20 kOhm, comparator on tri_i; loop and osc benches load TRI with 2 pF plus 1 pF | loop bench, phase_margin at every corner: 71.4 to 76.9 deg, met |
+| DR-10 comparator hysteresis counted twice, costing delay | no positive feedback beyond alpha 0.5 cross-coupled loads, so no built-in hysteresis; the tap steering is the hysteresis | loop_delay bench times t_loop from the tap crossing at every corner (as DR-2); the comparator's own hysteresis is not measured by a bench yet |
 | DR-11 the model lacked the terms that set the period | not built | next issue (pending: model, model_match) |
 | DR-12 the duty budget's ladder share was too small | ladder quarters of 365 um² each (centre tap 3 sigma about 6 mV by the kit's matching figure, arithmetic, not a run); op-amp offset not yet run | vos bench and vg_offset row are the next issue (pending: vos); duty over 30 mismatch samples at tt 49.63 to 50.23 %, met |

@@ -64,27 +64,46 @@ corner's kit sections), which is not committed; every figure of the datasheet an
    half. The same bench then shows a falling t_loop of -1.57 ns at ss_cold, a real early
    decision: the PMOS pair's systematic offset there (see the pending list).
 
+9. **Phase margins from failed operating points.** In a sign-off run the loop bench's DC
+   operating points failed at tt and ss_cold (Newton and every stepping method; ngspice then fell
+   back to a transient op, which does not settle the servo's 1 GH inductor and left tri_i 0.75
+   to 1.6 V off its level), and where a later op or ac failed, the bench went on with the last
+   plot's stale values: at ff_cold it printed a pm_min_deg although two points had no crossing.
+   The sign-off run gave phase_margin no value at three of the five corners, on ngspice's error
+   lines. Causes: the stricter pivot thresholds of the sign-off options (pivrel 1e-2, chosen for
+   the oscillator's transients) and, at ss_cold, the ladder: ngspice finds no operating point for
+   derlo_ladder alone at ss_cold, though it finds one for its 16 resistors alone; stack nodes
+   between two off devices, held only by pA at -40 C, are the likely cause (not isolated).
+   Fix: the loop bench takes ngspice's default pivot thresholds and a 1 TOhm shunt on every node
+   for its DC and AC (the ladder alone then converges at ss_cold). Against the runs that did
+   converge before, the margin moves by at most 0.16 deg: tt 74.69 to 74.59 and ff_cold 71.57 to
+   71.42 (ngspice on copies of the bench with the default pivots and no shunt), ss_hot 76.91 to
+   76.92 and ss_hot_lowrc 72.28 to 72.29 (the sign-off run, then `signoff sim`). The loop and gain benches now check that every op and ac made a new
+   plot, and the loop bench that every point measured a crossing; any failure voids the run.
+   Least margins after the fix: tt 74.6, ss_hot 76.9, ss_hot_lowrc 72.3, ss_cold 76.8 and ff_cold
+   71.4 deg (`signoff sim signoff/derlo.toml loop --corner C`, schematic).
+
 ### Comparator and bias (first cut by a helper; sizing runs)
-9. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
+10. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
    crossing and long mirrors loaded the nodes. Fix: alpha 0.5, shorter devices, a second gain stage.
-10. Rising and falling delays of 8 and 17 ns: -3 mV of systematic offset from the short mirrors'
+11. Rising and falling delays of 8 and 17 ns: -3 mV of systematic offset from the short mirrors'
     drain-voltage error. Fix: the sink device widened 1.25 times (offset -0.17 mV at ss_hot).
-11. 22 uA with the output high: the turn-round copied a whole branch at twice its current, three
+12. 22 uA with the output high: the turn-round copied a whole branch at twice its current, three
     times with short-channel effects. Fix: a 0.66 copy into a 1:3 PMOS mirror (about 13.4 uA mean).
-12. A three-stage version never switched: a PMOS pair's output cannot rise above its tail node.
+13. A three-stage version never switched: a PMOS pair's output cannot rise above its tail node.
     Fix: the class AB last stage was kept.
-13. Still open: the comparator takes 13.7 to 14.0 ns at ss_hot_lowrc (sizing run), more than the
+14. Still open: the comparator takes 13.7 to 14.0 ns at ss_hot_lowrc (sizing run), more than the
     architecture's whole 12 ns loop; see the pending list.
 
 ### Ladder, control, buffer (first cut by a helper; sizing runs)
-14. Ladder sized at ff_cold drew 2.80 uA at ss_hot_lowrc: rhigh is lowest at bcs and 125 C
+15. Ladder sized at ff_cold drew 2.80 uA at ss_hot_lowrc: rhigh is lowest at bcs and 125 C
     (0.596 of typical), not at ff_cold. Fix: Rtot 2.16 MOhm (2.33 uA there).
-15. vg took 9.2 us to settle within 1% with 2 pF from each tap to vss: the tap capacitors charge
+16. vg took 9.2 us to settle within 1% with 2 pF from each tap to vss: the tap capacitors charge
     through 540 kOhm segments. Fix: the capacitors form a divider in the resistors' ratios (tap75
     to the head node, tap25 to the foot node, 1 pF between them, vg 1 pF to each end), trimmed for
     the resistors' own capacitance: vg within 1% in 3 ns. The outer taps keep 2.4 pF and 2 pF of
     stiffness to a supply through less than 80 Ohm, which is what DR-3 asks of them.
-16. The settling timer ran 1.6 to 4.9 us and drew up to 41 pC a start: shoot-through in the
+17. The settling timer ran 1.6 to 4.9 us and drew up to 41 pC a start: shoot-through in the
     Schmitt trigger while its input creeps. Fix: every Schmitt device 0.3u/10u and the timer
     resistor 1.64 MOhm: 1.07 to 2.93 us.
 
