@@ -11,12 +11,15 @@ Derlo integrator loop phase margin
 * DC level: an integrator has no DC feedback, so a DC-only servo holds tri_i at each level: a
 * 1 GH inductor from tri_i and a level source to sum (a follower with a shift at DC, open above
 * a few Hz); the level source is moved by the residual twice and the level is checked within 5 mV
-* before each AC run, else the point prints no figure and the run is void.
+* before each AC run: the largest error over the points is a figure of its own, held to 5 mV by
+* the project's row loop_level, and pm_min_deg is not printed while any point is off its level
+* (the sign-off counts a void run as a crash, so a level off is a failing figure, not a void run).
 * Points: tri_i at 0.25, 0.5 and 0.75 VDD, each with ph low (drv low) and ph high (drv high).
 * Every op and ac is checked to have made a new plot (a failed analysis leaves the last plot
 * current, whose stale values would pass for a result), and a point whose margin is not measured
 * is an error: either voids the run.
-* Figure: pm_min_deg, the least phase margin; each point's margin and crossing are echoed.
+* Figures: pm_min_deg, the least phase margin, and level_err_mv, the largest level error; each
+* point's margin, crossing and level error are echoed.
 Xop vg sum opo ib ph phb enb vdd vss derlo_opamp
 Xrc drv sum tri_i tri rst vss derlo_rc
 Xld ph phb enb vg ref drv vdd vss derlo_ladder
@@ -47,6 +50,8 @@ Vlev nsv sum dc 0
 option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set pmleast = 1000
 set bad = 0
+set lvoff = 0
+set errmax = 0
 foreach phs 0 1
   if $phs = 0
     alter vph dc = 0
@@ -89,9 +94,12 @@ foreach phs 0 1
     end
     let err = abs(v(tri_i) - target)
     set errv = "$&err"
+    if err > $errmax
+      set errmax = "$&err"
+    end
     if err > 5m
-      echo ERROR: tri_i level $fr VDD not held: off by $&err V
-      set bad = 1
+      echo tri_i level $fr VDD not held: off by $&err V, no margin figure from this bench
+      set lvoff = 1
     end
     alter vi acmag = 1
     alter ii acmag = 0
@@ -139,7 +147,11 @@ foreach phs 0 1
   end
 end
 if $bad = 0
-  echo "pm_min_deg = $pmleast"
+  let errmv = $errmax*1000
+  echo "level_err_mv = $&errmv"
+  if $lvoff = 0
+    echo "pm_min_deg = $pmleast"
+  end
 end
 .endc
 .end

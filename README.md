@@ -82,7 +82,7 @@ sign-off run repeats them. Corners are those of the locked limits: tt (3.3 V, 27
 |---|---|---|---|---|---|---|---|
 | period_error | ±1.5 % | 0.85 | 1.09 | **2.09** | 0.40 | 0.83 | unmet at ss_hot_lowrc (pending) |
 | period_error_at_tt (project) | ±1.5 % at tt | 0.85 | – | – | – | – | met |
-| period_error_typical (stretch) | ±0.5 % at tt | **0.85** | – | – | – | – | unmet (pending) |
+| period_error_typical (stretch) | ±0.5 % at tt | **0.85** | – | – | – | – | missed; a stretch row gates nothing (on the pending list) |
 | duty | 49 to 51 % | 49.91 | 49.92 | 49.92 | 49.93 | 49.91 | met |
 | duty_mismatch, 30 samples | 49 to 51 % | 49.63 to 50.23 | – | – | – | – | met |
 | period_error_mismatch (project), 30 samples | ±1.5 % | – | – | **1.26 to 2.91** (29 of 30 outside) | – | – | unmet (pending) |
@@ -119,7 +119,7 @@ each design failure met so far, with cause and fix, is in doc/design-notes.md.
 | DR-4 switching ref between taps dumps charge into vg | antiphase dummy switches on phb | with-and-without-dummy runs in the design notes (period error at tt +0.85 % with, +1.25 % without); osc bench at every corner |
 | DR-5 a ladder power-down switch breaks the ratio | equal PMOS head and NMOS foot, 73 and 77 Ohm, each under 1e-4 of the 2.16 MOhm ladder | osc bench at every corner: duty 49.91 to 49.93 %, met; the period error as in the results |
 | DR-6 start defined only from a clean EN edge | derlo_ctl level-sensitive on EN and bias_ok | start bench at every corner (power-up with EN high, IBIAS 5 us late, EN pulse): first full period 8.0 to 28.1 us, met at every corner (startup rows in the results) |
-| DR-7 benches could report a state that isn't there | gain and loop hold each level with a DC-only servo and print no figure if it is off by more than 5 mV, or if any op or ac failed | gain and loop benches at every corner; planted faults servo_level_off and loop_level_off: on a patched copy at tt each bench gives no figure and its row is not measured (`signoff sim`); the sign-off run applies both |
+| DR-7 benches could report a state that isn't there | gain and loop hold each level with a DC-only servo; the largest level error is a figure held to 5 mV by the project's rows opamp_level and loop_level, and the main figure is not printed while a point is off its level; a failed op or ac voids the run | gain and loop benches at every corner (level rows in the results); planted faults servo_level_off and loop_level_off, applied by the sign-off run: on patched copies at tt the level rows read 20.0 mV and fail, and opamp_gain and phase_margin have no value (`signoff sim`) |
 | DR-8 the well-diode current counted the PSP junction alone, not the pnpMPA | not built | next issue (pending: fbb) |
 | DR-9 a load on TRI can destabilise the integrator | TRI behind 20 kOhm, comparator on tri_i; loop and osc benches load TRI with 2 pF plus 1 pF | loop bench, phase_margin at every corner: 71.4 to 76.9 deg, met |
 | DR-10 comparator hysteresis counted twice, costing delay | no positive feedback beyond alpha 0.5 cross-coupled loads, so no built-in hysteresis; the tap steering is the hysteresis | loop_delay bench times t_loop from the tap crossing at every corner (as DR-2); the comparator's own hysteresis is not measured by a bench yet |

@@ -83,27 +83,37 @@ corner's kit sections), which is not committed; every figure of the datasheet an
    Least margins after the fix: tt 74.6, ss_hot 76.9, ss_hot_lowrc 72.3, ss_cold 76.8 and ff_cold
    71.4 deg (`signoff sim signoff/derlo.toml loop --corner C`, schematic).
 
+10. **Planted servo faults not caught.** The benches first refused a point off its level with an
+   error line, which voided the run, so under the planted faults servo_level_off and
+   loop_level_off opamp_gain and phase_margin had no value. The sign-off's fault check counts a
+   void run as a crash and not as a catch (the clean-clone CI run: "no item of spec:opamp_gain
+   went from pass to fail"). Fix: the largest level error over the points is a figure of each
+   bench, level_err_mv, held to 5 mV by the project's rows opamp_level and loop_level; the main
+   figure is still not printed while a point is off its level. On patched copies at tt the
+   level rows read 20.0 mV and fail, and opamp_gain and phase_margin have no value; on this tree
+   they read 0.0069 and 0.0005 mV (`signoff sim signoff/derlo.toml gain|loop --corner tt`).
+
 ### Comparator and bias (first cut by a helper; sizing runs)
-10. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
+11. First comparator 19 to 24 ns at tt: cross-coupled loads of alpha 0.75 collapsed before the
    crossing and long mirrors loaded the nodes. Fix: alpha 0.5, shorter devices, a second gain stage.
-11. Rising and falling delays of 8 and 17 ns: -3 mV of systematic offset from the short mirrors'
+12. Rising and falling delays of 8 and 17 ns: -3 mV of systematic offset from the short mirrors'
     drain-voltage error. Fix: the sink device widened 1.25 times (offset -0.17 mV at ss_hot).
-12. 22 uA with the output high: the turn-round copied a whole branch at twice its current, three
+13. 22 uA with the output high: the turn-round copied a whole branch at twice its current, three
     times with short-channel effects. Fix: a 0.66 copy into a 1:3 PMOS mirror (about 13.4 uA mean).
-13. A three-stage version never switched: a PMOS pair's output cannot rise above its tail node.
+14. A three-stage version never switched: a PMOS pair's output cannot rise above its tail node.
     Fix: the class AB last stage was kept.
-14. Still open: the comparator takes 13.7 to 14.0 ns at ss_hot_lowrc (sizing run), more than the
+15. Still open: the comparator takes 13.7 to 14.0 ns at ss_hot_lowrc (sizing run), more than the
     architecture's whole 12 ns loop; see the pending list.
 
 ### Ladder, control, buffer (first cut by a helper; sizing runs)
-15. Ladder sized at ff_cold drew 2.80 uA at ss_hot_lowrc: rhigh is lowest at bcs and 125 C
+16. Ladder sized at ff_cold drew 2.80 uA at ss_hot_lowrc: rhigh is lowest at bcs and 125 C
     (0.596 of typical), not at ff_cold. Fix: Rtot 2.16 MOhm (2.33 uA there).
-16. vg took 9.2 us to settle within 1% with 2 pF from each tap to vss: the tap capacitors charge
+17. vg took 9.2 us to settle within 1% with 2 pF from each tap to vss: the tap capacitors charge
     through 540 kOhm segments. Fix: the capacitors form a divider in the resistors' ratios (tap75
     to the head node, tap25 to the foot node, 1 pF between them, vg 1 pF to each end), trimmed for
     the resistors' own capacitance: vg within 1% in 3 ns. The outer taps keep 2.4 pF and 2 pF of
     stiffness to a supply through less than 80 Ohm, which is what DR-3 asks of them.
-17. The settling timer ran 1.6 to 4.9 us and drew up to 41 pC a start: shoot-through in the
+18. The settling timer ran 1.6 to 4.9 us and drew up to 41 pC a start: shoot-through in the
     Schmitt trigger while its input creeps. Fix: every Schmitt device 0.3u/10u and the timer
     resistor 1.64 MOhm: 1.07 to 2.93 us.
 
