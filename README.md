@@ -70,11 +70,9 @@ what it uses and runs `make test`.
 
 ## Results
 
-The figures below are from one sign-off run (`signoff run signoff/derlo.toml`) of this design, on
-the schematic: no block is drawn yet, so the rows that the specification judges extracted are
-judged on the schematic here. The phase margins are from `signoff sim signoff/derlo.toml loop
---corner C` at each corner, after the loop bench's fix (design notes, "Benches", item 9); the
-sign-off run repeats them. Corners are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V,
+The figures below are from the sign-off run (`signoff run signoff/derlo.toml`) that `.ci/run`
+made on a clean clone of this tree, on the schematic: no block is drawn yet, so the rows that the
+specification judges extracted are judged on the schematic here. Corners are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V,
 125 C, high R and C), ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C), ff_cold
 (3.6 V, -40 C). A dash is a corner where the row is not judged.
 
@@ -93,6 +91,8 @@ sign-off run repeats them. Corners are those of the locked limits: tt (3.3 V, 27
 | opamp_gain (schematic) | ≥ 80 dB | 104.7 | 101.7 | 101.7 | 104.5 | 105.7 | met |
 | opamp_gain_typical (stretch) | ≥ 100 dB | 104.7 | – | – | – | – | met |
 | phase_margin (schematic) | ≥ 55 deg | 74.6 | 76.9 | 72.3 | 76.8 | 71.4 | met |
+| opamp_level (project, DR-7), gain bench, mV | ≤ 5 mV | 0.0069 | 0.0073 | 0.0073 | 0.0072 | 0.0079 | met |
+| loop_level (project, DR-7), loop bench, mV | ≤ 5 mV | 0.0005 | 0.0005 | 0.0007 | 0.0002 | 0.0005 | met |
 | ramp_error (project, DR-1) | ≤ 1.2 mV | **3.04** | **3.50** | **6.04** | **2.11** | **3.58** | unmet (pending) |
 | loop_delay (project), share of T | ≤ 1.0 % | 0.53 | 0.59 | **1.046** | 0.50 | 0.62 | unmet at ss_hot_lowrc (pending) |
 | t_loop, ns (information) | – | 13.3 | 16.2 | 14.1 | 20.3 | 12.3 | – |
