@@ -35,30 +35,19 @@ foreach fr 0.2 0.35 0.5 0.65 0.8
   let target = $fr*vddv
   let lv = target
   alter vlev dc = $&lv
-  set p0 = "$curplot"
-  op
-  strcmp same "$curplot" "$p0"
-  if $same = 0
-    echo ERROR: operating point failed at level $fr VDD
-    set bad = 1
-  end
-  let lv = lv - (v(out) - target)
-  alter vlev dc = $&lv
-  set p0 = "$curplot"
-  op
-  strcmp same "$curplot" "$p0"
-  if $same = 0
-    echo ERROR: operating point failed at level $fr VDD
-    set bad = 1
-  end
-  let lv = lv - (v(out) - target)
-  alter vlev dc = $&lv
-  set p0 = "$curplot"
-  op
-  strcmp same "$curplot" "$p0"
-  if $same = 0
-    echo ERROR: operating point failed at level $fr VDD
-    set bad = 1
+  * three operating points: the second and third after moving the level source by the residual
+  foreach it 1 2 3
+    if $it > 1
+      let lv = lv - (v(out) - target)
+      alter vlev dc = $&lv
+    end
+    set p0 = "$curplot"
+    op
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: operating point failed at level $fr VDD
+      set bad = 1
+    end
   end
   let err = abs(v(out) - target)
   set errv = "$&err"

@@ -67,30 +67,19 @@ foreach phs 0 1
     let target = $fr*vddv
     let sh = target - vddv/2
     alter vlev dc = $&sh
-    set p0 = "$curplot"
-    op
-    strcmp same "$curplot" "$p0"
-    if $same = 0
-      echo ERROR: operating point failed at ph=$phs level $fr VDD
-      set bad = 1
-    end
-    let sh = sh - (v(tri_i) - target)
-    alter vlev dc = $&sh
-    set p0 = "$curplot"
-    op
-    strcmp same "$curplot" "$p0"
-    if $same = 0
-      echo ERROR: operating point failed at ph=$phs level $fr VDD
-      set bad = 1
-    end
-    let sh = sh - (v(tri_i) - target)
-    alter vlev dc = $&sh
-    set p0 = "$curplot"
-    op
-    strcmp same "$curplot" "$p0"
-    if $same = 0
-      echo ERROR: operating point failed at ph=$phs level $fr VDD
-      set bad = 1
+    * three operating points: the second and third after moving the level source by the residual
+    foreach it 1 2 3
+      if $it > 1
+        let sh = sh - (v(tri_i) - target)
+        alter vlev dc = $&sh
+      end
+      set p0 = "$curplot"
+      op
+      strcmp same "$curplot" "$p0"
+      if $same = 0
+        echo ERROR: operating point failed at ph=$phs level $fr VDD
+        set bad = 1
+      end
     end
     let err = abs(v(tri_i) - target)
     set errv = "$&err"

@@ -22,24 +22,14 @@ Ctri tri 0 3p
 shell rm -f supply_3.0.txt supply_3.3.txt supply_3.6.txt
 set wr_singlescale
 set wr_vecnames
-* one run a supply, written out (a loop variable cannot end a file name before '.txt')
-alterparam vsup = 3.0
-reset
-save v(clk) v(en)
-tran 2n 70u 0 5n uic
-wrdata supply_3.0.txt v(clk) v(en)
-destroy all
-alterparam vsup = 3.3
-reset
-save v(clk) v(en)
-tran 2n 70u 0 5n uic
-wrdata supply_3.3.txt v(clk) v(en)
-destroy all
-alterparam vsup = 3.6
-reset
-save v(clk) v(en)
-tran 2n 70u 0 5n uic
-wrdata supply_3.6.txt v(clk) v(en)
-destroy all
+* one run a supply; {$v} ends the variable's name before '.txt'
+foreach v 3.0 3.3 3.6
+  alterparam vsup = $v
+  reset
+  save v(clk) v(en)
+  tran 2n 70u 0 5n uic
+  wrdata supply_{$v}.txt v(clk) v(en)
+  destroy all
+end
 .endc
 .end
