@@ -163,10 +163,24 @@ xrfn  vbfn vbfn y1 vss sg13_hv_nmos w=2u l=1u
 xpfn  vbfn ib vdd vdd derlo_pcell
 * output pair: four cells each, about 8 uA quiescent (four times the stack's 2 uA).
 * PMOS: ICT, drain-side halves in their own forward-biased well wop.
-xop1 out gp vdd wop derlo_pcell
-xop2 out gp vdd wop derlo_pcell
-xop3 out gp vdd wop derlo_pcell
-xop4 out gp vdd wop derlo_pcell
+* Written as halves, as the load is, so that each forward-biased source (mo1 to mo4) is a net of
+* this cell: the fbb bench reaches it by name on the schematic and on the extracted netlist.
+xop1_d1 out gp mo1 wop sg13_hv_pmos w=4u l=1u
+xop1_d2 out gp mo1 wop sg13_hv_pmos w=4u l=1u
+xop1_s1 mo1 gp ko1 vdd sg13_hv_pmos w=4u l=1u
+xop1_s2 ko1 gp vdd vdd sg13_hv_pmos w=4u l=1u
+xop2_d1 out gp mo2 wop sg13_hv_pmos w=4u l=1u
+xop2_d2 out gp mo2 wop sg13_hv_pmos w=4u l=1u
+xop2_s1 mo2 gp ko2 vdd sg13_hv_pmos w=4u l=1u
+xop2_s2 ko2 gp vdd vdd sg13_hv_pmos w=4u l=1u
+xop3_d1 out gp mo3 wop sg13_hv_pmos w=4u l=1u
+xop3_d2 out gp mo3 wop sg13_hv_pmos w=4u l=1u
+xop3_s1 mo3 gp ko3 vdd sg13_hv_pmos w=4u l=1u
+xop3_s2 ko3 gp vdd vdd sg13_hv_pmos w=4u l=1u
+xop4_d1 out gp mo4 wop sg13_hv_pmos w=4u l=1u
+xop4_d2 out gp mo4 wop sg13_hv_pmos w=4u l=1u
+xop4_s1 mo4 gp ko4 vdd sg13_hv_pmos w=4u l=1u
+xop4_s2 ko4 gp vdd vdd sg13_hv_pmos w=4u l=1u
 xfo  wop gp gp wop sg13_hv_pmos w=0.4u l=8u
 xon1 out gn vss derlo_ncell
 xon2 out gn vss derlo_ncell
