@@ -1,15 +1,27 @@
-# Derlo: the two commands that the README gives.
-#   make sim   the oscillator at typical: period, duty, current (one bench, one corner)
-#   make test  the extractor's known-answer tests, then the whole sign-off (minutes)
-.PHONY: sim test pytest signoff
+# Derlo
+PYTHON ?= python3
+SIM_OUT = build/signoff/derlo.sim.osc
 
-sim:
-	signoff sim signoff/derlo.toml osc --corner tt --samples 0
+.PHONY: setup sim test pytest signoff
+
+# install the extractor's packages where they are missing
+setup:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy pytest
+
+# run the oscillator at typical
+# signoff sim exits non-zero for a missed row as well as for a failed run: a missed row is
+# printed and the target still passes, and only a row left without a value fails it.
+sim: setup
+	-signoff sim signoff/derlo.toml osc --corner tt --samples 0 --out $(SIM_OUT)
+	@awk -F, 'NR > 1 && $$3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { bad = 1 } \
+	  END { if (NR < 2 || bad) { print "sim: a row has no value, so a simulation failed"; exit 1 } }' \
+	  $(SIM_OUT)/spec/values.csv
 
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q -p no:cacheprovider tests
+pytest: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: setup
 	signoff run signoff/derlo.toml

@@ -32,4 +32,22 @@ Xkc k en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 * --- output inverter
 Xbn bias_ok k vss vss sg13_hv_nmos w=0.5u l=0.45u
 Xbp bias_ok k vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* wire loads: 0.1 fF per um, at least 1 fF
+* outputs: ib_opa 150 um to the op-amp, ib_cmp 100 um to the comparator, bias_ok 50 um to ctl
+Cw_ib_opa ib_opa vss 15f
+Cw_ib_cmp ib_cmp vss 10f
+Cw_bias_ok bias_ok vss 5f
+* the pin's own net inside the block: 50 um
+Cw_ibias ibias vss 5f
+* local nets: under 10 um each
+Cw_ma1 ma1 vss 1f
+Cw_ma2 ma2 vss 1f
+Cw_mo1 mo1 vss 1f
+Cw_mo2 mo2 vss 1f
+Cw_mk mk vss 1f
+Cw_k k vss 1f
+Cw_kp1 kp1 vss 1f
+Cw_kp2 kp2 vss 1f
+Cw_kp3 kp3 vss 1f
 .ends

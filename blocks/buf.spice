@@ -15,4 +15,11 @@ Xp2 xb en  vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 * own gate and junction charge adds to the 0.33 uA that 1 pF at 100 kHz already costs
 Xp3 clk xb vdd vdd sg13_hv_pmos w=6u l=0.4u
 Xn3 clk xb vss vss sg13_hv_nmos w=2u l=0.45u
+
+* wire loads: 0.1 fF per um, at least 1 fF
+Cw_en en vss 1f
+Cw_xb xb vss 2f
+Cw_xm xm vss 1f
+* clk: 50 um to the pin
+Cw_clk clk vss 5f
 .ends derlo_buf

@@ -73,4 +73,30 @@ Xn9 phb ph vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- cmp keeper: while en or bias_ok is low the comparator has no bias and cmp would float into
 * the NAND: a weak nmos (0.3u/2u, a few uA at most) holds it at vss. Off while running.
 Xkc cmp okb vss vss sg13_hv_nmos w=0.3u l=2u
+
+* wire loads: 0.1 fF per um, at least 1 fF
+* enb runs to every block (300 um), rst to the reset switch (150 um)
+Cw_enb enb vss 30f
+Cw_rst rst vss 15f
+* ph to the ladder, the buffer and the op-amp (200 um); phb to the ladder and the op-amp (150 um)
+Cw_ph ph vss 20f
+Cw_phb phb vss 15f
+* local nets: 10 to 20 um each
+Cw_okb okb vss 2f
+Cw_n1m n1m vss 1f
+Cw_tsrc tsrc vss 1f
+Cw_ta ta vss 1f
+Cw_tb tb vss 1f
+Cw_tcc tcc vss 1f
+Cw_tc tc vss 2f
+Cw_sp sp vss 1f
+Cw_so so vss 1f
+Cw_sn sn vss 1f
+Cw_done done vss 1f
+Cw_ok ok vss 1f
+Cw_runb runb vss 1f
+Cw_n4m n4m vss 1f
+Cw_run run vss 2f
+Cw_phn phn vss 2f
+Cw_n7m n7m vss 1f
 .ends derlo_ctl

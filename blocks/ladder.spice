@@ -47,7 +47,7 @@ XR4d r4c  bot  vss rhigh w=1u l=91.2u
 * vg within 1% in 3 ns, within 0.1% in 1.2-6.0 us (sizing runs); with the plan's caps to vss
 * it took 9.2 us to reach 1% at tt (sizing run).
 * Bottom plates (MINUS, which carry the unmodelled substrate parasitic) on the low-impedance end.
-Xc75 tap75 top cap_cmim w=39.95u l=39.95u
+Xc75 tap75 top cap_cmim w=40.25u l=40.25u
 Xc25 tap25 bot cap_cmim w=36.46u l=36.46u
 * 1 pF as two 0.5 pF halves, one bottom plate on each tap, so the parasitic stays symmetric
 Xcxa tap75 tap25 cap_cmim w=18.2u l=18.2u
@@ -55,12 +55,13 @@ Xcxb tap25 tap75 cap_cmim w=18.2u l=18.2u
 * vg capacitor: 2 pF to AC ground (1 pF to each end, compensated), about 10x a large input
 * pair's Cgs; with 540 kOhm behind vg (1.08 MOhm to each end) its pole is at 0.15 MHz, far
 * below the op-amp's GBW, and the op-amp's input sees 2 pF, not a resistive tap (second review, case 2)
-Xcvt vg top cap_cmim w=26.43u l=26.43u
+Xcvt vg top cap_cmim w=26.62u l=26.62u
 Xcvb vg bot cap_cmim w=25.78u l=25.78u
 * trim for the fixed loads to vss (rhigh to its bn 13 fF a unit, 52 fF a node; ref or dummy
-* 70 fF plus switch junctions on each outer tap, 130 fF): a node at k*VDD with Cg to vss needs
-* Cg*k/(1-k) more towards the top: tap75 +0.4 pF (Xc75 2.4 pF), vg +52 fF (Xcvt), tap25 +44 fF
-Xc25t tap25 top cap_cmim w=5.36u l=5.36u
+* 70 fF plus switch junctions on each outer tap, 130 fF; the wire loads below, 10 fF on each tap and
+* 15 fF on vg): a node at k*VDD with Cg to vss needs Cg*k/(1-k) more towards the top: tap75 +0.43 pF
+* (Xc75 2.43 pF), vg +67 fF (Xcvt), tap25 +46 fF
+Xc25t tap25 top cap_cmim w=5.56u l=5.56u
 
 * ---- break-before-make for the tap switches: cross-coupled NOR pair; each side waits for the
 * other's NMOS gate to be low (its PMOS gate went high one inverter earlier). Minimum devices.
@@ -107,4 +108,43 @@ Xdp2 x  en  vdd vdd sg13_hv_pmos w=1u l=0.4u
 * pmos 70u (110 Ohm), fingers of 10u
 Xdrp drv x vdd vdd sg13_hv_pmos w=70u l=0.4u ng=7
 Xdrn drv x vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+
+* wire loads: 0.1 fF per um, at least 1 fF
+* head and foot nodes: 150 um and 120 um along the ladder and its capacitors
+Cw_top top vss 15f
+Cw_bot bot vss 12f
+* unit-to-unit joints: under 10 um each
+Cw_r1a r1a vss 1f
+Cw_r1b r1b vss 1f
+Cw_r1c r1c vss 1f
+Cw_r2a r2a vss 1f
+Cw_r2b r2b vss 1f
+Cw_r2c r2c vss 1f
+Cw_r3a r3a vss 1f
+Cw_r3b r3b vss 1f
+Cw_r3c r3c vss 1f
+Cw_r4a r4a vss 1f
+Cw_r4b r4b vss 1f
+Cw_r4c r4c vss 1f
+* taps: 100 um to the switches and capacitors; vg 150 um on to the op-amp's input
+Cw_tap75 tap75 vss 10f
+Cw_tap25 tap25 vss 10f
+Cw_vg vg vss 15f
+* ref: 100 um to the comparator; the dummy stays beside the switches (20 um)
+Cw_ref ref vss 10f
+Cw_dum dum vss 2f
+* switch logic: 20 um each
+Cw_n75i n75i vss 2f
+Cw_n75 n75 vss 2f
+Cw_g75p g75p vss 2f
+Cw_g75n g75n vss 2f
+Cw_n25i n25i vss 2f
+Cw_n25 n25 vss 2f
+Cw_g25p g25p vss 2f
+Cw_g25n g25n vss 2f
+* drive: en 40 um, the NAND 20 um, drv 100 um to R
+Cw_en en vss 4f
+Cw_x x vss 2f
+Cw_xm xm vss 1f
+Cw_drv drv vss 10f
 .ends derlo_ladder

@@ -1,33 +1,54 @@
-* derlo_rc: integrating R and C, reset switch across C, 20 kOhm to the TRI pin [DR-9]
-* Ports: drv (from the ladder's drive), sum (op-amp -), tri_i (op-amp output, comparator +),
-* tri (pin), rst (from ctl, high = C shorted), vss.
-* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
+* Derlo integrating R and C
 .subckt derlo_rc drv sum tri_i tri rst vss
 
-* ---- R = 500 kOhm typ: 4 equal units of rhigh w=1u l=84.45u (125 kOhm each; 338 drawn squares,
-* 352 effective with weff = w - 0.04u). Why w = 1 um: the etch bias (0.04 um) and its spread
-* move R half as much as at 0.5 um; the same width as the ladder units, so rhigh tracks in both;
-* the distributed capacitance to the substrate stays about 50 fF (its delay R*Cp/6 = 4 ns a
-* half period, 0.08%); 338 um^2 keeps 1/f noise low. Units written one by one; bn on vss.
+* input resistor, 500 kOhm typical
+* Four rhigh units of 125 kOhm, each 1u x 84.45u (352 effective squares). At 1 um wide the etch
+* bias moves R half as much as at 0.5 um, the ladder units have the same width so the two track,
+* and the distributed capacitance (about 50 fF) delays the current by 4 ns a half period.
 XRa drv ra  vss rhigh w=1u l=84.45u
 XRb ra  rb  vss rhigh w=1u l=84.45u
 XRc rb  rc  vss rhigh w=1u l=84.45u
 XRd rc  sum vss rhigh w=1u l=84.45u
 
-* ---- C = 10 pF: 4 equal cap_cmim of 40.78 um square (2.5 pF each; the kit allows 8 pF a
-* device), top plate (PLUS) on sum, bottom plate (MINUS, with the substrate parasitic) on
-* tri_i, which the op-amp drives
-XCa sum tri_i cap_cmim w=40.78u l=40.78u
-XCb sum tri_i cap_cmim w=40.78u l=40.78u
-XCc sum tri_i cap_cmim w=40.78u l=40.78u
-XCd sum tri_i cap_cmim w=40.78u l=40.78u
+* integrating capacitor, 10 pF
+* Four 2.5 pF cap_cmim of 40.78 um square (the kit allows 8 pF a device). The top plate is on sum;
+* the bottom plate, with the substrate parasitic, is driven through Rz.
+XCa sum bot cap_cmim w=40.78u l=40.78u
+XCb sum bot cap_cmim w=40.78u l=40.78u
+XCc sum bot cap_cmim w=40.78u l=40.78u
+XCd sum bot cap_cmim w=40.78u l=40.78u
 
-* ---- reset switch: NMOS, gate rst. Worst case the source sits at vg = VDD/2 (Vgs 1.5 V with
-* 1.5 V of body bias at 3.0 V): 16u gives Ron about 1.6 kOhm at ss_hot, so 10 pF falls from
-* 1.5 V to 15 mV in 73 ns at worst (limit 300 ns). Off leakage about 1 pA at 125 C.
-* L = 0.45u (minimum) keeps its channel charge (about 30 fC) small: < 3 mV on C at release.
+* delay compensation
+* Rz steps tri_i ahead of the capacitor by I*Rz while C charges, so tri_i meets each threshold
+* Rz*C early and the period loses 4*Rz*C against the loop's fixed delay at each turn. One fixed
+* value at every corner: rsil, whose +3100 ppm/K follows a loop delay that grows with temperature.
+* Four units of 0.5u x 46.2u (92 squares each, about 0.65 kOhm at 27 C; Rz about 2.6 kOhm,
+* Rz*C about 26 ns typical).
+XZa bot za  vss rsil w=0.5u l=46.2u
+XZb za  zb  vss rsil w=0.5u l=46.2u
+XZc zb  zc  vss rsil w=0.5u l=46.2u
+XZd zc  tri_i vss rsil w=0.5u l=46.2u
+
+* reset switch across C and Rz
+* Ron about 1.6 kOhm at ss_hot with the source at VDD/2 (16u); with Rz the 10 pF empties with a
+* time constant under 60 ns at the slowest corner. Minimum length keeps its channel charge (about
+* 30 fC, under 3 mV on C) small at release. Off leakage about 1 pA at 125 C.
 XSW sum rst tri_i vss sg13_hv_nmos w=16u l=0.45u ng=2
 
-* ---- 20 kOhm rppd to the pin [DR-9] (260 Ohm/sq, 77 squares)
+* test pin resistor, 20 kOhm rppd (77 squares)
 XRt tri_i tri vss rppd w=1u l=77.8u
+
+* wire loads: 0.1 fF per um, at least 1 fF
+Cw_ra  ra  vss 1f
+Cw_rb  rb  vss 1f
+Cw_rc  rc  vss 1f
+* sum: 100 um from the resistor bank over the capacitors to the op-amp's input
+Cw_sum sum vss 10f
+* tri_i: 150 um from the op-amp's output to Rz, the reset switch, the comparator and the pin resistor
+Cw_tri tri_i vss 15f
+* bot: 60 um along the capacitor bank
+Cw_bot bot vss 6f
+Cw_za  za  vss 1f
+Cw_zb  zb  vss 1f
+Cw_zc  zc  vss 1f
 .ends derlo_rc

@@ -102,16 +102,28 @@ def test_period_error(tmp_path, period, error_pct):
     assert ox.osc_figures(tmp_path)["period_error_pct"] == pytest.approx(error_pct, abs=1e-6)
 
 
-def test_idd_and_eps(tmp_path):
+def test_idd(tmp_path):
     t, clk, en = make_clock()
     phase = 2 * np.pi * t / PERIOD
     idd = 120e-6 + 30e-6 * np.sin(phase + 0.7)
-    vg = VDD / 2 + 0.5 * np.sin(phase)
-    summing = vg + 3e-3 * np.sin(phase)
-    write_osc(tmp_path, t, clk, en, summing, vg, idd)
+    write_osc(tmp_path, t, clk, en, idd=idd)
+    assert ox.osc_figures(tmp_path)["idd_ua"] == pytest.approx(120.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("high_mv, low_mv, eps, offset", [
+    (2.0, -4.0, 3.0, -1.0),     # sum above vg while CLK is high, below while low
+    (4.0, -2.0, 3.0, 1.0),      # the same error with the offset of the other sign
+    (-4.0, 2.0, -3.0, -1.0),    # a slewing error of the wrong sign stays negative
+    (5.0, 5.0, 0.0, 5.0),       # a pure offset is no slewing error
+])
+def test_eps_and_offset(tmp_path, high_mv, low_mv, eps, offset):
+    t, clk, en = make_clock(tr=1e-9, dense=0.2e-9)
+    vg = VDD / 2 + 0.4 * np.sin(2 * np.pi * t / PERIOD)
+    summing = vg + np.where(clk > VDD / 2, high_mv, low_mv) * 1e-3
+    write_osc(tmp_path, t, clk, en, summing, vg)
     f = ox.osc_figures(tmp_path)
-    assert f["idd_ua"] == pytest.approx(120.0, rel=1e-4)
-    assert f["eps_mv"] == pytest.approx(3.0 * 2 / np.pi, rel=1e-3)   # mean of |3 mV sin|
+    assert f["eps_mv"] == pytest.approx(eps, abs=2e-3)
+    assert f["sum_offset_mv"] == pytest.approx(offset, abs=2e-3)
 
 
 def test_span_mean_is_exact_for_a_ramp():
@@ -159,7 +171,7 @@ def test_command_line_osc(tmp_path):
         assert result.returncode == 0, result.stderr
         f = parse_figures(result.stdout)
         assert list(f) == ["period_us", "period_error_pct", "duty_pct", "first_period_us",
-                           "idd_ua", "eps_mv"]
+                           "idd_ua", "eps_mv", "sum_offset_mv"]
         assert f["period_us"] == pytest.approx(10.05, abs=1e-4)
         assert f["period_error_pct"] == pytest.approx(0.5, abs=1e-4)
         assert f["idd_ua"] == pytest.approx(100.0, abs=1e-4)

@@ -18,7 +18,11 @@ Definitions:
   settled       the whole rise-to-rise periods from the second rise after EN on;
                 at least two are needed. period is their mean; duty is the mean
                 high time (rise to the next fall) over the mean period.
-  idd, eps      trapezoidal means of idd and |sum - vg| over the settled span.
+  idd           trapezoidal mean of idd over the settled span.
+  eps, offset   means of sum - vg over the settled span's CLK-high time (the triangle
+                falls) and over its CLK-low time (it rises): eps is half the first less
+                the second, the op-amp's input error while slewing; offset is half their
+                sum, the part common to both ramps, so an offset is never booked as eps.
   period error  100*(period/(4*k*R*C) - 1), k = 0.5.
 """
 import math
@@ -141,12 +145,23 @@ def settled_periods(path, t, clk, en, vdd):
             "high": falls[j] - starts}
 
 
-def span_mean(t, y, t0, t1):
-    """Trapezoidal mean of y over [t0, t1], y interpolated at both ends."""
+def span_integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], y interpolated at both ends."""
     inside = (t > t0) & (t < t1)
     ts = np.concatenate(([t0], t[inside], [t1]))
     ys = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return trapezoid(ys, ts) / (t1 - t0)
+    return trapezoid(ys, ts)
+
+
+def span_mean(t, y, t0, t1):
+    """Trapezoidal mean of y over [t0, t1]."""
+    return span_integral(t, y, t0, t1) / (t1 - t0)
+
+
+def spans_mean(t, y, spans):
+    """Mean of y over the union of the (t0, t1) spans."""
+    total = sum(t1 - t0 for t0, t1 in spans)
+    return sum(span_integral(t, y, t0, t1) for t0, t1 in spans) / total
 
 
 def osc_figures(directory):
@@ -156,13 +171,18 @@ def osc_figures(directory):
     s = settled_periods(wave_path, w["time"], w["clk"], w["en"], ideal["vdd_v"])
     period = np.mean(s["ends"] - s["starts"])
     t0, t1 = s["starts"][0], s["ends"][-1]
+    falls = s["starts"] + s["high"]
+    error = w["sum"] - w["vg"]
+    falling = spans_mean(w["time"], error, list(zip(s["starts"], falls)))
+    rising = spans_mean(w["time"], error, list(zip(falls, s["ends"])))
     return {
         "period_us": period * 1e6,
         "period_error_pct": 100 * (period / (4 * K * ideal["r_ohm"] * ideal["c_f"]) - 1),
         "duty_pct": 100 * np.mean(s["high"]) / period,
         "first_period_us": (s["first_end"] - s["t_en"]) * 1e6,
         "idd_ua": span_mean(w["time"], w["idd"], t0, t1) * 1e6,
-        "eps_mv": span_mean(w["time"], np.abs(w["sum"] - w["vg"]), t0, t1) * 1e3,
+        "eps_mv": (falling - rising) / 2 * 1e3,
+        "sum_offset_mv": (falling + rising) / 2 * 1e3,
     }
 
 
