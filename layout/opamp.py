@@ -107,8 +107,8 @@ def with_taps(well, units):
     return out + [tap]
 
 
-# place the rows' units in x; record each terminal's drop (x, bottom y offset, net)
-placed = []  # per row: list of (cell, x, height, [(x, ybottom, net, is_gate, gate box)]), group boxes
+# place the rows' units in x; record each terminal's drop
+placed = []  # per row: items (cell, x, height, drops (x, y from the row's foot, net, gate poly's x span or None)), groups
 for row in ROWS:
     x, items, groups = 0.0, [], []
     for well, units in row:
@@ -181,7 +181,7 @@ for items, groups in placed:
             ty = base + track[net] * PITCH
             box("Metal1", dx - DROP / 2, y + dy, dx + DROP / 2, ty + 0.145)
             via("Via1", dx, ty, "Metal1", "Metal2")
-            if gate:  # the gate's poly carried up past the channel's end to a contact
+            if gate:  # the gate's poly carried up past the diffusion to a contact
                 box("GatPoly", gate[0], y + h, gate[1], y + h + 0.37)
                 box("Cont", dx - 0.08, y + h + 0.14, dx + 0.08, y + h + 0.30)
     for well, x1, x2 in groups:
