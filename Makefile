@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIM_OUT = build/signoff/derlo.sim.osc
 
-.PHONY: setup sim test pytest signoff
+.PHONY: setup sim test pytest layout signoff
 
 # install the extractor's packages where they are missing
 setup:
@@ -20,8 +20,13 @@ sim: setup
 
 test: pytest signoff
 
+# draw the op-amp: build/layout/derlo_opamp.gds
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp.py
+
 pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/opamp.toml
 	signoff run signoff/derlo.toml
