@@ -1,7 +1,7 @@
 Derlo loop delay: from the tap crossing to drv at mid-swing
 * The oscillator's loop with an ideal integrator, so that only the delay is seen: the real
 * comparator, control and ladder (taps, their 2 pF, the steering switches and the drive), R and
-* C in a real derlo_rc whose summing node an ideal amplifier (gain 1e6) holds at the ladder's vg.
+* C in a real derlo_rc whose summing node an ideal amplifier (gain 1e6, 1.6 GHz) holds at the ladder's vg.
 * So the triangle has the corner's own slope, ref comes through the tap's own resistance and
 * capacitance (the design review's DR-3), and drv carries R (DR-2). Bias currents are ideal
 * 2 uA sinks, bias_ok is tied high; EN rises at 1 us and ctl releases after its settling time.
@@ -20,7 +20,13 @@ Xctl en bok cmp enb ph phb rst vdd vss derlo_ctl
 Xcmp tri_i ref cmp ibc enb vdd vss derlo_comp
 Xlad ph phb enb vg ref drv vdd vss derlo_ladder
 Xrc drv sum tri_i tri rst vss derlo_rc
-Eop tri_i 0 vg sum 1e6
+* ideal amplifier: 0.1 S into 10 pF and 10 MOhm
+* A gain with no pole of its own oscillates against Rz and the capacitor's bottom-plate wire
+* (a pole near 10 GHz) and stops the run at the first edge, so its bandwidth is held at 1.6 GHz,
+* still a thousand times the real op-amp's.
+Gop 0 tri_i vg sum 0.1
+Cop tri_i 0 10p
+Rop tri_i 0 10meg
 Ctri tri 0 3p
 Ibc ibc vss 2u
 * VDD ramps up in 200 ns from an all-zero start (uic): the disabled blocks have no operating
@@ -31,10 +37,15 @@ Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Bbok bok 0 v = v(vdd)
 .csparam vddv={vdd}
 .control
-save v(tri_i) v(ref) v(xlad.tap75) v(xlad.tap25) v(cmp) v(drv) v(ph)
+save v(tri_i) v(ref) v(xlad.tap75) v(xlad.tap25) v(cmp) v(drv) v(ph) v(rst)
 tran 1n 25u 0 1n uic
-meas tran ta when v(tri_i)=0.55*vddv rise=1 td=1.1u
-meas tran tb when v(tri_i)=0.7*vddv rise=1 td=1.1u
+* skip the release
+* The reset switch's channel charge kicks sum when rst falls, and the ideal amplifier answers
+* with a ring of about 1 ns that crosses 0.55 VDD, so the slope is sought from 50 ns after it.
+meas tran trel when v(rst)=0.5*vddv fall=1 td=1.1u
+let tslope = trel + 50n
+meas tran ta when v(tri_i)=0.55*vddv rise=1 td=$&tslope
+meas tran tb when v(tri_i)=0.7*vddv rise=1 td=$&tslope
 meas tran tmu when v(cmp)=0.5*vddv rise=1 td=1.1u
 meas tran tdu when v(drv)=0.5*vddv rise=1 td=1.1u
 * the falling half is sought from 100 ns after drv rose, well after the rising decision
