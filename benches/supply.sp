@@ -1,33 +1,56 @@
 Derlo period against the supply
-* derlo_osc at VDD = 3.0, 3.3 and 3.6 V at this corner's process and temperature (the row is
-* taken at tt, 27 C). Each point starts from EN low (EN rises at 1 us) and writes its own file,
-* supply_<vdd>.txt, after the files of earlier runs are removed, so that no point can report
-* another's period (the design review's DR-7). The post script tools/osc_extract.py takes the
-* settled period of each and prints period_change_pct = 100*(Tmax - Tmin)/T(3.3 V).
-* 70 us covers EN, settling, the first full period and two more at the slowest corner (16 us).
+* derlo_osc at VDD = 3.0, 3.3 and 3.6 V at this corner's process and temperature. Each point starts
+* from EN low (EN rises at 1 us) and writes its own file, supply_<vdd>.txt, after the files of
+* earlier runs are removed, so that no point can report another's period (DR-7). The post script
+* tools/osc_extract.py prints period_change_pct = 100*(Tmax - Tmin)/T(3.3 V).
 .include blocks/osc.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-* VDD ramps up in 200 ns from an all-zero start (uic), to the point's supply vsup, as in the osc
-* bench (Derlo design notes, "Benches")
+
+* supply and pins
+* Start from all zero with VDD ramping to the point's supply vsup, as in the osc bench.
 .param vsup={vdd}
 Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
 Iibias vdd ibias 4u
-* the IBIAS pin carries 1 pF of pad, as TRI does
 Cibias ibias 0 1p
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Cclk clk 0 1p
 Ctri tri 0 3p
+
+* the corner's R and C, from bare copies of derlo_rc's units, for the run's length
+XRa 0  ra rc0 rhigh w=1u l=84.45u
+XRb ra rb rc0 rhigh w=1u l=84.45u
+XRc rb rc rc0 rhigh w=1u l=84.45u
+XRd rc s1 rc0 rhigh w=1u l=84.45u
+Vrc0 rc0 0 0
+Vs1 s1 0 1.65
+XCa s3 t3 cap_cmim w=40.78u l=40.78u
+XCb s3 t3 cap_cmim w=40.78u l=40.78u
+XCc s3 t3 cap_cmim w=40.78u l=40.78u
+XCd s3 t3 cap_cmim w=40.78u l=40.78u
+Vs3 s3 0 1.65
+Vt3 t3 0 pwl(0 0.825 0.4u 0.825 0.9u 2.475)
+
 .control
 shell rm -f supply_3.0.txt supply_3.3.txt supply_3.6.txt
+
+* measure T = 2RC first
+save i(vs1) i(vs3)
+tran 2n 1u 0 5n uic
+meas tran i1 avg i(vs1) from=0.5u to=0.9u
+meas tran i3 avg i(vs3) from=0.5u to=0.85u
+let tper = 2*(1.65/abs(i1))*(abs(i3)/(1.65/0.5u))
+
+* run each supply to its fourth CLK rise with half a period spare, as the osc bench does
+let tstop = 1u + 4.25*tper
+set tstopv = "$&tstop"
 set wr_singlescale
 set wr_vecnames
-* one run a supply; {$v} ends the variable's name before '.txt'
 foreach v 3.0 3.3 3.6
   alterparam vsup = $v
   reset
   save v(clk) v(en)
-  tran 2n 70u 0 5n uic
+  tran 2n $tstopv 0 5n uic
   wrdata supply_{$v}.txt v(clk) v(en)
   destroy all
 end
