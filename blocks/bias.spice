@@ -1,26 +1,23 @@
-* derlo_bias: IBIAS mirror bank with enable and bias_ok, sg13_hv only.
-* IBIAS (4 uA into the pin) runs an NMOS self-cascode (composite) diode; each output
-* sink is one composite unit against the input's two (2 uA each). A composite unit is a
-* long bottom device (triode) under a shorter top device (saturated) on one gate: it acts
-* as a cascode without a cascode bias branch, so the 8 uA budget is 4 in + 2 + 2 out.
-* bias_ok: a small composite copy of IBIAS sinks from k against a pull-up of long PMOS
-* devices whose gates sit on the pin (0.12-0.69 uA while IBIAS flows; the IBIAS level
-* where it trips is not yet measured); with no IBIAS the input diode pulls the pin to vss, the copy
-* is off and the pull-up holds k high. EN low: gate line to vss, k to vdd, bias_ok low.
+* Derlo bias bank
 .subckt derlo_bias ibias en enb ib_opa ib_cmp bias_ok vdd vss
-* --- input composite diode, two units in parallel (4 uA, pin near 1 V)
+* input composite diode, two units (4 uA, pin near 1 V)
+* Each unit is a long bottom device in triode under a saturated top device on one gate: it acts
+* as a cascode without a cascode bias branch, so the bank draws 4 uA in and 2 + 2 uA out.
 Xia1 ibias ibias ma1 vss sg13_hv_nmos w=1u l=1u
 Xib1 ma1 ibias vss vss sg13_hv_nmos w=1u l=8u
 Xia2 ibias ibias ma2 vss sg13_hv_nmos w=1u l=1u
 Xib2 ma2 ibias vss vss sg13_hv_nmos w=1u l=8u
-* --- output sinks: one unit each (2 uA), top 1/1 saturates at about 0.3 V out
+* output sinks: one unit each (2 uA), top 1/1 saturates at about 0.3 V out
 Xoa1 ib_opa ibias mo1 vss sg13_hv_nmos w=1u l=1u
 Xob1 mo1 ibias vss vss sg13_hv_nmos w=1u l=8u
 Xoa2 ib_cmp ibias mo2 vss sg13_hv_nmos w=1u l=1u
 Xob2 mo2 ibias vss vss sg13_hv_nmos w=1u l=8u
-* --- enable clamp: EN low pulls the gate line (the pin) to vss
+* enable clamp: EN low pulls the gate line (the pin) to vss
 Xcl ibias enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-* --- bias_ok: copy (half a unit's width, longer) against the pull-up stack
+* bias_ok: a copy of IBIAS against a pull-up stack
+* The half-width copy sinks from k against long PMOS pull-ups gated by the pin (0.12 to 0.69 uA
+* while IBIAS flows). With no IBIAS the input diode pulls the pin to vss, the copy is off and the
+* pull-up holds k high, so bias_ok stays low. The IBIAS level where it trips is not measured.
 Xka k ibias mk vss sg13_hv_nmos w=0.5u l=2u
 Xkb mk ibias vss vss sg13_hv_nmos w=0.5u l=10u
 Xke kp1 enb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
@@ -29,7 +26,7 @@ Xku2 kp3 ibias kp2 vdd sg13_hv_pmos w=0.3u l=10u
 Xku3 k ibias kp3 vdd sg13_hv_pmos w=0.3u l=10u
 * EN low holds k at vdd (no floating node, bias_ok low)
 Xkc k en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-* --- output inverter
+* output inverter
 Xbn bias_ok k vss vss sg13_hv_nmos w=0.5u l=0.45u
 Xbp bias_ok k vdd vdd sg13_hv_pmos w=1u l=0.4u
 

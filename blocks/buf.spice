@@ -1,6 +1,4 @@
-* derlo_buf: CLK output buffer, clk = ph AND NOT enb, full swing into 1 pF
-* Ports: ph (from ctl), enb (power-down, high = off: clk low), clk (pin), vdd, vss.
-* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
+* Derlo clock buffer
 .subckt derlo_buf ph enb clk vdd vss
 * local en = not enb (static, not timed; minimum devices)
 Xpe en enb vdd vdd sg13_hv_pmos w=0.6u l=0.4u

@@ -1,9 +1,4 @@
-* derlo_ctl: level-sensitive enable, settling timer, reset and ph gating [DR-6]
-* Ports: en (pin EN), bias_ok (from derlo_bias), cmp (comparator), enb (power-down of bias,
-* op-amp, comparator, ladder, buffer), ph, phb (to ladder, op-amp, buffer), rst (to derlo_rc),
-* vdd, vss. sg13_hv transistors only; no latch anywhere: every output is a function of the
-* present inputs and of the timer capacitor, which is emptied at once whenever en or bias_ok is low.
-* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
+* Derlo enable and start control
 .subckt derlo_ctl en bias_ok cmp enb ph phb rst vdd vss
 
 * ---- enb = not en: drives all the power-down inputs (a few hundred fF): 2u/5u
@@ -11,6 +6,8 @@ Xp0 enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 
 * ---- okb = NAND(en, bias_ok): low only while both are high
+* No latch anywhere: every output follows the present inputs and the timer capacitor, which is
+* emptied at once whenever en or bias_ok is low, so every start is decided by level (DR-6).
 Xp1a okb en      vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xp1b okb bias_ok vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xn1a okb en      n1m vss sg13_hv_nmos w=1u l=0.45u

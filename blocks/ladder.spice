@@ -1,7 +1,4 @@
-* derlo_ladder: threshold ladder, tap steering (break-before-make, antiphase dummy) and drive
-* Ports: ph phb (from ctl), enb (power-down, high = off), vg (centre tap, op-amp +), ref (to the
-* comparator's inn), drv (to R of derlo_rc), vdd vss.
-* Sized in sizing runs of the block alone at each corner (not committed; Derlo design notes, "First whole oscillator").
+* Derlo threshold ladder and drive
 .subckt derlo_ladder ph phb enb vg ref drv vdd vss
 
 * ---- local enable (en = not enb); drives the foot gate (30u) and the drive NAND; not timed

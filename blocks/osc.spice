@@ -1,7 +1,4 @@
-* derlo_osc: the Derlo oscillator, top level. It only wires the leaf blocks.
-* Ports: VDD VSS; IBIAS, 4 uA sourced into the pin; EN, high runs; CLK, full-swing clock, low
-* while disabled or starting; TRI, the triangle for test behind 20 kOhm.
-* Each leaf block is in its own file (blocks/*.spice), included by the decks through signoff.
+* Derlo oscillator top level
 .subckt derlo_osc vdd vss ibias en clk tri
 xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
 xctl  en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
