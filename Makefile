@@ -2,7 +2,12 @@
 PYTHON ?= python3
 SIM_OUT = build/signoff/derlo.sim.osc
 
-.PHONY: setup sim test pytest layout signoff
+# fail when a row of signoff sim's table in $(1) has no value (a run that failed)
+every_row_has_a_value = awk -F, 'NR > 1 && $$3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { bad = 1 } \
+  END { if (NR < 2 || bad) { print "a row has no value, so a simulation failed"; exit 1 } }' \
+  $(1)/spec/values.csv
+
+.PHONY: setup sim test pytest layout signoff crossings
 
 # install the extractor's packages where they are missing
 setup:
@@ -12,11 +17,9 @@ setup:
 # run the oscillator at typical
 # signoff sim exits non-zero for a missed row as well as for a failed run: a missed row is
 # printed and the target still passes, and only a row left without a value fails it.
-sim: setup
+sim: setup layout
 	-signoff sim signoff/derlo.toml osc --corner tt --samples 0 --out $(SIM_OUT)
-	@awk -F, 'NR > 1 && $$3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { bad = 1 } \
-	  END { if (NR < 2 || bad) { print "sim: a row has no value, so a simulation failed"; exit 1 } }' \
-	  $(SIM_OUT)/spec/values.csv
+	@$(call every_row_has_a_value,$(SIM_OUT))
 
 test: pytest signoff
 
@@ -30,3 +33,12 @@ pytest: setup
 signoff: setup layout
 	signoff run signoff/opamp.toml
 	signoff run signoff/derlo.toml
+
+# run each block's shortest bench at the crossings of the ranges (outside CI)
+# The runs are recorded in the design notes; like make sim, a missed row is printed and only a
+# row left without a value fails the target.
+CROSS_OUT = build/signoff/crossings
+crossings: setup layout
+	-signoff sim tests/cases/crossings.toml gain loop loop_delay comp vos fbb start osc \
+	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
+	@$(call every_row_has_a_value,$(CROSS_OUT))
