@@ -126,3 +126,43 @@ dummy: with the dummy (Xd25n, Xd25p, Xd75n, Xd75p and Xcdum in derlo_ladder) the
 is +0.85%, with those five lines deleted from a copy it is +1.25% (`signoff sim signoff/derlo.toml
 osc --corner tt --samples 0`, schematic, on the committed tree and on the copy). The dummy takes
 0.40% off the period, as the ladder's sizing run predicted (0.39%), and leaves about 0.002%.
+
+## Period error closed on the schematic and the extracted op-amp
+
+### Delay compensation (derlo_rc)
+19. **The fixed delays weighed most where the period is shortest.** Before Rz the period error was
+    +2.09% at ss_hot_lowrc and +0.40 to +1.09% elsewhere (sign-off run of the first cut). Each
+    corner's excess over 2RC, divided by four turns, is a fixed time of 16 to 30 ns a turn: the
+    loop delay and the ramp error's 1.5/omega_t. Fix: Rz between C's bottom plate and tri_i, which
+    takes 4*Rz*C off the period. Rz*C was chosen by minimax over the five corners from those
+    excesses, counting Rz's and C's own corner spread: rppd (tc1 +170 ppm/K, +-10%) left +-0.42%,
+    rsil (+3100 ppm/K, 0.86 to 1.14) +-0.33%, because its rise with temperature follows the delay
+    that grows at 125 C. The value was then set a little above the minimax one (Rz*C about 26 ns at
+    tt, 2.6 kOhm of rsil) to centre ss_hot_lowrc, where the mismatch row is judged. Result, the
+    schematic op-amp (`signoff sim signoff/derlo.toml osc --corner C --samples 0`): tt -0.16%,
+    ss_hot -0.43%, ss_hot_lowrc +0.17%, ss_cold -0.23%, ff_cold +0.04%; duty 49.91 to 49.93%.
+    Least phase margin at tt 74.6 to 72.4 deg, ff_cold 71.4 to 69.1, ss_hot_lowrc 72.3 to 70.4
+    (`signoff sim ... loop`). Start at ss_cold with Rz: 23.4, 28.0 and 23.0 us (`signoff sim ...
+    start --corner ss_cold`), so reset still empties C in time.
+
+### Benches
+20. **The ideal C included the reset switch.** The osc bench took C from a whole derlo_rc, with
+    the reset switch's overlap capacitance, and would have counted Rz's too. Fix: R and C come from
+    bare rhigh and cap_cmim copies of the same sizes (10.004 pF at tt).
+21. **idd counted a reference resistor.** One reference copy of R hung from the VDD source, so
+    idd_ua carried its 3.3 uA (61.5 uA at tt in the first cut). Fix: that copy has its own source;
+    idd at tt is 58.2 uA.
+22. **The run length was the slowest corner's everywhere.** Every osc run went to 75 us. Fix: a
+    1 us transient first measures R and C, and the run stops 4.25 T after EN (43.5 us at tt,
+    23.8 us at ss_hot_lowrc); the start and supply benches do the same. A `destroy all` between
+    the two transients also removed the vector that held the stop time, and ngspice ran with
+    TSTOP 0; the time is kept in a variable.
+23. **eps booked an offset as ramp error.** eps_mv was the mean of |sum - vg|, which counts the
+    op-amp's offset (about -3 mV) as slewing error. Fix: eps is half the difference of mean(sum -
+    vg) over the falling and the rising ramps, and the mean is printed as sum_offset_mv.
+24. **The loop-delay bench's ideal amplifier rang against Rz.** A gain of 1e6 with no pole of its
+    own, in a loop with Rz and the bottom plate's wire load (a pole near 10 GHz), stopped every
+    loop_delay run at EN with 'timestep too small'. Fix: 0.1 S into 10 pF (1.6 GHz). The reset
+    switch's release then kicks sum by about 160 mV for 1 ns and the ring crossed 0.55 VDD, which
+    the slope measure took as the ramp (t_up -46 ns at tt); the slope is now sought from 50 ns after
+    rst falls.
