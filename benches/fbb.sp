@@ -1,0 +1,160 @@
+Derlo forward-body-bias well current
+
+* integrator op-amp with R, C and the pin load; vg and the drive ideal
+Xop vg sum tri_i ib ph phb enb vdd vss derlo_opamp
+Xrc drv sum tri_i tri rst vss derlo_rc
+Ctri tri 0 3p
+
+* supplies, bias and control
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vvg vg 0 {vdd/2}
+Vdrv drv 0 0
+Ib ib vss 2u
+Venb enb 0 0
+Vrst rst 0 0
+Vph ph 0 0
+Vphb phb 0 {vdd}
+
+* DC-only servo on tri_i
+Lsv tri_i nsv 1G
+Vlev nsv sum dc 0
+
+* Place the vertical PNP of each forward-biased p+ source (emitter on the source, base on its
+* well, collector on the substrate), one a device, sized to its source diffusion (as = 4u*0.34u,
+* ps = 2*(4u + 0.34u), as the kit's MOS computes them). The nets are reached by their names
+* inside derlo_opamp, and a 0 V source on each source net counts the emitter current.
+Vea xop.ma ea 0
+Xqa1 vss xop.wla ea pnpMPA a=1.36p p=8.68u
+Xqa2 vss xop.wla ea pnpMPA a=1.36p p=8.68u
+Xqa3 vss xop.wla ea pnpMPA a=1.36p p=8.68u
+Xqa4 vss xop.wla ea pnpMPA a=1.36p p=8.68u
+Veb xop.mb eb 0
+Xqb1 vss xop.wlb eb pnpMPA a=1.36p p=8.68u
+Xqb2 vss xop.wlb eb pnpMPA a=1.36p p=8.68u
+Xqb3 vss xop.wlb eb pnpMPA a=1.36p p=8.68u
+Xqb4 vss xop.wlb eb pnpMPA a=1.36p p=8.68u
+Veo1 xop.mo1 eo1 0
+Xqo11 vss xop.wop eo1 pnpMPA a=1.36p p=8.68u
+Xqo12 vss xop.wop eo1 pnpMPA a=1.36p p=8.68u
+Veo2 xop.mo2 eo2 0
+Xqo21 vss xop.wop eo2 pnpMPA a=1.36p p=8.68u
+Xqo22 vss xop.wop eo2 pnpMPA a=1.36p p=8.68u
+Veo3 xop.mo3 eo3 0
+Xqo31 vss xop.wop eo3 pnpMPA a=1.36p p=8.68u
+Xqo32 vss xop.wop eo3 pnpMPA a=1.36p p=8.68u
+Veo4 xop.mo4 eo4 0
+Xqo41 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
+Xqo42 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
+
+.csparam vddv={vdd}
+.control
+* Lower gmin from 1e-12 to 1e-18 S, because at -40 C the wells are held by fA: the default
+* across each PNP's well-to-substrate junction (2.4 pA) would pull the well about 210 mV further
+* into forward bias at ss_cold. Below 1e-18 S the well voltages move by less than 1 mV.
+option gmin=1e-18
+set bad = 0
+set errmax = 0
+set pctworst = 0
+set wlaleast = 1e6
+set wlbleast = 1e6
+set wopleast = 1e6
+
+foreach drs 0 1
+  * set the drive state
+  let drvv = $drs*vddv
+  alter vdrv dc = $&drvv
+
+  foreach fr 0.2 0.5 0.8
+    * hold tri_i at the level, moving the level source by the residual twice
+    let target = $fr*vddv
+    let sh = target - vddv/2
+    alter vlev dc = $&sh
+    foreach it 1 2 3
+      if $it > 1
+        let sh = sh - (v(tri_i) - target)
+        alter vlev dc = $&sh
+      end
+      set p0 = "$curplot"
+      op
+      strcmp same "$curplot" "$p0"
+      if $same = 0
+        echo ERROR: operating point failed at drv=$drs level $fr VDD
+        set bad = 1
+      end
+    end
+    let err = abs(v(tri_i) - target)
+    if err > $errmax
+      set errmax = "$&err"
+    end
+
+    * sum the drain currents of each array
+    let ila = abs(@n.xop.xla_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d2.nsg13_hv_pmos[ide])
+    let ila = ila + abs(@n.xop.xla_d3.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d4.nsg13_hv_pmos[ide])
+    let ilb = abs(@n.xop.xlb_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xlb_d2.nsg13_hv_pmos[ide])
+    let ilb = ilb + abs(@n.xop.xlb_d3.nsg13_hv_pmos[ide]) + abs(@n.xop.xlb_d4.nsg13_hv_pmos[ide])
+    let iop = abs(@n.xop.xop1_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop1_d2.nsg13_hv_pmos[ide])
+    let iop = iop + abs(@n.xop.xop2_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop2_d2.nsg13_hv_pmos[ide])
+    let iop = iop + abs(@n.xop.xop3_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop3_d2.nsg13_hv_pmos[ide])
+    let iop = iop + abs(@n.xop.xop4_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop4_d2.nsg13_hv_pmos[ide])
+
+    * emitter current against branch current, each well
+    let pla = 100*abs(i(vea))/ila
+    let plb = 100*abs(i(veb))/ilb
+    let pop = 100*abs(i(veo1) + i(veo2) + i(veo3) + i(veo4))/iop
+
+    * well voltage against its highest source
+    let wla = 1000*(v(xop.wla) - v(xop.ma))
+    let wlb = 1000*(v(xop.wlb) - v(xop.mb))
+    let mo = v(xop.mo1)
+    if v(xop.mo2) > mo
+      let mo = v(xop.mo2)
+    end
+    if v(xop.mo3) > mo
+      let mo = v(xop.mo3)
+    end
+    if v(xop.mo4) > mo
+      let mo = v(xop.mo4)
+    end
+    let wop = 1000*(v(xop.wop) - mo)
+    echo point drv=$drs level $fr VDD: wla $&pla % at $&wla mV, wlb $&plb % at $&wlb mV, wop $&pop % at $&wop mV
+    echo branches $&ila A, $&ilb A, $&iop A, level within $&err V
+
+    * keep the worst share and the most forward well voltages
+    if pla > $pctworst
+      set pctworst = "$&pla"
+    end
+    if plb > $pctworst
+      set pctworst = "$&plb"
+    end
+    if pop > $pctworst
+      set pctworst = "$&pop"
+    end
+    if wla < $wlaleast
+      set wlaleast = "$&wla"
+    end
+    if wlb < $wlbleast
+      set wlbleast = "$&wlb"
+    end
+    if wop < $wopleast
+      set wopleast = "$&wop"
+    end
+    destroy all
+  end
+end
+
+* report
+if $bad = 0
+  let errmv = $errmax*1000
+  echo "level_err_mv = $&errmv"
+  if $errmax > 5m
+    echo tri_i not held within 5 mV of its level, no figures from this bench
+  else
+    echo "diode_pct = $pctworst"
+    echo "wla_mv = $wlaleast"
+    echo "wlb_mv = $wlbleast"
+    echo "wop_mv = $wopleast"
+  end
+end
+.endc
+.end

@@ -1,0 +1,97 @@
+Derlo virtual-ground offset
+
+* integrator with the real ladder and comparator load
+Xop vg sum tri_i ib ph phb enb vdd vss derlo_opamp
+Xrc drv sum tri_i tri rst vss derlo_rc
+Xld ph phb enb vg ref drv vdd vss derlo_ladder
+Xcm tri_i ref cmp ibc enb vdd vss derlo_comp
+Ctri tri 0 3p
+
+* supplies, bias and control
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib ib vss 2u
+Ibc ibc vss 2u
+Venb enb 0 0
+Vrst rst 0 0
+Vph ph 0 0
+Vphb phb 0 {vdd}
+
+* DC-only servo: a follower with a level shift at DC, open above a few Hz
+Lsv tri_i nsv 1G
+Vlev nsv sum dc 0
+
+.csparam vddv={vdd}
+.control
+* Take ngspice's default pivots and a 1 TOhm shunt on every node for the DC runs, because
+* derlo_ladder alone has no operating point at ss_cold without them.
+option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
+set bad = 0
+set errmax = 0
+set vosworst = 0
+set opworst = 0
+set ladworst = 0
+
+foreach phs 0 1
+  * set the drive state
+  if $phs = 0
+    alter vph dc = 0
+    let phbv = vddv
+    alter vphb dc = $&phbv
+  else
+    let phv = vddv
+    alter vph dc = $&phv
+    alter vphb dc = 0
+  end
+
+  * hold tri_i at mid-rail, moving the level source by the residual twice
+  let target = vddv/2
+  let sh = 0
+  alter vlev dc = $&sh
+  foreach it 1 2 3
+    if $it > 1
+      let sh = sh - (v(tri_i) - target)
+      alter vlev dc = $&sh
+    end
+    set p0 = "$curplot"
+    op
+    strcmp same "$curplot" "$p0"
+    if $same = 0
+      echo ERROR: operating point failed at ph=$phs
+      set bad = 1
+    end
+  end
+
+  * check the level
+  let err = abs(v(tri_i) - target)
+  if err > $errmax
+    set errmax = "$&err"
+  end
+
+  * split the offset into its op-amp and ladder parts
+  let vos = 1000*(v(sum) - vddv/2)
+  let vop = 1000*(v(sum) - v(vg))
+  let vlad = 1000*(v(vg) - vddv/2)
+  echo point ph=$phs: offset $&vos mV, op-amp $&vop mV, ladder $&vlad mV, level within $&err V
+  if abs(vos) > abs($vosworst)
+    set vosworst = "$&vos"
+    set opworst = "$&vop"
+    set ladworst = "$&vlad"
+  end
+  destroy all
+end
+
+* report the worse drive state
+if $bad = 0
+  let errmv = $errmax*1000
+  echo "level_err_mv = $&errmv"
+  if $errmax > 5m
+    echo tri_i not held within 5 mV of mid-rail, no offset figure from this bench
+  else
+    echo "vos_mv = $vosworst"
+    echo "vos_opamp_mv = $opworst"
+    echo "vos_ladder_mv = $ladworst"
+  end
+end
+.endc
+.end
