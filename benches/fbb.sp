@@ -23,7 +23,8 @@ Vlev nsv sum dc 0
 * Place the vertical PNP of each forward-biased p+ source (emitter on the source, base on its
 * well, collector on the substrate), one a device, sized to its source diffusion (as = 4u*0.34u,
 * ps = 2*(4u + 0.34u), as the kit's MOS computes them). The nets are reached by their names
-* inside derlo_opamp, and a 0 V source on each source net counts the emitter current.
+* inside derlo_opamp, and a 0 V source on each source net counts the emitter current. The
+* collector area stays at the kit's default because the wells are not drawn yet.
 Vea xop.ma ea 0
 Xqa1 vss xop.wla ea pnpMPA a=1.36p p=8.68u
 Xqa2 vss xop.wla ea pnpMPA a=1.36p p=8.68u
@@ -89,6 +90,8 @@ foreach drs 0 1
     end
 
     * sum the drain currents of each array
+    * The devices are read by instance name, which an extracted netlist renumbers: once
+    * derlo_opamp is drawn, this bench needs its schematic.
     let ila = abs(@n.xop.xla_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d2.nsg13_hv_pmos[ide])
     let ila = ila + abs(@n.xop.xla_d3.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d4.nsg13_hv_pmos[ide])
     let ilb = abs(@n.xop.xlb_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xlb_d2.nsg13_hv_pmos[ide])

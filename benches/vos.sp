@@ -24,7 +24,7 @@ Vlev nsv sum dc 0
 .csparam vddv={vdd}
 .control
 * Take ngspice's default pivots and a 1 TOhm shunt on every node for the DC runs, because
-* derlo_ladder alone has no operating point at ss_cold without them.
+* derlo_ladder has no operating point at ss_cold without them. The shunts move vg by 30 to 40 uV.
 option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set bad = 0
 set errmax = 0
