@@ -89,22 +89,13 @@ foreach drs 0 1
       set errmax = "$&err"
     end
 
-    * sum the drain currents of each array
-    * The devices are read by instance name, which an extracted netlist renumbers: once
-    * derlo_opamp is drawn, this bench needs its schematic.
-    let ila = abs(@n.xop.xla_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d2.nsg13_hv_pmos[ide])
-    let ila = ila + abs(@n.xop.xla_d3.nsg13_hv_pmos[ide]) + abs(@n.xop.xla_d4.nsg13_hv_pmos[ide])
-    let ilb = abs(@n.xop.xlb_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xlb_d2.nsg13_hv_pmos[ide])
-    let ilb = ilb + abs(@n.xop.xlb_d3.nsg13_hv_pmos[ide]) + abs(@n.xop.xlb_d4.nsg13_hv_pmos[ide])
-    let iop = abs(@n.xop.xop1_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop1_d2.nsg13_hv_pmos[ide])
-    let iop = iop + abs(@n.xop.xop2_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop2_d2.nsg13_hv_pmos[ide])
-    let iop = iop + abs(@n.xop.xop3_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop3_d2.nsg13_hv_pmos[ide])
-    let iop = iop + abs(@n.xop.xop4_d1.nsg13_hv_pmos[ide]) + abs(@n.xop.xop4_d2.nsg13_hv_pmos[ide])
-
-    * emitter current against branch current, each well
-    let pla = 100*abs(i(vea))/ila
-    let plb = 100*abs(i(veb))/ilb
-    let pop = 100*abs(i(veo1) + i(veo2) + i(veo3) + i(veo4))/iop
+    * emitter current against the op-amp's 2 uA bias, each well
+    * Every forward-biased array carries more than the bias current (3, 3 and 8 uA on the
+    * schematic, read by device name), so this share bounds each array's own from above. The
+    * device names do not survive extraction, which renumbers the devices.
+    let pla = 100*abs(i(vea))/2u
+    let plb = 100*abs(i(veb))/2u
+    let pop = 100*abs(i(veo1) + i(veo2) + i(veo3) + i(veo4))/2u
 
     * well voltage against its highest source
     let wla = 1000*(v(xop.wla) - v(xop.ma))
@@ -121,7 +112,7 @@ foreach drs 0 1
     end
     let wop = 1000*(v(xop.wop) - mo)
     echo point drv=$drs level $fr VDD: wla $&pla % at $&wla mV, wlb $&plb % at $&wlb mV, wop $&pop % at $&wop mV
-    echo branches $&ila A, $&ilb A, $&iop A, level within $&err V
+    echo level within $&err V
 
     * keep the worst share and the most forward well voltages
     if pla > $pctworst
