@@ -114,6 +114,16 @@ foreach drs 0 1
     echo point drv=$drs level $fr VDD: wla $&pla % at $&wla mV, wlb $&plb % at $&wlb mV, wop $&pop % at $&wop mV
     echo level within $&err V
 
+    * refuse a well that is not below its sources
+    * An inner net that the netlist lacks becomes a new node that only its PNP touches, whose
+    * emitter then floats up to its well: the share reads small and the well sits at or above
+    * its "source". Every protected well is forward-biased by design, so 10 mV short of that
+    * voids the point.
+    if wla > -10 | wlb > -10 | wop > -10
+      echo ERROR: a well is not below its sources at drv=$drs level $fr VDD: an inner net is not reached
+      set bad = 1
+    end
+
     * keep the worst share and the most forward well voltages
     if pla > $pctworst
       set pctworst = "$&pla"
