@@ -1,59 +1,133 @@
-Derlo: cases from the second review of the plan
-================================================
+Derlo design review
+===================
 
-A second review read the plan and the specification (nothing was simulated) and raised two cases.
-Each case that held for the plan is entered here in the project's own words, with what the design
-does about it and the run that shows where it stands. The first review's findings (DR-1 to DR-12)
-are in the README's review table.
+The plan was reviewed before any circuit existed (DR-1 to DR-12), and its period-error section
+again after the first cut (DR-13 to DR-15). A second review of the plan raised two cases. Each
+finding is listed below with the failing case, its severity, what the design does about it and the
+run that shows where it stands. The runs are ``signoff sim signoff/derlo.toml BENCH --corner C``
+or the sign-off run (``signoff run signoff/derlo.toml``), and their figures are in the README's
+results table. Unmet rows stay on the pending list, ``signoff/pending``.
 
-Case 1: the period error budget leaves out the random part of the thresholds
-------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 30 27
 
-**Held.** The specification holds the period error to 1.5% with untrimmed offsets, but the plan
-judges mismatch only for the duty cycle, and its period error budget at ss_hot_lowrc (about 1.3%
-of the 1.5%) has no line for two random terms that change the swing, and so the period, one for
-one:
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - DR-1
+     - Finite GBW: the input error while slewing lengthens each period, +3.6% at ss_hot_lowrc at
+       5 MHz.
+     - High
+     - GBW near 15 MHz in the loop, and Rz takes the fixed time 1.5/omega_t off the period. The
+       ph-steered feedforward current is not built, so eps itself is not yet within 1.2 mV.
+     - osc at every corner, rows ramp_error (unmet, pending) and period_error
+   * - DR-2
+     - Loop delay beyond the comparator had no budget (0.3 to 0.6% at ss_hot_lowrc).
+     - High
+     - Drive by a plain inverter chain, break-before-make only on the tap switches, t_loop from
+       the tap crossing to drv, 4*t_loop/T at most 1.0%.
+     - loop_delay at every corner, row loop_delay
+   * - DR-3
+     - Comparator kickback into a 250 kOhm tap stalls the decision.
+     - Medium
+     - 2 pF on the outer taps, ref on the comparator's low-swing side, ref driven through the
+       tap's own resistance and capacitance in the bench.
+     - loop_delay at every corner
+   * - DR-4
+     - Switching ref between taps dumps charge into vg (+0.25% of period).
+     - Medium
+     - Antiphase dummy on phb, matched to the comparator's input capacitance.
+     - osc at tt with and without the dummy (design notes), osc at every corner
+   * - DR-5
+     - A ladder power-down switch breaks the tap ratio.
+     - Low
+     - Equal PMOS head and NMOS foot, each under 1e-4 of the ladder.
+     - osc at every corner (duty), vos (ladder part of the offset)
+   * - DR-6
+     - Start defined only from a clean EN edge: power-up with EN high, a short EN-low pulse and
+       a late IBIAS.
+     - High
+     - Level-sensitive control on EN and bias_ok, rst and ph released together after a settling
+       time.
+     - start at every corner, rows startup_powerup, startup_late_ibias, startup_en_pulse
+   * - DR-7
+     - Benches could report a state that is not there (railed operating points, stale values).
+     - High
+     - DC-only servos with the level held to 5 mV as a row of its own, every op and ac checked
+       for a new plot, figures cleared before each point.
+     - gain, loop, vos and fbb at every corner (level rows); planted faults servo_level_off and
+       loop_level_off
+   * - DR-8
+     - The well-diode current counted the PSP junction alone, not the vertical PNP.
+     - Medium
+     - The fbb bench places the kit's pnpMPA at every forward-biased source and bounds the
+       emitter current by the op-amp's 2 uA bias.
+     - fbb at ss_hot and ss_hot_lowrc, row fbb_diode; well voltages at every corner
+   * - DR-9
+     - A load on the TRI pin can destabilise the integrator.
+     - Medium
+     - TRI behind 20 kOhm, the comparator on tri_i, the pin loaded with 3 pF in the benches.
+     - loop at every corner, row phase_margin
+   * - DR-10
+     - Comparator hysteresis counted twice, costing delay at the slow slope.
+     - Low
+     - No internal hysteresis beyond the cross-coupled loads, the tap steering is the
+       hysteresis, t_loop timed from the tap crossing.
+     - comp at every corner, row comp_hysteresis; loop_delay
+   * - DR-11
+     - The model lacked the terms that set the period.
+     - Medium
+     - Not built yet: the real-number model carries each term of the period.
+     - Still open (pending: model, model_match)
+   * - DR-12
+     - The duty budget's ladder share was too small.
+     - Medium
+     - Ladder quarters of 365 um2, op-amp 3 sigma budget 12 mV.
+     - vos over 30 mismatch samples at tt, row vg_offset; vg_offset_corners; duty_mismatch
+   * - DR-13
+     - A large resistor switched from ph delivers the feedforward microseconds late.
+     - High
+     - The feedforward is to be a steered constant current, never a switched resistor. Not
+       built yet.
+     - Still open (pending: feedforward, ramp_error)
+   * - DR-14
+     - The feedforward's DC part is an offset as large as the ramp error, and a mean of
+       abs(sum - vg) books it as ramp error.
+     - Medium
+     - osc books eps as half the difference of mean(sum - vg) over the falling and rising ramps,
+       and prints the mean as sum_offset_mv.
+     - osc at every corner (eps_mv, sum_offset_mv); extractor's known-answer tests
+   * - DR-15
+     - The comparator's offset difference between its thresholds (17 mV at 3 sigma) and its
+       speed pull apart.
+     - High
+     - Larger input pairs and loads at a higher stage-1 current within the supply budget, Rz
+       centring the systematic part, the dummy matched again.
+     - comp over 30 samples at ss_hot_lowrc, row comp_offset_difference; period_error_mismatch;
+       loop_delay
+   * - Second review, case 1
+     - The period-error budget left out the tap span and the comparator's offset difference,
+       which change the swing one for one.
+     - High
+     - Budget lines for both (3 sigma root sum square at most 0.66%), the comparator sized for
+       offset.
+     - osc over 30 mismatch samples at ss_hot_lowrc, row period_error_mismatch
+   * - Second review, case 2
+     - The phase margin could pass with an ideal vg while the real vg has no capacitor.
+     - Medium
+     - 2 pF on vg, ratioed with the tap capacitors, and the loop bench drives the op-amp's
+       input from the real ladder.
+     - loop at every corner, row phase_margin
 
-- the tap span, tap75 minus tap25, over VDD. The span is half the ladder; a relative error of the
-  span is the same relative error of the period. In Derlo's ladder (16 equal rhigh units of
-  1 um x 91.2 um, four to a quarter; rhigh matching 5%·um) a quarter's resistance has
-  sigma = 5%·um / sqrt(365 um²) = 0.26%, and the span's share (R2 + R3)/Rtot moves by
-  (e2 + e3 - e1 - e4)/4, sigma 0.13%: 0.39% of the period at 3 sigma (5.9 mV of the 1.5 V span at
-  3.0 V). This is arithmetic on the kit's matching figure, not a simulation.
-- the comparator's offset at one threshold less its offset at the other. Derlo's comparator covers
-  0.25 and 0.75 VDD with complementary input pairs (the NMOS pair decides at tap75, the PMOS pair at
-  tap25), so the two offsets are independent draws; an offset common to both thresholds would
-  cancel in the swing, their difference does not. 10 mV of difference is 0.67% of the period.
+Case 1 in detail
+----------------
 
-Budget that the design takes from here on (period error at ss_hot_lowrc, T about 5.4 us):
-systematic terms (loop delay, ramp error, drive switches, hysteresis, tap-switching charge) at most
-0.9%, and the random terms (tap span and comparator offset difference, 3 sigma, added in root sum
-square) at most 0.6%: tap span 3 sigma at most 0.4% as the ladder stands, comparator offset
-difference 3 sigma at most 6 mV (0.4%). The plan gave the loop delay alone 0.9%: the loop delay
-must come down to about 0.5% (7 ns at ss_hot_lowrc) for the whole to fit.
-
-Row: the project's ``period_error_mismatch`` holds osc's period error within ±1.5% in every one of
-30 fixed-seed mismatch samples at ss_hot_lowrc. **Status: still open, listed on the pending list.**
-In the sign-off run the period error over the 30 samples at ss_hot_lowrc is 1.26% to 2.91%, 29
-of them outside ±1.5%. The first cut misses the row before mismatch: the period error at
-ss_hot_lowrc is 2.09% with nominal devices and the loop delay there is 1.046% of the period (the
-same run), and the comparator's input pairs are small (4 um x 0.5 um), sized for
-speed, not offset. The comparator's redesign for offset and delay belongs to the next issue
-(corners and mismatch).
-
-Case 2: the phase margin could pass with an ideal vg while the real vg has no capacitor
-----------------------------------------------------------------------------------------
-
-**Held for the plan.** The plan put 2 pF on the outer taps but nothing on vg, and did not say
-that the loop bench drives the op-amp's input from the real ladder. vg sits behind 540 kOhm
-(1.08 MOhm to each end of Derlo's 2.16 MOhm ladder); the input pair's common source drives it
-through Cgs, and with no capacitor that makes a pole and zero near the crossover.
-
-What the design does: derlo_ladder puts 2 pF on vg, 1 pF to each end of the ladder, ratioed with
-the tap capacitors so that vg steps straight to VDD/2 at enable (within 1% in 3 ns; sizing run of
-the ladder alone) and needs no settling time of its own; vg's pole is at 0.15 MHz, two decades
-below the loop's crossover. The loop bench drives the op-amp's input from the real derlo_ladder
-(and loads tri_i with the real comparator) at every corner: least phase margin 74.6 deg at tt,
-76.9 at ss_hot, 72.3 at ss_hot_lowrc, 76.8 at ss_cold and 71.4 at ff_cold, each the least of six
-points (``signoff sim signoff/derlo.toml loop --corner C``; the sign-off run repeats them).
-**Status: already handled by the first cut**; the loop bench is the run that shows it.
+The tap span (tap75 less tap25) is half the ladder, so a relative error of the span is the same
+relative error of the period. With 16 rhigh units of 1 um x 91.2 um, four to a quarter, and the
+kit's matching of 5%·um, a quarter has sigma 0.26% and the span's share 0.13%, which is 0.39% of
+the period at 3 sigma (arithmetic on the kit's figure). The comparator decides the upper threshold
+with its NMOS pair and the lower one with its PMOS pair, so their offsets are independent and only
+their difference changes the swing: 1 mV of difference is 0.067% of the period at 3.0 V.

@@ -166,3 +166,27 @@ osc --corner tt --samples 0`, schematic, on the committed tree and on the copy).
     switch's release then kicks sum by about 160 mV for 1 ns and the ring crossed 0.55 VDD, which
     the slope measure took as the ramp (t_up -46 ns at tt); the slope is now sought from 50 ns after
     rst falls.
+
+### vos and fbb benches
+25. **gmin set the well voltages at -40 C.** With ngspice's default gmin (1e-12 S) across each
+    pnpMPA's well-to-substrate junction, about 2.4 pA, wla read -589 mV at ss_cold; it read -448 mV
+    at 1e-15 S, -377 mV at 1e-18 S and -376 mV at 1e-21 S, where the protection device's 0.7 fA
+    balances the junctions. Fix: `option gmin=1e-18` in fbb (the 125 C figures move by about
+    1 mV). abstol at 1e-18 as well stalled the operating point, so it stays at its default.
+26. **The ladder's operating point at ss_cold, again.** Without the loop bench's 1 TOhm shunt the
+    vos bench failed gmin and source stepping at ss_cold, and its first point came out 1.77 mV off
+    its level. Fix: loop's default pivots and shunt; the shunts move vg by 30 to 40 uV.
+27. **The kit's PNP pulls the wells further forward.** Its reverse collector current flows from the
+    well to the substrate: at ss_hot the wells sit at -186 mV with PSP alone and -228 mV with the
+    PNPs. The bench counts that as the kit's model.
+28. **wop is forward-biased hardest at -40 C with the output low.** At 0.2 VDD the output PMOS has
+    about 2.9 V across it, and its bulk current (23 pA at ff_cold) pulls wop to -630 mV, because
+    the protection device can only pull the well down. The share is still 0.0017% of the branch
+    (fbb on the schematic).
+29. **Device names do not survive extraction.** fbb first divided each well's emitter current by
+    its array's drain current, read by device name, which the extracted netlist renumbers. Fix: the
+    share is taken against the op-amp's 2 uA bias, less than any forward-biased array carries (3,
+    3 and 8 uA on the schematic), so it bounds each array's share from above. An inner net that the
+    extracted netlist lacks silently became a new node that only its PNP touched (wop read +68 mV
+    against its "source" at ss_hot); the bench now voids any point where a well is not below its
+    sources, and the output cells' middle nodes are labelled in the layout so that they survive.
