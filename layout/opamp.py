@@ -94,6 +94,9 @@ ROWS = [
 ]
 PORTS = ["inp", "inn", "out", "ib", "ph", "phb", "enb", "vdd", "vss"]
 CAPS = [("out", "fb"), ("out", "mb")]  # xccn, xccp: top plate first
+# inner nets labelled on their track: the output cells' middle nodes are four alike, which the
+# match cannot tell apart, and the fbb bench reaches each by its name
+INNER = ["mo1", "mo2", "mo3", "mo4"]
 
 
 def with_taps(well, units):
@@ -176,6 +179,8 @@ for items, groups in placed:
         if net in SPINE:
             via("Via2", SPINE[net], ty, "Metal2", "Metal3")
             spine_y[net].append(ty)
+        if net in INNER:
+            top.shapes(ly.layer(10, 25)).insert(pya.DText(net, max(spans[net]), ty))
     for cell, x, h, drops in items:
         for dx, dy, net, gate in drops:
             ty = base + track[net] * PITCH
