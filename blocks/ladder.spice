@@ -95,7 +95,7 @@ Xd25n dum g75n tap25 vss sg13_hv_nmos w=0.5u l=0.45u
 Xd25p dum g75p tap25 vdd sg13_hv_pmos w=1u l=0.4u
 Xd75n dum g25n tap75 vss sg13_hv_nmos w=0.5u l=0.45u
 Xd75p dum g25p tap75 vdd sg13_hv_pmos w=1u l=0.4u
-Xcdum dum vss cap_cmim w=6.8u l=6.8u
+Xcdum dum vss cap_cmim w=4u l=4u
 
 * ---- drive [DR-2]: drv = ph AND en, two stages, no dead time, no break-before-make.
 * Stage 1 NAND2 (ph device next to the output for speed); the en pmos only holds x high.
