@@ -44,7 +44,7 @@ XR4d r4c  bot  vss rhigh w=1u l=91.2u
 * vg within 1% in 3 ns, within 0.1% in 1.2-6.0 us (sizing runs); with the plan's caps to vss
 * it took 9.2 us to reach 1% at tt (sizing run).
 * Bottom plates (MINUS, which carry the unmodelled substrate parasitic) on the low-impedance end.
-Xc75 tap75 top cap_cmim w=40.25u l=40.25u
+Xc75 tap75 top cap_cmim w=39.33u l=39.33u
 Xc25 tap25 bot cap_cmim w=36.46u l=36.46u
 * 1 pF as two 0.5 pF halves, one bottom plate on each tap, so the parasitic stays symmetric
 Xcxa tap75 tap25 cap_cmim w=18.2u l=18.2u
@@ -55,10 +55,10 @@ Xcxb tap25 tap75 cap_cmim w=18.2u l=18.2u
 Xcvt vg top cap_cmim w=26.62u l=26.62u
 Xcvb vg bot cap_cmim w=25.78u l=25.78u
 * trim for the fixed loads to vss (rhigh to its bn 13 fF a unit, 52 fF a node; ref or dummy
-* 70 fF plus switch junctions on each outer tap, 130 fF; the wire loads below, 10 fF on each tap and
-* 15 fF on vg): a node at k*VDD with Cg to vss needs Cg*k/(1-k) more towards the top: tap75 +0.43 pF
-* (Xc75 2.43 pF), vg +67 fF (Xcvt), tap25 +46 fF
-Xc25t tap25 top cap_cmim w=5.56u l=5.56u
+* 24 fF and the switch junctions, 11 fF, on each outer tap; the wire loads below, 10 fF on each
+* tap and 15 fF on vg): a node at k*VDD with Cg to vss needs Cg*k/(1-k) more towards the top:
+* tap75 +0.32 pF (Xc75 2.32 pF), vg +67 fF (Xcvt), tap25 +32 fF
+Xc25t tap25 top cap_cmim w=4.62u l=4.62u
 
 * ---- break-before-make for the tap switches: cross-coupled NOR pair; each side waits for the
 * other's NMOS gate to be low (its PMOS gate went high one inverter earlier). Minimum devices.
@@ -88,12 +88,13 @@ Xt75p ref g75p tap75 vdd sg13_hv_pmos w=1u l=0.4u
 Xt25n ref g25n tap25 vss sg13_hv_nmos w=0.5u l=0.45u
 Xt25p ref g25p tap25 vdd sg13_hv_pmos w=1u l=0.4u
 * ---- antiphase dummy [DR-4]: same switches, switched the other way, loaded like ref
-* (70 fF: comparator input plus wiring): its charge into the taps cancels ref's at vg
+* (22 fF: the comparator's inn, 14 fF by the charge it takes over a tap step, and ref's 10 fF
+* wire less the dummy's own 2 fF): its charge into the taps cancels ref's at vg
 Xd25n dum g75n tap25 vss sg13_hv_nmos w=0.5u l=0.45u
 Xd25p dum g75p tap25 vdd sg13_hv_pmos w=1u l=0.4u
 Xd75n dum g25n tap75 vss sg13_hv_nmos w=0.5u l=0.45u
 Xd75p dum g25p tap75 vdd sg13_hv_pmos w=1u l=0.4u
-Xcdum dum vss cap_cmim w=6.8u l=6.8u
+Xcdum dum vss cap_cmim w=3.83u l=3.83u
 
 * ---- drive [DR-2]: drv = ph AND en, two stages, no dead time, no break-before-make.
 * Stage 1 NAND2 (ph device next to the output for speed); the en pmos only holds x high.
