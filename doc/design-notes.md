@@ -190,3 +190,35 @@ osc --corner tt --samples 0`, schematic, on the committed tree and on the copy).
     extracted netlist lacks silently became a new node that only its PNP touched (wop read +68 mV
     against its "source" at ss_hot); the bench now voids any point where a well is not below its
     sources, and the output cells' middle nodes are labelled in the layout so that they survive.
+
+### Comparator for offset and speed (DR-15)
+30. **The offset difference was smaller than the plan's estimate.** The comp bench (a slow ramp
+    through each threshold, ref through the tap's resistance and 2 pF) found the first cut's
+    difference at -2.8 to +3.5 mV (mean -/+ 3 sigma, 30 samples) at ss_hot_lowrc, not the 17 mV
+    of the plan. Both thresholds share a large offset (sigma 14 to 18 mV) from the stages after
+    the pairs, which cancels in the difference. The difference is largest at ss_cold (-8.3 to
+    +9.6 mV), where each threshold is served by one pair almost alone, so the comparator was sized
+    for ss_cold and comp_offset_difference is judged there and at ss_hot_lowrc.
+31. **t_loop was optimistic without wire loads.** About 25 fF of estimated wiring added 1.5 ns at
+    ss_hot_lowrc (14.1 to 15.6 ns, `signoff sim ... loop_delay`).
+32. **The comparator was limited by Miller charge, not by stage 1.** The sink on z puts its Cgd,
+    times z's gain, on u2, so u is slow and z slews from near the rail. Doubling the stage-1
+    current saved 0.3 ns, doubling the stage-2 tail 3 ns. Cascodes on the z devices stopped the
+    Miller charge but z then ran deeper into the rail (15.5 ns); alpha 0.75 in the u loads raised
+    the gain and the lag (16.4 ns). Fix: stage-2 tail 6 uA.
+33. **A common offset costs loop delay.** It makes one threshold early and the other late, and
+    t_loop takes the worse (1 mV costs 1.8 ns at ss_hot_lowrc and 5 ns at ss_cold). Fix: Xno
+    retrimmed (2.38u) after the stage-2 change.
+34. **Longer input pairs made the offset worse.** At L of 1 to 2 um the pairs leave weak
+    inversion, their gm falls and the loads' offset counts for more. Fix: the NMOS pair grew in
+    W (8u/0.5u), the stage-1 loads in L (0.9u).
+35. **The 70 fF dummy was about three times the real load on ref.** Its excess charge took about
+    0.25% off the period at tt and hid it. Fix: the comparator's inn takes 14 fF over a tap step
+    (by integrating i(ref) while ref steps by VDD/2; an AC run in the same state reads about
+    20 fF); the dummy is 22 fF with ref's 10 fF wire load less its own 2 fF. Rz was re-sized for
+    it (item 19): 2.9 kOhm, and the period error is -0.30 to +0.28% over the five corners with the
+    extracted op-amp (`signoff sim signoff/derlo.toml osc --corner C --samples 0`).
+
+Result: t_loop 11.4 ns at tt, 14.1 at ss_hot, 12.8 at ss_hot_lowrc (0.954% of T), 18.4 at ss_cold
+and 10.5 at ff_cold (`signoff sim signoff/derlo.toml loop_delay --corner C`). The comparator draws
+about 15 uA with its 2 uA bias (12.1 before), and the oscillator 62.3 uA at tt.
