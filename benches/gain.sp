@@ -1,15 +1,6 @@
 Derlo op-amp open-loop DC gain over the output range
-* The op-amp alone, its non-inverting input at vg = VDD/2 as in the integrator, 2 uA sunk from
-* ib as derlo_bias does. A DC-only servo (the design review's DR-7) holds the output at each
-* level: out reaches the servo through a 1 GH inductor into 1 F (a low-pass near 5 uHz), and the
-* servo sets inn so that out sits at the level. The level is checked within 5 mV before each AC
-* run: the largest error over the points is a figure of its own, held to 5 mV by the project's
-* row opamp_level, and gain_min_db is not printed while any point is off its level (the sign-off
-* counts a void run as a crash, so a level off is a failing figure, not a void run). Gain is
-* |out/inn| at 1 Hz. Each op and ac must make a new plot: a failed analysis leaves the last plot
-* current, and its stale values would pass for a result; a failed one voids the run.
-* Figures: gain_min_db (least over 0.2, 0.35, 0.5, 0.65 and 0.8 VDD) and level_err_mv (the
-* largest level error over those points); each point's gain and level error are echoed.
+
+* op-amp alone, inp at VDD/2, 2 uA sunk from ib
 Xop vg inn out ib ph phb enb vdd vss derlo_opamp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -18,7 +9,11 @@ Ib ib vss 2u
 Venb enb 0 0
 Vph ph 0 0
 Vphb phb 0 {vdd}
-* servo: outf is out low-passed; inn = vg + (outf - lev) + the AC test signal
+* DC-only servo (DR-7)
+* out reaches the servo through 1 GH into 1 F (a low-pass near 5 uHz) and the servo sets inn so
+* that out sits at the level; inn = vg + (outf - lev) + the AC test signal. A level off by more
+* than 5 mV is a failing figure of its own (row opamp_level) and leaves gain_min_db unprinted,
+* since the sign-off counts a void run as a crash, not as a catch.
 Lsv out outf 1G
 Csv outf 0 1
 Vlev lev 0 {vdd/2}
@@ -26,6 +21,9 @@ Esv innd vg outf lev 1
 Vac inn innd dc 0 ac 1
 .csparam vddv={vdd}
 .control
+* gain at 1 Hz at five output levels
+* Every op and ac must make a new plot: a failed analysis leaves the last plot current, whose
+* stale values would pass for a result.
 set gleast = 1000
 set bad = 0
 set lvoff = 0

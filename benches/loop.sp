@@ -1,25 +1,8 @@
 Derlo integrator loop phase margin
-* The integrator as it runs in the oscillator: derlo_opamp with derlo_rc (R, C, the TRI pin's
-* 20 kOhm) and derlo_ladder (vg from the real centre tap, ref on the taps, the drive), the
-* comparator derlo_comp on tri_i, and the pin TRI loaded with 2 pF plus 1 pF of pad (the design
-* review's DR-9). inp sees the ladder's real vg (the second review's case on vg's impedance).
-* The loop is broken at the op-amp output by a two-injection (Tian) probe: Vi in series from the
-* op-amp output to tri_i, Ii into tri_i; T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(opo)/v(tri_i)
-* under voltage injection and Ti = i_d/(1 - i_d) under current injection (i_d the share of the
-* injected current that flows into the op-amp output). The phase margin is 180 deg plus the
-* phase of T at the last downward 0 dB crossing (DR-7).
-* DC level: an integrator has no DC feedback, so a DC-only servo holds tri_i at each level: a
-* 1 GH inductor from tri_i and a level source to sum (a follower with a shift at DC, open above
-* a few Hz); the level source is moved by the residual twice and the level is checked within 5 mV
-* before each AC run: the largest error over the points is a figure of its own, held to 5 mV by
-* the project's row loop_level, and pm_min_deg is not printed while any point is off its level
-* (the sign-off counts a void run as a crash, so a level off is a failing figure, not a void run).
-* Points: tri_i at 0.25, 0.5 and 0.75 VDD, each with ph low (drv low) and ph high (drv high).
-* Every op and ac is checked to have made a new plot (a failed analysis leaves the last plot
-* current, whose stale values would pass for a result), and a point whose margin is not measured
-* is an error: either voids the run.
-* Figures: pm_min_deg, the least phase margin, and level_err_mv, the largest level error; each
-* point's margin, crossing and level error are echoed.
+
+* integrator as it runs in the oscillator
+* The op-amp with derlo_rc, the real ladder's vg (the second review's case 2), the comparator on
+* tri_i and 3 pF on TRI (DR-9). Points: tri_i at 0.25, 0.5 and 0.75 VDD with ph low and high.
 Xop vg sum opo ib ph phb enb vdd vss derlo_opamp
 Xrc drv sum tri_i tri rst vss derlo_rc
 Xld ph phb enb vg ref drv vdd vss derlo_ladder
@@ -33,10 +16,15 @@ Venb enb 0 0
 Vrst rst 0 0
 Vph ph 0 0
 Vphb phb 0 {vdd}
-* Tian probe
+* two-injection (Tian) probe at the op-amp's output
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(opo)/v(tri_i) under voltage injection, Ti = i_d/(1 - i_d)
+* under current injection; the margin is taken at the last downward 0 dB crossing (DR-7).
 Vi tri_i opo dc 0 ac 0
 Ii 0 tri_i dc 0 ac 0
 * DC-only servo
+* The integrator has no DC feedback, so 1 GH and a level source hold tri_i at each level; the
+* largest level error is a figure of its own (row loop_level) and leaves pm_min_deg unprinted
+* when it passes 5 mV. A failed op or ac, or a point with no crossing, voids the run.
 Lsv tri_i nsv 1G
 Vlev nsv sum dc 0
 .csparam vddv={vdd}

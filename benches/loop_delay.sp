@@ -1,21 +1,9 @@
 Derlo loop delay: from the tap crossing to drv at mid-swing
-* The oscillator's loop with an ideal integrator, so that only the delay is seen: the real
-* comparator, control and ladder (taps, their 2 pF, the steering switches and the drive), R and
-* C in a real derlo_rc whose summing node an ideal amplifier (gain 1e6, 1.6 GHz) holds at the ladder's vg.
-* So the triangle has the corner's own slope, ref comes through the tap's own resistance and
-* capacitance (the design review's DR-3), and drv carries R (DR-2). Bias currents are ideal
-* 2 uA sinks, bias_ok is tied high; EN rises at 1 us and ctl releases after its settling time.
-* Measures start at 1.1 us, after EN. t_cross is where the triangle reaches the tap that ref is
-* on (tap75 while it rises, tap25 while it falls), found by extending the straight ramp from
-* 200 ns before the comparator's decision to the tap's voltage at that instant: at the decision
-* ref jumps to the other tap and the dummy's charge kicks both taps, so a crossing read at ref or
-* at the tap after the decision can be that jump (the falling crossing at ss_cold read 0.67 ns
-* that way, signoff sim loop_delay), and a comparator whose offset decides early never meets the
-* threshold at all. t_loop runs from t_cross to drv at VDD/2; it includes the comparator's
-* hysteresis (DR-10) and its offset at that threshold (an offset that decides early shortens it).
-* Figures, the worse of the rising and falling crossings: t_comp_ns (to cmp at VDD/2), t_loop_ns,
-* and t_loop_share_pct = 100*4*t_loop/T with T = 2RC taken from the triangle's own rising slope S
-* between 0.55 and 0.7 VDD (T = VDD/S).
+
+* oscillator loop around an ideal integrator
+* The real comparator, control, ladder and derlo_rc close the loop, so the triangle has the
+* corner's slope, ref comes through the tap's resistance and capacitance (DR-3) and drv carries R
+* (DR-2). Only the integrator's amplifier is ideal, so that the delay alone is seen.
 Xctl en bok cmp enb ph phb rst vdd vss derlo_ctl
 Xcmp tri_i ref cmp ibc enb vdd vss derlo_comp
 Xlad ph phb enb vg ref drv vdd vss derlo_ladder
@@ -54,6 +42,12 @@ meas tran tfa when v(tri_i)=0.45*vddv fall=1 td=$&tdn
 meas tran tfb when v(tri_i)=0.3*vddv fall=1 td=$&tdn
 meas tran tmd when v(cmp)=0.5*vddv fall=1 td=$&tdn
 meas tran tdd when v(drv)=0.5*vddv fall=1 td=$&tdn
+* find each crossing on the straight ramp
+* At the decision ref jumps to the other tap and the dummy's charge kicks both taps, so a
+* crossing read at ref after the decision can be that jump (0.67 ns at ss_cold), and a comparator
+* whose offset decides early never meets the tap at all. The ramp is extended from 200 ns before
+* the decision to the tap's voltage at that instant. t_loop runs from there to drv at VDD/2 and
+* includes the comparator's hysteresis (DR-10) and its offset at that threshold.
 let sup = 0.15*vddv/(tb - ta)
 let sdn = 0.15*vddv/(tfb - tfa)
 let tqu = tmu - 200n
@@ -64,6 +58,7 @@ meas tran vtd find v(xlad.tap25) at=$&tqd
 meas tran vqd find v(tri_i) at=$&tqd
 let tcu = tqu + (vtu - vqu)/sup
 let tcd = tqd + (vqd - vtd)/sdn
+* T = 2RC from the rising slope between 0.55 and 0.7 VDD; the worse turn is reported
 let tper = (tb - ta)/0.15
 let t_comp_ns = 1e9*max(tmu - tcu, tmd - tcd)
 let t_loop_ns = 1e9*max(tdu - tcu, tdd - tcd)
