@@ -15,9 +15,10 @@
 *   - forward body bias only on the PMOS arrays' drain-side halves, each in its own n-well, through
 *     an augmented-DTMOS protection device from the array's gate (paper, sections 2 and 3). NMOS
 *     bulks sit at vss.
+*   - ramp feedforward: a current that follows VDD/R, steered by ph into fa or fb, supplies the
+*     Miller capacitors' current while the triangle ramps, so the pair needs no input error for it.
 * Ports: inp inn out ib ph phb enb vdd vss. ib is a PMOS diode: derlo_bias sinks 2 uA from it.
-* ph and phb are reserved for the ph-switched feedforward of the design review's DR-1; this cut
-* leaves them unconnected (it meets the loop with bandwidth alone at typical).
+* ph high (triangle falling) steers the feedforward into fb, ph low into fa.
 * enb high powers the amplifier down: every PMOS gate to vdd, every NMOS gate to vss.
 *
 * Unit devices (re-derived for 3.3 V; the paper's 2.0/0.5 um units are 1.8 V-class):
@@ -60,6 +61,8 @@ xck4 vbfp en  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xck5 vbn  enb vss vss sg13_hv_nmos w=1u l=0.5u
 xck6 gn   enb vss vss sg13_hv_nmos w=1u l=0.5u
 xck7 vbfn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck8 ffn  enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck9 ffp  en  vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * --- bias ---------------------------------------------------------------------------------
 * ib: one PMOS TTA cell as diode, 2 uA from derlo_bias; every PMOS bias cell mirrors it 1:1.
@@ -186,6 +189,42 @@ xon1 out gn vss derlo_ncell
 xon2 out gn vss derlo_ncell
 xon3 out gn vss derlo_ncell
 xon4 out gn vss derlo_ncell
+
+* --- ramp feedforward ---------------------------------------------------------------------
+* While tri_i ramps at S = VDD/(2RC), each Miller capacitor carries Cc*S, into fb and mb when it
+* rises. The pair would have to supply both, 2*Cc*S, through an input error. Instead I_ff is
+* sourced into fa while the triangle rises and into fb while it falls, so the switched difference
+* between the branches is I_ff and its mean is common to both.
+* Replica: VDD/2 across Rr, from cs (vg plus the pair's Vsg) to ffs (vss plus xffm's Vsg), so
+* I_r = VDD/(2*Rr), taken from the pair's tail. Rr is nine of derlo_rc's R units (rhigh
+* 1u x 84.45u), so I_r = VDD/(4.5*R), about 1.5 uA at tt, and I_ff = I_r/8 = 1.26*2*Cc*S at
+* every corner: cap_cmim against cap_cmim, R unit against R unit. The osc bench needs 1.17 to
+* 1.32 times 2*Cc*S over the corners, the excess from the input pair and the ramping nodes.
+xffr1 cs fr1 vss rhigh w=1u l=84.45u
+xffr2 fr1 fr2 vss rhigh w=1u l=84.45u
+xffr3 fr2 fr3 vss rhigh w=1u l=84.45u
+xffr4 fr3 fr4 vss rhigh w=1u l=84.45u
+xffr5 fr4 fr5 vss rhigh w=1u l=84.45u
+xffr6 fr5 fr6 vss rhigh w=1u l=84.45u
+xffr7 fr6 fr7 vss rhigh w=1u l=84.45u
+xffr8 fr7 fr8 vss rhigh w=1u l=84.45u
+xffr9 fr8 ffs vss rhigh w=1u l=84.45u
+* xffm: two pair units near the pair's own current density, so that their Vsg cancels the pair's
+xffm1 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u
+xffm2 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u
+* mirror down by eight, NMOS 4:1 then PMOS 2:1, in self-cascode cells: with plain units the
+* outputs' drain voltages raised the ratio by 40% and moved it 10% over the corners
+xffd1 ffn ffn vss derlo_ncell
+xffd2 ffn ffn vss derlo_ncell
+xffd3 ffn ffn vss derlo_ncell
+xffd4 ffn ffn vss derlo_ncell
+xffn  ffp ffn vss derlo_ncell
+xffp1 ffp ffp vdd vdd derlo_pcell
+xffp2 ffp ffp vdd vdd derlo_pcell
+xffo  fft ffp vdd vdd derlo_pcell
+* steering switches: small, since fft sits near 1.3 V and the current is a few hundred nA
+xffa  fa  ph  fft vdd sg13_hv_pmos w=1u l=0.5u
+xffb  fb  phb fft vdd sg13_hv_pmos w=1u l=0.5u
 
 * --- compensation: cascoded Miller -------------------------------------------------------
 * 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 15 MHz at typical with 74 deg of
