@@ -91,9 +91,17 @@ ROWS = [
       + comp("P", "vbfn", "ib", "vdd", "xpfn") + comp("P", "x1", "x1", "vdd", "xrop")
       + [("P", "vbfp", "vbfp", "x1"), ("P", "gn", "vbfp", "gp"), ("Pc", "en", "enb", "vdd"),
          ("Pc", "ib", "en", "vdd"), ("Pc", "da", "en", "vdd"), ("Pc", "gp", "en", "vdd"), ("Pc", "vbfp", "en", "vdd")])],
+    # feedforward: PMOS mirror, steering switches and clamp in the vdd well; the replica pair units in their own well on ffs
+    [("vdd", comp("P", "ffp", "ffp", "vdd", "xffp1") + comp("P", "ffp", "ffp", "vdd", "xffp2")
+      + comp("P", "fft", "ffp", "vdd", "xffo") + [("Pc", "fa", "ph", "fft"), ("Pc", "fft", "phb", "fb"), ("Pc", "ffp", "en", "vdd")]),
+     ("ffs", [("P", "ffn", "vss", "ffs"), ("P", "ffs", "vss", "ffn")])],
+    # feedforward: NMOS mirror and its clamp
+    [(None, sum((comp("N", "ffn", "ffn", "vss", f"xffd{i}") for i in range(1, 5)), [])
+      + comp("N", "ffp", "ffn", "vss", "xffn") + [("Nc", "ffn", "enb", "vss")])],
 ]
 PORTS = ["inp", "inn", "out", "ib", "ph", "phb", "enb", "vdd", "vss"]
 CAPS = [("out", "fb"), ("out", "mb")]  # xccn, xccp: top plate first
+REPLICA = ["cs"] + [f"fr{i}" for i in range(1, 9)] + ["ffs"]  # xffr1 to xffr9 in series
 
 
 def with_taps(well, units):
@@ -142,14 +150,16 @@ for n, (items, _) in enumerate(placed):
         for drop in item[3]:
             rows_of.setdefault(drop[2], set()).add(n)
 spined = sorted({net for net, rows in rows_of.items() if len(rows) > 1} | {p for p in PORTS if p in rows_of}
-                | {net for cap in CAPS for net in cap})
+                | {net for cap in CAPS for net in cap} | {REPLICA[0], REPLICA[-1]})
 SPINE = {net: -3.0 - 0.7 * n for n, net in enumerate(spined)}
 spine_y = {net: [] for net in spined}
 
 # draw the rows: devices, gate contacts, drops, tracks
 y = 0.0
 wells = {}
+row_y = []
 for items, groups in placed:
+    row_y.append(y)
     height = max(item[2] for item in items)
     spans = {}
     for cell, x, h, drops in items:
@@ -216,16 +226,40 @@ for net, fx, fy in feeds:
     via("Via3", SPINE[net], fy, "Metal3", "Metal4")
     spine_y[net].append(fy)
 
-# spines, with the ports' labels on them; ph and phb are unconnected: a stub each
+# feedforward replica resistor beside the rows above the widest one: rhigh units side by side, joined
+# end to end on Metal1; its two ends go to their spines on Metal4, above every row's wiring
+rhigh = pcell("rhigh", w="1u", l="84.45u")
+ends = sorted((p.bbox().to_dtype(ly.dbu) for p in pya.Region(rhigh.begin_shapes_rec(ly.layer(8, 0))).each()),
+              key=lambda b: b.bottom)
+right = [max(g[2] for g in groups) for _, groups in placed]
+above = right.index(max(right)) + 1
+rx = max(right[above:]) + 4.0 - rhigh.dbbox().left
+ry = row_y[above] - rhigh.dbbox().bottom
+terminals = []  # per unit: (bottom end, top end), each a Metal1 box
+for n in range(len(REPLICA) - 1):
+    top.insert(pya.DCellInstArray(rhigh.cell_index(), pya.DTrans(rx + 2.4 * n, ry)))
+    terminals.append([b.moved(pya.DVector(rx + 2.4 * n, ry)) for b in ends])
+for n in range(len(terminals) - 1):
+    side = 1 if n % 2 == 0 else 0  # unit 1 ends at the top, unit 2 at the bottom, and so on
+    a, b = terminals[n][side], terminals[n + 1][side]
+    box("Metal1", a.left, a.bottom, b.right, a.top)
+for net, end in [(REPLICA[0], terminals[0][0]), (REPLICA[-1], terminals[-1][1])]:
+    ex, ey = end.center().x, end.center().y
+    via("Via1", ex, ey, "Metal1", "Metal2")
+    via("Via2", ex, ey, "Metal2", "Metal3")
+    via("Via3", ex, ey, "Metal3", "Metal4")
+    for metal in ("Metal2", "Metal3"):  # minimum area
+        box(metal, ex - 0.2, ey - 0.2, ex + 0.2, ey + 0.2)
+    box("Metal4", SPINE[net] - 0.15, ey - WIRE / 2, ex + 0.15, ey + WIRE / 2)
+    via("Via3", SPINE[net], ey, "Metal3", "Metal4")
+    spine_y[net].append(ey)
+
+# spines, with the ports' labels on them
 for net, ys in spine_y.items():
     x = SPINE[net]
-    box("Metal3", x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+    box("Metal3", x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(max(ys) + 0.145, min(ys) + 0.5))  # minimum area
     if net in PORTS:
         top.shapes(ly.layer(30, 25)).insert(pya.DText(net, x, (min(ys) + max(ys)) / 2))
-left = min(SPINE.values()) - 1.5
-for n, net in enumerate(p for p in PORTS if p not in SPINE):
-    box("Metal3", left - 0.7 * n - WIRE / 2, 0, left - 0.7 * n + WIRE / 2, 2.0)
-    top.shapes(ly.layer(30, 25)).insert(pya.DText(net, left - 0.7 * n, 1.0))
 
 os.makedirs("build/layout", exist_ok=True)
 ly.write("build/layout/derlo_opamp.gds")
