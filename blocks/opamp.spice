@@ -196,10 +196,11 @@ xon4 out gn vss derlo_ncell
 * sourced into fa while the triangle rises and into fb while it falls, so the switched difference
 * between the branches is I_ff and its mean is common to both.
 * Replica: VDD/2 across Rr, from cs (vg plus the pair's Vsg) to ffs (vss plus xffm's Vsg), so
-* I_r = VDD/(2*Rr), taken from the pair's tail. Rr is nine of derlo_rc's R units (rhigh
-* 1u x 84.45u), so I_r = VDD/(4.5*R), about 1.5 uA at tt, and I_ff = I_r/8 = 1.26*2*Cc*S at
-* every corner: cap_cmim against cap_cmim, R unit against R unit. The osc bench needs 1.17 to
-* 1.32 times 2*Cc*S over the corners, the excess from the input pair and the ramping nodes.
+* I_r = VDD/(2*Rr), taken from the pair's tail. Rr is eight of derlo_rc's R units (rhigh
+* 1u x 84.45u), so I_r = VDD/(4*R), about 1.65 uA at tt, and I_ff = I_r/8 = 1.42*2*Cc*S at
+* every corner: cap_cmim against cap_cmim, R unit against R unit. The excess over 2*Cc*S is what
+* the osc bench shows the extracted op-amp needs: the ramping wiring at out, and the settling
+* after each turn, which weighs most where the period is shortest (ss_hot_lowrc).
 xffr1 cs fr1 vss rhigh w=1u l=84.45u
 xffr2 fr1 fr2 vss rhigh w=1u l=84.45u
 xffr3 fr2 fr3 vss rhigh w=1u l=84.45u
@@ -207,8 +208,7 @@ xffr4 fr3 fr4 vss rhigh w=1u l=84.45u
 xffr5 fr4 fr5 vss rhigh w=1u l=84.45u
 xffr6 fr5 fr6 vss rhigh w=1u l=84.45u
 xffr7 fr6 fr7 vss rhigh w=1u l=84.45u
-xffr8 fr7 fr8 vss rhigh w=1u l=84.45u
-xffr9 fr8 ffs vss rhigh w=1u l=84.45u
+xffr8 fr7 ffs vss rhigh w=1u l=84.45u
 * xffm: two pair units near the pair's own current density, so that their Vsg cancels the pair's
 xffm1 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u
 xffm2 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u

@@ -101,7 +101,7 @@ ROWS = [
 ]
 PORTS = ["inp", "inn", "out", "ib", "ph", "phb", "enb", "vdd", "vss"]
 CAPS = [("out", "fb"), ("out", "mb")]  # xccn, xccp: top plate first
-REPLICA = ["cs"] + [f"fr{i}" for i in range(1, 9)] + ["ffs"]  # xffr1 to xffr9 in series
+REPLICA = ["cs"] + [f"fr{i}" for i in range(1, 8)] + ["ffs"]  # xffr1 to xffr8 in series
 
 
 def with_taps(well, units):
@@ -243,16 +243,18 @@ for n in range(len(terminals) - 1):
     side = 1 if n % 2 == 0 else 0  # unit 1 ends at the top, unit 2 at the bottom, and so on
     a, b = terminals[n][side], terminals[n + 1][side]
     box("Metal1", a.left, a.bottom, b.right, a.top)
-for net, end in [(REPLICA[0], terminals[0][0]), (REPLICA[-1], terminals[-1][1])]:
+# (with an even count both ends are on one side: the second end's line runs 0.8 um lower)
+for n, (net, end) in enumerate([(REPLICA[0], terminals[0][0]), (REPLICA[-1], terminals[-1][len(terminals) % 2])]):
     ex, ey = end.center().x, end.center().y
+    fy = ey - 0.8 * n
     via("Via1", ex, ey, "Metal1", "Metal2")
     via("Via2", ex, ey, "Metal2", "Metal3")
-    via("Via3", ex, ey, "Metal3", "Metal4")
-    for metal in ("Metal2", "Metal3"):  # minimum area
-        box(metal, ex - 0.2, ey - 0.2, ex + 0.2, ey + 0.2)
-    box("Metal4", SPINE[net] - 0.15, ey - WIRE / 2, ex + 0.15, ey + WIRE / 2)
-    via("Via3", SPINE[net], ey, "Metal3", "Metal4")
-    spine_y[net].append(ey)
+    box("Metal2", ex - 0.2, ey - 0.2, ex + 0.2, ey + 0.2)  # minimum area
+    box("Metal3", ex - 0.2, fy - 0.2, ex + 0.2, ey + 0.2)
+    via("Via3", ex, fy, "Metal3", "Metal4")
+    box("Metal4", SPINE[net] - 0.15, fy - WIRE / 2, ex + 0.15, fy + WIRE / 2)
+    via("Via3", SPINE[net], fy, "Metal3", "Metal4")
+    spine_y[net].append(fy)
 
 # spines, with the ports' labels on them
 for net, ys in spine_y.items():
