@@ -72,7 +72,8 @@ xpbn   vbn  ib vdd vdd derlo_pcell
 xnbn   vbn  vbn vss derlo_ncell
 
 * --- input stage --------------------------------------------------------------------------
-* tail: five PMOS cells, 10 uA (5 uA a side): the pair's gm sets GBW = gm/Cc.
+* tail: five PMOS cells, 10 uA: the pair's gm sets GBW = gm/Cc. The feedforward replica takes
+* its I_r (about 1.65 uA at tt) from cs, so the pair carries about 4.2 uA a side.
 xpt1 cs ib vdd vdd derlo_pcell
 xpt2 cs ib vdd vdd derlo_pcell
 xpt3 cs ib vdd vdd derlo_pcell
@@ -89,8 +90,8 @@ xm1b3 fb inp cs cs sg13_hv_pmos w=4u l=1u
 xm1b4 fb inp cs cs sg13_hv_pmos w=4u l=1u
 xm1a4 fa inn cs cs sg13_hv_pmos w=4u l=1u
 
-* folded NMOS self-cascode sinks: four cells a side, 8 uA: 5 uA from the pair, 3 uA up each
-* branch. The pair folds in at the middle node (fa, fb): each cell's D half is the cascode.
+* folded NMOS self-cascode sinks: four cells a side, 8 uA: about 4.2 uA from the pair, the rest up
+* each branch. The pair folds in at the middle node (fa, fb): each cell's D half is the cascode.
 * Written out as halves so that the middle node is shared by the four cells of a side.
 xsa_d1 da vbn fa vss sg13_hv_nmos w=2u l=1u
 xsa_d2 da vbn fa vss sg13_hv_nmos w=2u l=1u
@@ -198,9 +199,9 @@ xon4 out gn vss derlo_ncell
 * Replica: VDD/2 across Rr, from cs (vg plus the pair's Vsg) to ffs (vss plus xffm's Vsg), so
 * I_r = VDD/(2*Rr), taken from the pair's tail. Rr is eight of derlo_rc's R units (rhigh
 * 1u x 84.45u), so I_r = VDD/(4*R), about 1.65 uA at tt, and I_ff = I_r/8 = 1.42*2*Cc*S at
-* every corner: cap_cmim against cap_cmim, R unit against R unit. The excess over 2*Cc*S is what
-* the osc bench shows the extracted op-amp needs: the ramping wiring at out, and the settling
-* after each turn, which weighs most where the period is shortest (ss_hot_lowrc).
+* every corner: cap_cmim against cap_cmim, R unit against R unit. The osc bench shows a need of
+* about 1.2 to 1.5 times 2*Cc*S over the corners, most at ss_hot_lowrc; the ratio centres eps on
+* the extracted op-amp.
 xffr1 cs fr1 vss rhigh w=1u l=84.45u
 xffr2 fr1 fr2 vss rhigh w=1u l=84.45u
 xffr3 fr2 fr3 vss rhigh w=1u l=84.45u
@@ -227,8 +228,8 @@ xffa  fa  ph  fft vdd sg13_hv_pmos w=1u l=0.5u
 xffb  fb  phb fft vdd sg13_hv_pmos w=1u l=0.5u
 
 * --- compensation: cascoded Miller -------------------------------------------------------
-* 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 15 MHz at typical with 74 deg of
-* margin (loop bench); 0.6 pF gave 7 MHz and 95 deg, more margin than the loop needs.
+* 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 13 MHz at typical with 73 deg of
+* margin (loop bench, schematic); 0.6 pF gave 7 MHz and 95 deg, more margin than the loop needs.
 xccn out fb cap_cmim w=12u l=12u
 xccp out mb cap_cmim w=12u l=12u
 

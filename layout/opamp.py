@@ -4,7 +4,8 @@
 # channel of horizontal Metal2 tracks, one per net, reached by vertical Metal1 drops from each
 # unit's source, gate and drain; nets that leave their row also run on a Metal3 spine at the left,
 # joined to their track in every row. The Miller capacitors sit above the rows, joined to their
-# spines on Metal4. Dummies have gate, source and drain on one net: the well's (LVS drops them).
+# spines on Metal4, and the feedforward's rhigh replica stands beside the upper rows. Dummies
+# have gate, source and drain on one net: the well's (LVS drops them).
 import os
 import pya
 
@@ -243,7 +244,7 @@ for n in range(len(terminals) - 1):
     side = 1 if n % 2 == 0 else 0  # unit 1 ends at the top, unit 2 at the bottom, and so on
     a, b = terminals[n][side], terminals[n + 1][side]
     box("Metal1", a.left, a.bottom, b.right, a.top)
-# (with an even count both ends are on one side: the second end's line runs 0.8 um lower)
+# Run the second end's line 0.8 um lower: with an even count both ends are on one side.
 for n, (net, end) in enumerate([(REPLICA[0], terminals[0][0]), (REPLICA[-1], terminals[-1][len(terminals) % 2])]):
     ex, ey = end.center().x, end.center().y
     fy = ey - 0.8 * n
