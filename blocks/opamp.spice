@@ -15,9 +15,10 @@
 *   - forward body bias only on the PMOS arrays' drain-side halves, each in its own n-well, through
 *     an augmented-DTMOS protection device from the array's gate (paper, sections 2 and 3). NMOS
 *     bulks sit at vss.
+*   - ramp feedforward: a current that follows VDD/R, steered by ph into fa or fb, supplies the
+*     Miller capacitors' current while the triangle ramps, so the pair needs no input error for it.
 * Ports: inp inn out ib ph phb enb vdd vss. ib is a PMOS diode: derlo_bias sinks 2 uA from it.
-* ph and phb are reserved for the ph-switched feedforward of the design review's DR-1; this cut
-* leaves them unconnected (it meets the loop with bandwidth alone at typical).
+* ph high (triangle falling) steers the feedforward into fb, ph low into fa.
 * enb high powers the amplifier down: every PMOS gate to vdd, every NMOS gate to vss.
 *
 * Unit devices (re-derived for 3.3 V; the paper's 2.0/0.5 um units are 1.8 V-class):
@@ -60,6 +61,8 @@ xck4 vbfp en  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xck5 vbn  enb vss vss sg13_hv_nmos w=1u l=0.5u
 xck6 gn   enb vss vss sg13_hv_nmos w=1u l=0.5u
 xck7 vbfn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck8 ffn  enb vss vss sg13_hv_nmos w=1u l=0.5u
+xck9 ffp  en  vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * --- bias ---------------------------------------------------------------------------------
 * ib: one PMOS TTA cell as diode, 2 uA from derlo_bias; every PMOS bias cell mirrors it 1:1.
@@ -69,7 +72,8 @@ xpbn   vbn  ib vdd vdd derlo_pcell
 xnbn   vbn  vbn vss derlo_ncell
 
 * --- input stage --------------------------------------------------------------------------
-* tail: five PMOS cells, 10 uA (5 uA a side): the pair's gm sets GBW = gm/Cc.
+* tail: five PMOS cells, 10 uA: the pair's gm sets GBW = gm/Cc. The feedforward replica takes
+* its I_r (about 1.65 uA at tt) from cs, so the pair carries about 4.2 uA a side.
 xpt1 cs ib vdd vdd derlo_pcell
 xpt2 cs ib vdd vdd derlo_pcell
 xpt3 cs ib vdd vdd derlo_pcell
@@ -86,8 +90,8 @@ xm1b3 fb inp cs cs sg13_hv_pmos w=4u l=1u
 xm1b4 fb inp cs cs sg13_hv_pmos w=4u l=1u
 xm1a4 fa inn cs cs sg13_hv_pmos w=4u l=1u
 
-* folded NMOS self-cascode sinks: four cells a side, 8 uA: 5 uA from the pair, 3 uA up each
-* branch. The pair folds in at the middle node (fa, fb): each cell's D half is the cascode.
+* folded NMOS self-cascode sinks: four cells a side, 8 uA: about 4.2 uA from the pair, the rest up
+* each branch. The pair folds in at the middle node (fa, fb): each cell's D half is the cascode.
 * Written out as halves so that the middle node is shared by the four cells of a side.
 xsa_d1 da vbn fa vss sg13_hv_nmos w=2u l=1u
 xsa_d2 da vbn fa vss sg13_hv_nmos w=2u l=1u
@@ -187,9 +191,45 @@ xon2 out gn vss derlo_ncell
 xon3 out gn vss derlo_ncell
 xon4 out gn vss derlo_ncell
 
+* --- ramp feedforward ---------------------------------------------------------------------
+* While tri_i ramps at S = VDD/(2RC), each Miller capacitor carries Cc*S, into fb and mb when it
+* rises. The pair would have to supply both, 2*Cc*S, through an input error. Instead I_ff is
+* sourced into fa while the triangle rises and into fb while it falls, so the switched difference
+* between the branches is I_ff and its mean is common to both.
+* Replica: VDD/2 across Rr, from cs (vg plus the pair's Vsg) to ffs (vss plus xffm's Vsg), so
+* I_r = VDD/(2*Rr), taken from the pair's tail. Rr is eight of derlo_rc's R units (rhigh
+* 1u x 84.45u), so I_r = VDD/(4*R), about 1.65 uA at tt, and I_ff = I_r/8 = 1.42*2*Cc*S at
+* every corner: cap_cmim against cap_cmim, R unit against R unit. The osc bench shows a need of
+* about 1.2 to 1.5 times 2*Cc*S over the corners, most at ss_hot_lowrc; the ratio centres eps on
+* the extracted op-amp.
+xffr1 cs fr1 vss rhigh w=1u l=84.45u
+xffr2 fr1 fr2 vss rhigh w=1u l=84.45u
+xffr3 fr2 fr3 vss rhigh w=1u l=84.45u
+xffr4 fr3 fr4 vss rhigh w=1u l=84.45u
+xffr5 fr4 fr5 vss rhigh w=1u l=84.45u
+xffr6 fr5 fr6 vss rhigh w=1u l=84.45u
+xffr7 fr6 fr7 vss rhigh w=1u l=84.45u
+xffr8 fr7 ffs vss rhigh w=1u l=84.45u
+* xffm: two pair units near the pair's own current density, so that their Vsg cancels the pair's
+xffm1 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u
+xffm2 ffn vss ffs ffs sg13_hv_pmos w=4u l=1u
+* mirror down by eight, NMOS 4:1 then PMOS 2:1, in self-cascode cells: with plain units the
+* outputs' drain voltages raised the ratio by 40% and moved it 10% over the corners
+xffd1 ffn ffn vss derlo_ncell
+xffd2 ffn ffn vss derlo_ncell
+xffd3 ffn ffn vss derlo_ncell
+xffd4 ffn ffn vss derlo_ncell
+xffn  ffp ffn vss derlo_ncell
+xffp1 ffp ffp vdd vdd derlo_pcell
+xffp2 ffp ffp vdd vdd derlo_pcell
+xffo  fft ffp vdd vdd derlo_pcell
+* steering switches: small, since fft sits near 1.3 V and the current is a few hundred nA
+xffa  fa  ph  fft vdd sg13_hv_pmos w=1u l=0.5u
+xffb  fb  phb fft vdd sg13_hv_pmos w=1u l=0.5u
+
 * --- compensation: cascoded Miller -------------------------------------------------------
-* 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 15 MHz at typical with 74 deg of
-* margin (loop bench); 0.6 pF gave 7 MHz and 95 deg, more margin than the loop needs.
+* 0.22 pF each (12u x 12u cap_cmim): the loop crosses near 13 MHz at typical with 73 deg of
+* margin (loop bench, schematic); 0.6 pF gave 7 MHz and 95 deg, more margin than the loop needs.
 xccn out fb cap_cmim w=12u l=12u
 xccp out mb cap_cmim w=12u l=12u
 
