@@ -50,10 +50,12 @@ Xqo42 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
 
 .csparam vddv={vdd}
 .control
-* Lower gmin from 1e-12 to 1e-18 S, because at -40 C the wells are held by fA: the default
-* across each PNP's well-to-substrate junction (2.4 pA) would pull the well about 210 mV further
-* into forward bias at ss_cold. Below 1e-18 S the well voltages move by less than 1 mV.
-option gmin=1e-18
+* Lower gmin from 1e-12 to 1e-15 S, because at -40 C the wells are held by fA: the default
+* across each PNP's well-to-substrate junction (2.4 pA) pulls the well about 210 mV further into
+* forward bias at ss_cold. 1e-15 S still reads the -40 C wells about 70 mV more forward than
+* 1e-18 S does, but the drawn op-amp's operating point fails at -40 C below 1e-15 S; at 125 C the
+* wells move by about 1 mV.
+option gmin=1e-15
 set bad = 0
 set errmax = 0
 set pctworst = 0

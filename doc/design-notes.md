@@ -222,3 +222,10 @@ osc --corner tt --samples 0`, schematic, on the committed tree and on the copy).
 Result: t_loop 11.4 ns at tt, 14.1 at ss_hot, 12.8 at ss_hot_lowrc (0.954% of T), 18.4 at ss_cold
 and 10.5 at ff_cold (`signoff sim signoff/derlo.toml loop_delay --corner C`). The comparator draws
 about 15 uA with its 2 uA bias (12.1 before), and the oscillator 62.3 uA at tt.
+36. **fbb found no operating point at -40 C on the drawn op-amp.** With gmin at 1e-18 S (item 25)
+    the operating point failed at ss_cold and at the slow-cold crossing once the op-amp with its
+    feedforward was extracted (every stepping method, then a transient op that left a well above
+    its sources, which the bench refused). 1e-17 and 1e-16 S failed at ss_cold too. Fix: gmin
+    1e-15 S, which converges at every corner and both crossings; the -40 C wells then read about
+    70 mV more forward (-448 against -377 mV at ss_cold), the side that overstates the bias, and
+    the 125 C share is unchanged (0.0133% at ss_hot, `signoff sim signoff/derlo.toml fbb`).
