@@ -1,34 +1,12 @@
-* derlo_opamp: the integrator op-amp of Derlo.
-*
-* A two-stage class AB amplifier after "Rail-to-Rail Input/Output Bulk Driven Class AB Operational
-* Amplifier with Improved Composite Transistors" (Rodovalho, Rodrigues, Aiello), section 4, adapted
-* to this kit and to an integrator whose inputs sit at mid-rail:
-*   - the input pair is gate-driven PMOS (the paper's pair is bulk-driven): the inputs only need
-*     VDD/2, and a gate-driven pair gives several times the gm of a bulk-driven one for the same
-*     current, which the loop's bandwidth needs. Its n-well sits on its common source.
-*   - the pair folds into NMOS self-cascode (TTA) sinks at their middle nodes, fa and fb.
-*   - a PMOS improved-composite (ICT) mirror load turns the two branches into one (node gp).
-*   - the compact class AB stage: a floating PMOS/NMOS control pair (mfp, mfn) between gp and gn,
-*     biased by two diode stacks, drives a PMOS ICT and an NMOS TTA output pair.
-*   - cascoded Miller: one capacitor from out to the NMOS middle node fb, one to the PMOS middle
-*     node mb of the output-side load.
-*   - forward body bias only on the PMOS arrays' drain-side halves, each in its own n-well, through
-*     an augmented-DTMOS protection device from the array's gate (paper, sections 2 and 3). NMOS
-*     bulks sit at vss.
-*   - ramp feedforward: a current that follows VDD/R, steered by ph into fa or fb, supplies the
-*     Miller capacitors' current while the triangle ramps, so the pair needs no input error for it.
-* Ports: inp inn out ib ph phb enb vdd vss. ib is a PMOS diode: derlo_bias sinks 2 uA from it.
-* ph high (triangle falling) steers the feedforward into fb, ph low into fa.
-* enb high powers the amplifier down: every PMOS gate to vdd, every NMOS gate to vss.
-*
-* Unit devices (re-derived for 3.3 V; the paper's 2.0/0.5 um units are 1.8 V-class):
-*   PMOS unit 4u/1u: sg13_hv_pmos is about four times weaker than the NMOS; 1 um keeps the
-*     self-cascode halves out of short-channel roll-off and gives matching area.
-*   NMOS unit 2u/1u.
-* A composite cell (derlo_pcell, derlo_ncell) is two units in parallel (drain side, D) over two in
-* series (source side, S): W/L of D is four times that of S, so S works in triode and lifts the
-* middle node, the self-cascode condition of the paper's section 3. Every unit is its own
-* instance, so each draws its own mismatch.
+* Derlo integrator op-amp
+
+* composite cells
+* Two units in parallel (drain side, D) over two in series (source side, S): D has four times the
+* W/L of S, so S works in triode and lifts the middle node, the self-cascode condition of the
+* reference paper's section 3. Units are re-derived for 3.3 V (the paper's 2.0/0.5 um units are
+* 1.8 V-class): PMOS 4u/1u, since sg13_hv_pmos is about four times weaker than the NMOS and 1 um
+* keeps the halves out of short-channel roll-off; NMOS 2u/1u. Every unit is its own instance, so
+* each draws its own mismatch.
 
 * PMOS composite cell. d drain, g gate, s source (its S half's bulk), bd the D half's n-well:
 * bd = s for a trapezoidal array (TTA), bd = a protected FBB well for an ICT.

@@ -60,6 +60,20 @@ The input pair is a common-centroid array over two rows with a dummy at each end
 ICT mirror's and the NMOS sinks' halves are interdigitated between dummies. Each forward-biased
 array sits in its own n-well (wla, wlb, wop) with its own tap, joined to its protection device.
 
+## The op-amp against the reference paper
+
+The op-amp keeps the paper's architecture (sections 2 to 4) and changes what the kit, the supply
+and the integrator ask for.
+
+| reference paper | Derlo | why |
+|---|---|---|
+| bulk-driven rail-to-rail input pair | gate-driven PMOS pair, its n-well on the common source | the inputs sit at VDD/2, and a gate-driven pair gives several times the gm for the same current, which the loop's bandwidth needs |
+| units of 2.0/0.5 um for a 1.8 V class | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
+| forward body bias on the PMOS arrays through an augmented-DTMOS device | the same, on the drain-side halves of the ICT mirror and of the output PMOS only, each in its own n-well; NMOS bulks at VSS | the specification allows forward bias only on the PMOS arrays; the well current stays far under 1% of each branch at 125 C (fbb) |
+| compact class AB output | the same: a floating PMOS/NMOS control pair between the two output gates, biased by two diode stacks | |
+| cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop crosses near 15 MHz with more than 55 degrees of margin |
+| none | a ramp feedforward current, a VDD/R replica steered by ph into one folding node or the other | while the triangle ramps the Miller capacitors carry a steady current, which the pair would otherwise need an input error to supply (DR-1) |
+
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine. It is the project's sign-off: `signoff run

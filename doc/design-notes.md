@@ -229,3 +229,33 @@ about 15 uA with its 2 uA bias (12.1 before), and the oscillator 62.3 uA at tt.
     1e-15 S, which converges at every corner and both crossings; the -40 C wells then read about
     70 mV more forward (-448 against -377 mV at ss_cold), the side that overstates the bias, and
     the 125 C share is unchanged (0.0133% at ss_hot, `signoff sim signoff/derlo.toml fbb`).
+
+### Ramp feedforward in the op-amp (DR-1, DR-13, DR-14)
+37. **The need is 2·Cc·S, and more.** While tri_i rises, xccn pushes Cc·S into fb and xccp pushes
+    Cc·S into mb, which reaches gp through the load's D half, so the pair must supply 2·Cc·S as a
+    current difference (about 145 nA at tt). The osc bench showed the real need at 1.2 to 1.5
+    times that: the steered current cancels the steady part but not the settling after each turn,
+    which weighs most at ss_hot_lowrc. The ratio was set by minimax on the extracted runs
+    (I_ff = 1.42·2·Cc·S, 217 nA at tt).
+38. **Plain-unit mirrors overshot and drifted.** With 2.0 to 2.7 V on the outputs against 0.6 V on
+    the diodes, the ratio came out 40% above nominal and moved by 10% over the corners. Fix:
+    self-cascode cells (4:1 NMOS, then 2:1 PMOS): +4 to 8% of nominal, 2% over the corners.
+39. **The replica voltage sagged where its current is highest.** With one unit under the replica
+    (xffm), VDD/2 across Rr came out 5.6% low at ss_hot_lowrc from the density mismatch against
+    the pair. Fix: two units in their own well on ffs (-4.3%).
+40. **Layout: minimum area, a short and the area.** Metal2 and Metal3 failed minimum area at the
+    replica's via stacks and on the one-row spines of ph and phb (pads and a minimum spine length
+    fixed it). With an even count of replica units both chain ends lie on one side, their Metal4
+    lines fell on the same y and shorted cs to ffs (LVS: "rhigh: 0 in the layout"); the second
+    line now runs 0.8 um lower. The replica laid flat above the capacitors gave 21,408 um2; beside
+    the upper rows it gives 18,214 um2 (`signoff run signoff/opamp.toml`).
+41. **Rz over-compensated once eps was gone.** With the feedforward the op-amp's error while slewing
+    is -0.67 to +0.08 mV (osc, extracted) and the period error fell to -1.16 to -0.40% with Rz at
+    2.9 kOhm. Fix: Rz re-sized by the same minimax to 1.5 kOhm (Rz·C 15 ns), which now stands
+    for the loop delay alone. eps can now be negative, so its row ramp_error bounds it both ways.
+
+Attempts on the way (osc, `--schematic` unless said): a 10-unit replica with one xffm and plain 3:1
+mirrors gave eps -0.43, -0.06, +0.68, -0.32 and -0.88 mV at tt, ss_hot, ss_hot_lowrc, ss_cold and
+ff_cold; 9 units, two xffm and self-cascode mirrors gave -0.35, -0.25, +0.24, -0.28 and -0.45 mV
+(extracted -0.13, +0.005, +0.86, -0.18, -0.18); the final 8 units give -0.58, -0.48, +0.08, -0.42
+and -0.67 mV extracted.
