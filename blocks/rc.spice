@@ -22,13 +22,13 @@ XCd sum bot cap_cmim w=40.78u l=40.78u
 * Rz steps tri_i ahead of the capacitor by I*Rz while C charges, so tri_i meets each threshold
 * Rz*C early and the period loses 4*Rz*C against the loop's fixed delay at each turn. One fixed
 * value at every corner: rsil, whose +3100 ppm/K follows a loop delay that grows with temperature.
-* Four units of 0.5u x 51.5u (101 squares each, about 0.72 kOhm at 27 C; Rz about 2.9 kOhm,
-* Rz*C about 29 ns typical), by minimax of the period error over the five corners, set a little
-* high to centre ss_hot_lowrc, where the mismatch row is judged.
-XZa bot za  vss rsil w=0.5u l=51.5u
-XZb za  zb  vss rsil w=0.5u l=51.5u
-XZc zb  zc  vss rsil w=0.5u l=51.5u
-XZd zc  tri_i vss rsil w=0.5u l=51.5u
+* Four units of 0.5u x 26u (51 squares each, about 0.37 kOhm at 27 C; Rz about 1.5 kOhm, Rz*C
+* about 15 ns typical), by minimax of the period error over the five corners, set to centre
+* ss_hot_lowrc, where the mismatch row is judged.
+XZa bot za  vss rsil w=0.5u l=26u
+XZb za  zb  vss rsil w=0.5u l=26u
+XZc zb  zc  vss rsil w=0.5u l=26u
+XZd zc  tri_i vss rsil w=0.5u l=26u
 
 * reset switch across C and Rz
 * Ron about 1.6 kOhm at ss_hot with the source at VDD/2 (16u); with Rz the 10 pF empties with a
