@@ -21,9 +21,9 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - Finite GBW: the input error while slewing lengthens each period, +3.6% at ss_hot_lowrc at
        5 MHz.
      - High
-     - GBW near 15 MHz in the loop, and Rz takes the fixed time 1.5/omega_t off the period. The
-       ph-steered feedforward current is not built, so eps itself is not yet within 1.2 mV.
-     - osc at every corner, rows ramp_error (unmet, pending) and period_error
+     - GBW near 15 MHz in the loop, and a ph-steered feedforward current from a VDD/R replica
+       supplies the Miller capacitors' current while the triangle ramps.
+     - osc at every corner, rows ramp_error and period_error
    * - DR-2
      - Loop delay beyond the comparator had no budget (0.3 to 0.6% at ss_hot_lowrc).
      - High
@@ -90,9 +90,9 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
    * - DR-13
      - A large resistor switched from ph delivers the feedforward microseconds late.
      - High
-     - The feedforward is to be a steered constant current, never a switched resistor. Not
-       built yet.
-     - Still open (pending: feedforward, ramp_error)
+     - The feedforward is a replica current mirrored down and steered by ph switches into fa or
+       fb, which reaches the node about 1.5 ns after ph; no resistor is switched.
+     - osc at every corner (eps_mv, row ramp_error), loop (row phase_margin)
    * - DR-14
      - The feedforward's DC part is an offset as large as the ramp error, and a mean of
        abs(sum - vg) books it as ramp error.
