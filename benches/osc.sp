@@ -60,8 +60,8 @@ print r_kohm c_pf
 
 * run to the fourth CLK rise with room to spare
 * The first rise comes T/4 after release and the fourth 3.25 T after it; the settling time before
-* release is under 0.2 T at every corner, so 4.25 T after EN leaves half a period spare.
-let tstop = 1u + 4.25*2*r_ohm*c_f
+* release is at most 0.2 T (ss_hot_lowrc), so 3.8 T after EN leaves a third of a period spare.
+let tstop = 1u + 3.8*2*r_ohm*c_f
 let tstop_us = tstop*1e6
 print tstop_us
 set tstopv = "$&tstop"

@@ -153,8 +153,10 @@ osc --corner tt --samples 0`, schematic, on the committed tree and on the copy).
     idd_ua carried its 3.3 uA (61.5 uA at tt in the first cut). Fix: that copy has its own source;
     idd at tt is 58.2 uA.
 22. **The run length was the slowest corner's everywhere.** Every osc run went to 75 us. Fix: a
-    1 us transient first measures R and C, and the run stops 4.25 T after EN (43.5 us at tt,
-    23.8 us at ss_hot_lowrc); the start and supply benches do the same. A `destroy all` between
+    1 us transient first measures R and C, and the run stops 3.8 T after EN (39 us at tt,
+    21.4 us at ss_hot_lowrc); the start and supply benches do the same. A larger step ceiling
+    (20 ns for 5 ns) stopped the run at 0.99 us with 'timestep too small' on the IBIAS node, so the
+    ceiling stays. A `destroy all` between
     the two transients also removed the vector that held the stop time, and ngspice ran with
     TSTOP 0; the time is kept in a variable.
 23. **eps booked an offset as ramp error.** eps_mv was the mean of |sum - vg|, which counts the
