@@ -42,7 +42,7 @@ meas tran i3 avg i(vs3) from=0.5u to=0.85u
 let tper = 2*(1.65/abs(i1))*(abs(i3)/(1.65/0.5u))
 
 * run each supply to its fourth CLK rise with half a period spare, as the osc bench does
-let tstop = 1u + 4.25*tper
+let tstop = 1u + 3.8*tper
 set tstopv = "$&tstop"
 set wr_singlescale
 set wr_vecnames
