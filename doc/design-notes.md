@@ -261,3 +261,21 @@ mirrors gave eps -0.43, -0.06, +0.68, -0.32 and -0.88 mV at tt, ss_hot, ss_hot_l
 ff_cold; 9 units, two xffm and self-cascode mirrors gave -0.35, -0.25, +0.24, -0.28 and -0.45 mV
 (extracted -0.13, +0.005, +0.86, -0.18, -0.18); the final 8 units give -0.58, -0.48, +0.08, -0.42
 and -0.67 mV extracted.
+
+## Crossings of the ranges
+Each block's bench ran once outside CI at the two crossings that the specification's ranges allow
+(`make crossings`, the configuration tests/cases/crossings.toml, on the tree with the feedforward
+and Rz at 1.5 kOhm): ss_cold_lowrc (ss, -40 C, 3.0 V, low R and C) and ff_hot_highrc (ff, 125 C,
+3.0 V, high R and C). Every row was met at both (values there, slow-cold first): period error
++0.11 and -0.36%, duty 49.91 and 49.88%, op-amp gain 102.6 and 99.7 dB, phase margin 63.7 and
+67.9 deg, loop delay 0.72 and 0.56% of T, first full period 11.8 and 16.0 us (start bench: 11.9,
+16.5, 11.5 and 16.1, 20.7, 15.7 us), virtual-ground offset -6.5 and -8.1 mV, well share 0.0001 and
+0.019%, comparator offset difference -0.14 and +0.12 mV, hysteresis 0.07 and 0.09 mV. The one
+bench that stopped working there was fbb at the slow-cold crossing (item 36), mended for every
+corner. No crossing is kept as a row, because none misses one.
+
+42. **vos reads the feedforward's static share.** With ph held, the steered current has no Miller
+    current to cancel and shows as an offset (vos -6.5 to -8.1 mV at the crossings against about
+    -3 mV before the feedforward), while the oscillator's own mean of sum - vg stays near -3.8 mV
+    (sum_offset_mv at tt). The bench keeps the worse ph state, so it bounds the duty's offset from
+    above; no change.
