@@ -1,38 +1,23 @@
 Derlo start-up: the first full period in three starts
-* Three oscillators in one run (DR-6), each with IBIAS 4 uA from its VDD, CLK into 1 pF and TRI
-* into 3 pF: a powers up with EN tied high, timed from the start of its 1 us VDD ramp; b has EN
-* rising at 1 us and IBIAS 5 us later, timed from EN; c gets a 100 ns EN-low pulse while it runs,
-* timed from EN's return. Each figure runs to the second CLK rise after its start.
+* One oscillator started three ways in turn (DR-6), IBIAS 4 uA from VDD, CLK into 1 pF and TRI into
+* 3 pF. powerup: EN tied to VDD, which ramps from 0 in 1 us, timed from the start of the ramp.
+* late_ibias: EN rises at 1 us and IBIAS 5 us later, timed from EN. en_pulse: a 100 ns EN-low pulse
+* while it runs, timed from EN's return. Each figure runs to the second CLK rise after its start.
 .include blocks/osc.spice
-.param tpulse=20u
+Xosc vdd vss ibias en clk tri derlo_osc
+.param tramp=200n entied=0 tibias=1n pulse=0 tpulse=20u
 
-* power-up with EN high
-Xa vdda vss ibiasa vdda clka tria derlo_osc
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Iia vdda ibiasa 4u
-
-* IBIAS 5 us after EN
-Xb vdd vss ibiasb enb clkb trib derlo_osc
-Iib vdd ibiasb pwl(0 0 6u 0 6.01u 4u)
-Benb enb 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
-
-* EN-low pulse of 100 ns at tpulse
-Xc vdd vss ibiasc enc clkc tric derlo_osc
-Iic vdd ibiasc 4u
-Benc enc 0 v = v(vdd)*(min(max((time - 1u)/10n, 0), 1) - min(max((time - tpulse)/10n, 0), 1) + min(max((time - tpulse - 100n)/10n, 0), 1))
-
-* supply and loads
-* Start b and c from all zero with VDD ramping, as the osc bench does.
-Vdd vdd 0 pwl(0 0 200n {vdd})
+* supply and pins
+* Start from all zero with VDD ramping, as the osc bench does.
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vss vss 0 0
-Cla clka 0 1p
-Clb clkb 0 1p
-Clc clkc 0 1p
-Cta tria 0 3p
-Ctb trib 0 3p
-Ctc tric 0 3p
+Iibias vdd ibias pwl(0 0 {tibias} 0 {tibias + 10n} 4u)
+Cibias ibias 0 1p
+Ben en 0 v = v(vdd)*(entied + (1 - entied)*(min(max((time - 1u)/10n, 0), 1) - pulse*(min(max((time - tpulse)/10n, 0), 1) - min(max((time - tpulse - 100n)/10n, 0), 1))))
+Cclk clk 0 1p
+Ctri tri 0 3p
 
-* the corner's R and C, from bare copies of derlo_rc's units, for the run's length
+* the corner's R and C, from bare copies of derlo_rc's units, for the runs' lengths
 XRa 0  ra rc0 rhigh w=1u l=84.45u
 XRb ra rb rc0 rhigh w=1u l=84.45u
 XRc rb rc rc0 rhigh w=1u l=84.45u
@@ -55,28 +40,56 @@ meas tran i1 avg i(vs1) from=0.5u to=0.9u
 meas tran i3 avg i(vs3) from=0.5u to=0.85u
 let tper = 2*((vddv/2)/abs(i1))*(abs(i3)/(0.5*vddv/0.5u))
 
-* place the pulse and the end
-* The pulse falls 1.25 T after EN, in the middle of a running period at every corner; the run
-* ends 1.7 T after it: the settling time (under 0.2 T), the first full period (1.25 T) and a
-* quarter period spare.
+* place the pulse and the ends
+* The pulse falls 1.25 T after EN, in the middle of a running period at every corner. Each run
+* ends 1.75 T after its start: the settling time (at most 0.2 T), the first full period (1.25 T)
+* and 0.3 T spare.
 let tp = 1u + 1.25*tper
-let tstop = tp + 0.1u + 1.7*tper
-let tpulse_us = tp*1e6
-let tstop_us = tstop*1e6
-print tpulse_us tstop_us
+let tend_powerup = 1u + 1.75*tper
+let tend_late = 6u + 1.75*tper
+let tend_pulse = tp + 0.1u + 1.75*tper
 set tpv = "$&tp"
-set tstopv = "$&tstop"
+set tend1 = "$&tend_powerup"
+set tend2 = "$&tend_late"
+set tend3 = "$&tend_pulse"
+destroy all
+
+* power-up with EN tied high
+alterparam tramp = 1u
+alterparam entied = 1
+reset
+save v(clk)
+tran 2n $tend1 0 5n uic
+meas tran tpa when v(clk)=0.5*vddv rise=2
+let first_period_powerup_us = tpa*1e6
+set fpa = "$&first_period_powerup_us"
+destroy all
+
+* IBIAS 5 us after EN
+alterparam tramp = 200n
+alterparam entied = 0
+alterparam tibias = 6u
+reset
+save v(clk)
+tran 2n $tend2 0 5n uic
+meas tran tpb when v(clk)=0.5*vddv rise=2
+let first_period_late_ibias_us = (tpb - 1u)*1e6
+set fpb = "$&first_period_late_ibias_us"
+destroy all
+
+* EN-low pulse of 100 ns while running
+alterparam tibias = 1n
+alterparam pulse = 1
 alterparam tpulse = $tpv
 reset
-save v(clka) v(clkb) v(clkc) v(enc)
-tran 2n $tstopv 0 5n uic
-
-meas tran tpa when v(clka)=0.5*vddv rise=2
-meas tran tpb when v(clkb)=0.5*vddv rise=2
-meas tran tpc when v(clkc)=0.5*vddv rise=2 td=$tpv
-let first_period_powerup_us = tpa*1e6
-let first_period_late_ibias_us = (tpb - 1u)*1e6
+save v(clk)
+tran 2n $tend3 0 5n uic
+meas tran tpc when v(clk)=0.5*vddv rise=2 td=$tpv
 let first_period_en_pulse_us = (tpc - $tpv - 100n)*1e6
-print first_period_powerup_us first_period_late_ibias_us first_period_en_pulse_us
+set fpc = "$&first_period_en_pulse_us"
+
+echo "first_period_powerup_us = $fpa"
+echo "first_period_late_ibias_us = $fpb"
+echo "first_period_en_pulse_us = $fpc"
 .endc
 .end

@@ -55,7 +55,9 @@ crossing.
 | derlo_ctl | blocks/ctl.spice | level-sensitive enable and start control, settling timer |
 | derlo_buf | blocks/buf.spice | clock buffer |
 
-The op-amp's layout is a 109.6 um x 121.9 um core of unit devices in rows (doc/opamp_layout.png).
+The op-amp's layout is a core of unit devices in rows, 110.9 um x 164.2 um, with an area of
+18,214 um2 (derlo_opamp.area_um2 of `signoff run signoff/opamp.toml`). The plot
+doc/opamp_layout.png is made from it by layout/plot.py.
 The input pair is a common-centroid array over two rows with a dummy at each end of each row. The
 ICT mirror's and the NMOS sinks' halves are interdigitated between dummies. Each forward-biased
 array sits in its own n-well (wla, wlb, wop) with its own tap, joined to its protection device.

@@ -279,3 +279,9 @@ corner. No crossing is kept as a row, because none misses one.
     -3 mV before the feedforward), while the oscillator's own mean of sum - vg stays near -3.8 mV
     (sum_offset_mv at tt). The bench keeps the worse ph state, so it bounds the duty's offset from
     above; no change.
+43. **Three oscillators in one start deck cost three times over.** The start bench held its three
+    starts as three oscillators in one netlist: every time step carried all three, and the steps
+    were the union of their edges. It took 40 of the first clean-clone CI run's 152 CPU-minutes.
+    Fix: one oscillator, started three ways in turn (alterparam and reset), each run ending 1.75 T
+    after its start; about 2 minutes a corner. A B-source for the late IBIAS stopped the EN-pulse
+    run at ss_cold with 'timestep too small' on the IBIAS node; a plain PWL current source runs.
