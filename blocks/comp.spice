@@ -1,4 +1,4 @@
-* derlo_comp: continuous-time comparator
+* Derlo comparator
 .subckt derlo_comp inp inn out ib enb vdd vss
 
 * enable: local inverter and clamps on ib, nb and z

@@ -1,11 +1,7 @@
-# derlo_opamp, drawn: klayout -zz -r layout/opamp.py (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout),
-# from the project's root; writes build/layout/derlo_opamp.gds. The devices and nets are those of
-# blocks/opamp.spice. Rows of unit devices, each unit its own PCell instance; above each row a
-# channel of horizontal Metal2 tracks, one per net, reached by vertical Metal1 drops from each
-# unit's source, gate and drain; nets that leave their row also run on a Metal3 spine at the left,
-# joined to their track in every row. The Miller capacitors sit above the rows, joined to their
-# spines on Metal4, and the feedforward's rhigh replica stands beside the upper rows. Dummies
-# have gate, source and drain on one net: the well's (LVS drops them).
+# Derlo op-amp layout
+
+# Run from the project's root: klayout -zz -r layout/opamp.py, with
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout; it writes build/layout/derlo_opamp.gds.
 import os
 import pya
 
@@ -57,6 +53,10 @@ def dummy(kind, net):
 
 
 # rows, bottom to top: each a list of groups (well net or None for substrate, units)
+# Each unit is its own PCell instance. Above each row runs a channel of Metal2 tracks reached by
+# Metal1 drops from each unit's source, gate and drain; nets that leave their row also run on a
+# Metal3 spine at the left. Dummies have gate, source and drain on their well's net, so LVS drops
+# them.
 A, B = ("P", "fa", "inn", "cs"), ("P", "fb", "inp", "cs")
 ROWS = [
     [(None, comp("N", "vbn", "vbn", "vss", "xnbn") + comp("N", "vbfp", "vbn", "vss", "xnfp")

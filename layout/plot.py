@@ -1,4 +1,7 @@
-# doc/opamp_layout.png from build/layout/derlo_opamp.gds: klayout -zz -r layout/plot.py (after make layout)
+# Derlo op-amp layout plot
+
+# Write doc/opamp_layout.png from build/layout/derlo_opamp.gds: klayout -zz -r layout/plot.py
+# after make layout.
 import os
 import pya
 

@@ -1,3 +1,4 @@
+"""Derlo test setup."""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,7 @@
-# Derlo crossings of the specification's ranges: slow and cold with low R and C, fast and hot at low
-# supply with high R and C. Run outside CI by make crossings (signoff sim, each block's bench).
+# Derlo crossings
+
+# slow and cold with low R and C, fast and hot at low supply with high R and C; make crossings
+# runs each block's bench here, outside CI
 include = "signoff/derlo.toml"
 [[corner]]
 name = "ss_cold_lowrc"

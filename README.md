@@ -40,7 +40,7 @@ The drive puts R at VDD or VSS by ph. The op-amp holds `sum` at vg = VDD/2, so t
 VDD/(2RC). The comparator steers ref to the 0.75 VDD tap while the triangle rises and to the
 0.25 VDD tap while it falls, so each half period is RC and T = 2RC, free of VDD to first order.
 The loop's delay and the op-amp's input error while slewing add a fixed time at each turn. Rz
-(2.9 kOhm of rsil) offsets tri_i from the capacitor by the charging current times Rz, so tri_i meets
+(1.5 kOhm of rsil) offsets tri_i from the capacitor by the charging current times Rz, so tri_i meets
 each threshold Rz·C early and takes that time back. CLK is ph buffered and rises at the upper
 crossing.
 
