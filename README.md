@@ -73,7 +73,7 @@ and the integrator ask for.
 | units of 2.0/0.5 um for a 1.8 V class | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
 | forward body bias on the PMOS arrays through an augmented-DTMOS device | the same, on the drain-side halves of the ICT mirror and of the output PMOS only, each in its own n-well; NMOS bulks at VSS | the specification allows forward bias only on the PMOS arrays; the well current stays far under 1% of each branch at 125 C (fbb) |
 | compact class AB output | the same: a floating PMOS/NMOS control pair between the two output gates, biased by two diode stacks | |
-| cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop crosses near 15 MHz with more than 55 degrees of margin |
+| cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop keeps 63.8 to 68.3 degrees of margin over the corners (phase_margin in the results below) |
 | none | a ramp feedforward current, a VDD/R replica steered by ph into one folding node or the other | while the triangle ramps the Miller capacitors carry a steady current, which the pair would otherwise need an input error to supply (DR-1) |
 
 ## Tools this project needs
@@ -153,9 +153,10 @@ the same figures as opamp_gain. The planted faults are caught: an input-pair dra
 other side (LVS), a ladder unit a tenth as long (vg_offset_corners), a comparator tail a tenth as
 wide (loop_delay), and two servos off their levels (opamp_level, loop_level).
 
-`time bash .ci/run` on a clean clone, on this machine's 8 cores with an empty HOME: 14 min 44 s of
-wall time and 102 CPU-minutes of user time (the limit is 150, so that a 2-core machine stays within
-CI's 120 minutes). The sign-off runs' logs are in build/signoff/opamp and
+`time bash .ci/run` on a clean clone, on this machine's 8 cores with an empty HOME: 17 min 37 s of
+wall time and 125 CPU-minutes of user time on the last run, of commit dccd641 (the limit is 150, so
+that a 2-core machine stays within CI's 120 minutes). The run before it, of commit 4e24cdb with the
+same benches, took 14 min 44 s and 102 CPU-minutes, and every figure of the two runs is the same. The sign-off runs' logs are in build/signoff/opamp and
 build/signoff/derlo; the per-sample figures of the mismatch rows are in
 build/signoff/derlo/spec/values.csv.
 
