@@ -29,12 +29,17 @@ module derlo_osc (
   real t_loop_lo_ns = 12.0;
 
   // op-amp: offset at its input, DC gain, and the input error while slewing with the
-  // feedforward on; eps_v < 0 means "not measured", and then GBW sets it
+  // feedforward on (either sign: the feedforward may overshoot); with eps_from_gbw = 1 the
+  // error is S/wt less the feedforward's share instead
   real vos_op_v = 0.0;
   real gain_db = 100.0;
-  real eps_v = -1.0;
+  real eps_v = 0.0;
+  real eps_from_gbw = 0.0;
   real gbw_hz = 15.0e6;
   real ff_share = 0.9;
+
+  // op-amp settling at each turn, as a further step of the triangle against the new ramp
+  real v_turn_v = 0.0;
 
   // start: EN to the release of the integrator's reset
   real t_release_ns = 1500.0;
@@ -80,6 +85,8 @@ module derlo_osc (
               "vos_op_v":     vos_op_v = value;
               "gain_db":      gain_db = value;
               "eps_v":        eps_v = value;
+              "eps_from_gbw": eps_from_gbw = value;
+              "v_turn_v":     v_turn_v = value;
               "gbw_hz":       gbw_hz = value;
               "ff_share":     ff_share = value;
               "t_release_ns": t_release_ns = value;
@@ -112,10 +119,10 @@ module derlo_osc (
 
       // ramp error: sum sits eps past vg against the ramp, which costs current on each half
       // and steps the triangle 2*eps back at each turn
-      if (eps_v >= 0.0)
-        eps = eps_v;
-      else
+      if (eps_from_gbw > 0.5)
         eps = (1.0 - ff_share) * (vdd / (2.0 * rc_s)) / (2.0 * 3.14159265358979 * gbw_hz);
+      else
+        eps = eps_v;
 
       // currents and slopes: drv low charges the triangle up, drv high down
       i_up = (v_sum - eps) / (r_ohm + rsw_n_ohm);
@@ -124,9 +131,12 @@ module derlo_osc (
       s_dn = i_dn / c_f;
 
       // distance that the capacitor's own voltage travels in each half: the swing, the
-      // overshoot during the last turn's loop delay, the 2*eps step, less Rz's head start
-      d_up = (v_hi - v_lo) + s_dn * t_loop_lo_ns * 1.0e-9 + 2.0 * eps - (i_up + i_dn) * rz_ohm;
-      d_dn = (v_hi - v_lo) + s_up * t_loop_hi_ns * 1.0e-9 + 2.0 * eps - (i_up + i_dn) * rz_ohm;
+      // overshoot during the last turn's loop delay, the 2*eps step and the op-amp's settling,
+      // less Rz's head start
+      d_up = (v_hi - v_lo) + s_dn * t_loop_lo_ns * 1.0e-9 + 2.0 * eps + v_turn_v
+             - (i_up + i_dn) * rz_ohm;
+      d_dn = (v_hi - v_lo) + s_up * t_loop_hi_ns * 1.0e-9 + 2.0 * eps + v_turn_v
+             - (i_up + i_dn) * rz_ohm;
 
       // half periods from drive edge to drive edge; CLK is high while the triangle falls
       t_up_ns = 1.0e9 * d_up / s_up + t_loop_hi_ns;

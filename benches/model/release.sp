@@ -1,0 +1,67 @@
+Derlo model run: release time, R, C and Rz
+
+* bias and control, started as in the oscillator
+Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
+Xctl en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
+Iibias vdd ibias 4u
+Cibias ibias 0 1p
+Ropa ib_opa vdd 200k
+Rcmp ib_cmp vdd 200k
+Rcmpin cmp 0 10k
+Cph ph 0 30f
+Crst rst 0 40f
+
+* supply, EN at 1 us
+Vdd vdd 0 pwl(0 0 200n {vdd})
+Vss vss 0 0
+Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
+
+* bare copies of derlo_rc's R, VDD/2 across each half as in the oscillator
+Vr1 r1 0 {vdd}
+XR1a r1  r1a vss rhigh w=1u l=84.45u
+XR1b r1a r1b vss rhigh w=1u l=84.45u
+XR1c r1b r1c vss rhigh w=1u l=84.45u
+XR1d r1c s1  vss rhigh w=1u l=84.45u
+Vs1 s1 0 {vdd/2}
+XR2a 0   r2a vss rhigh w=1u l=84.45u
+XR2b r2a r2b vss rhigh w=1u l=84.45u
+XR2c r2b r2c vss rhigh w=1u l=84.45u
+XR2d r2c s2  vss rhigh w=1u l=84.45u
+Vs2 s2 0 {vdd/2}
+
+* bare copy of derlo_rc's C, bottom plate ramped from 0.25 to 0.75 VDD in 0.5 us
+XC3a s3 t3 cap_cmim w=40.78u l=40.78u
+XC3b s3 t3 cap_cmim w=40.78u l=40.78u
+XC3c s3 t3 cap_cmim w=40.78u l=40.78u
+XC3d s3 t3 cap_cmim w=40.78u l=40.78u
+Vs3 s3 0 {vdd/2}
+Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
+
+* bare copy of derlo_rc's Rz at its operating drop of a few mV
+Vz1 z1 0 {vdd/2 + 10m}
+XZa z1 za  vss rsil w=0.5u l=26u
+XZb za zb  vss rsil w=0.5u l=26u
+XZc zb zc  vss rsil w=0.5u l=26u
+XZd zc z2  vss rsil w=0.5u l=26u
+Vz2 z2 0 {vdd/2}
+.csparam vddv={vdd}
+
+.control
+save v(rst) v(en) i(vs1) i(vs2) i(vs3) i(vz2)
+tran 2n 6u 0 5n uic
+
+* read R, C and Rz
+meas tran i1 avg i(vs1) from=0.5u to=0.9u
+meas tran i2 avg i(vs2) from=0.5u to=0.9u
+meas tran i3 avg i(vs3) from=0.5u to=0.85u
+meas tran iz avg i(vz2) from=0.5u to=0.9u
+let r_ohm = ((vddv/2)/abs(i1) + (vddv/2)/abs(i2))/2
+let c_pf = 1e12*abs(i3)/(0.5*vddv/0.5u)
+let rz_ohm = 10m/abs(iz)
+
+* read the release of the integrator's reset after EN
+meas tran trel when v(rst)=0.5*vddv fall=1 td=1.01u
+let t_release_ns = 1e9*(trel - 1u)
+print r_ohm c_pf rz_ohm t_release_ns
+.endc
+.end
