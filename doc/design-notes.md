@@ -285,3 +285,16 @@ corner. No crossing is kept as a row, because none misses one.
     Fix: one oscillator, started three ways in turn (alterparam and reset), each run ending 1.75 T
     after its start; about 2 minutes a corner. A B-source for the late IBIAS stopped the EN-pulse
     run at ss_cold with 'timestep too small' on the IBIAS node; a plain PWL current source runs.
+
+## Level shifter and drive switches
+
+44. **The drive bench's first operating point was a transient one.** The first drive bench took
+    each drive state from an `op`, with the loop bench's default pivots and 1 TOhm shunt. At tt
+    with ph high, Newton, gmin and source stepping all failed and ngspice fell back to its
+    transient operating point. A new plot is made either way, so a check that op made a new plot
+    does not see it. A sentinel added to find it (1 V through 1 GOhm into 1 nF, which a true
+    operating point leaves at 1 V) read 12 mV. Fix: the bench starts from all zero with VDD
+    ramping (uic), as the oscillator's benches do, and averages each drive state over its last
+    microsecond. At tt it reads 67.144 and 69.752 Ohm, against 67.145 and 69.751 Ohm from
+    operating points that did converge on a copy of the bench with the sign-off's pivots
+    (`signoff sim signoff/derlo.toml drive --corner tt`).
