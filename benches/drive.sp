@@ -25,7 +25,8 @@ Cw_phb phb vss 15f
 
 * supplies
 * Start from all zero with VDD ramping, as the oscillator's benches do: an operating point of
-* derlo_ladder alone fell back to a transient one at tt (Derlo design notes, "Benches").
+* derlo_ladder alone fell back to a transient one at tt (Derlo design notes, "Level shifter and
+* drive switches").
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Venb enb 0 0
