@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# Clock qualifier testbenches in Icarus
+set -euo pipefail
+
+root=$(pwd)
+test=${1:-}
+model=${DERLO_OSC_MODEL:-$root/model/derlo_osc.sv}
+work=${SIGNOFF_DIR:-$root/build/qual}
+
+fail() {
+  echo "qual_bench: $*" >&2
+  exit 1
+}
+
+# check the inputs
+case "$test" in
+  qual) bench=derlo_qual_tb ;;
+  reset) bench=derlo_qual_reset_tb ;;
+  *) fail "usage: tools/qual_bench.sh qual|reset" ;;
+esac
+for file in "$model" "$root/rtl/derlo_qual.sv" "$root/tb/$bench.sv"; do
+  [ -f "$file" ] || fail "missing $file"
+done
+command -v iverilog >/dev/null || fail "iverilog is not on PATH"
+mkdir -p "$work"
+cd "$work"
+
+# compile
+echo "qual_bench: compiling $bench with the model $model"
+iverilog -g2012 -o "$bench.vvp" "$model" "$root/rtl/derlo_qual.sv" "$root/tb/$bench.sv"
+
+# Run one period. The model's own output stays in the log.
+run() {
+  local name=$1 r_ohm=$2 c_f=$3
+  printf 'r_ohm = %s\nc_f = %s\n' "$r_ohm" "$c_f" > "params_$name.txt"
+  if ! vvp -n "$bench.vvp" "+derlo_params=params_$name.txt" > "$bench.$name.log" 2>&1; then
+    tail -20 "$bench.$name.log" >&2
+    fail "$bench stopped at $name (log $work/$bench.$name.log)"
+  fi
+  grep '^qual' "$bench.$name.log" || true
+}
+
+# Parse the result line of one run, or stop.
+result() {
+  local log=$1 pattern=$2 line
+  line=$(grep -E "$pattern" "$log" | tail -1) || fail "no result line in $log"
+  echo "$line" | grep -oE '[0-9]+' | head -2
+}
+
+# run the qualifier at the corners' shortest, typical and longest periods
+if [ "$test" = qual ]; then
+  failures=0
+  checks=0
+  for case in short:270e3 typical:500e3 long:800e3; do
+    name=${case%%:*}
+    echo "qual_bench: period $name, r_ohm ${case#*:}, c_f 10e-12"
+    run "$name" "${case#*:}" 10e-12
+    read -r -d '' failed checked < <(result "$bench.$name.log" \
+      '^qual_tb: result: [0-9]+ failures in [0-9]+ checks$'; printf '\0') || true
+    [ -n "${failed:-}" ] && [ -n "${checked:-}" ] || fail "unparsed result in $bench.$name.log"
+    [ "$checked" -gt 0 ] || fail "no checks ran at $name"
+    failures=$((failures + failed))
+    checks=$((checks + checked))
+  done
+  echo "qual_failures = $failures"
+  echo "qual_checks = $checks"
+fi
+
+# reset test at the typical period
+if [ "$test" = reset ]; then
+  run typical 500e3 10e-12
+  read -r -d '' unknown samples < <(result "$bench.typical.log" \
+    '^qual_reset_tb: result: [0-9]+ unknown outputs in [0-9]+ samples and every change$'; \
+    printf '\0') || true
+  [ -n "${unknown:-}" ] && [ -n "${samples:-}" ] || fail "unparsed result in $bench.typical.log"
+  [ "$samples" -gt 0 ] || fail "no samples taken"
+  echo "qual_reset_x = $unknown"
+fi
