@@ -42,3 +42,11 @@ crossings: setup layout
 	-signoff sim tests/cases/crossings.toml gain loop loop_delay comp vos fbb start osc \
 	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
 	@$(call every_row_has_a_value,$(CROSS_OUT))
+
+# run the clock qualifier's testbenches, then its flow to routing
+.PHONY: qual qual-flow
+qual:
+	signoff sim signoff/derlo.toml qual qual_reset --corner tt --out build/signoff/derlo.sim.qual
+
+qual-flow:
+	signoff sim signoff/derlo.toml qual_flow --corner tt --out build/signoff/derlo.sim.qual_flow

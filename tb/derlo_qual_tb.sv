@@ -139,7 +139,7 @@ module derlo_qual_tb;
   end
 
   // wait for READY, then run a few periods
-  task automatic run_ready(input int periods);
+  task automatic run_ready(input int periods, input string after);
     realtime start;
     start = $realtime;
     fork : wait_ready
@@ -147,9 +147,9 @@ module derlo_qual_tb;
       #(30000.0 + 2.0 * period_ns + en_lag_ns);
     join_any
     disable wait_ready;
-    check(ready === 1'b1, "READY within 30 us and one period of EN");
+    check(ready === 1'b1, {"READY within 30 us and one period after ", after});
     if (ready === 1'b1)
-      $display("qual_tb: READY %0.1f ns after enable", $realtime - start);
+      $display("qual_tb: READY %0.1f ns after %0s", $realtime - start, after);
     repeat (periods) @(posedge clk_in);
   endtask
 
@@ -168,7 +168,7 @@ module derlo_qual_tb;
     en = 1'b1;
     #0.001;
     sample("at EN high");
-    run_ready(2);
+    run_ready(2, "enable");
   endtask
 
   task automatic reset_at(input real phase);
@@ -187,7 +187,7 @@ module derlo_qual_tb;
     rst_n = 1'b1;
     #0.001;
     sample("at reset release");
-    run_ready(2);
+    run_ready(2, "reset release");
   endtask
 
   real phases[6] = '{0.02, 0.25, 0.48, 0.52, 0.75, 0.98};
@@ -212,7 +212,7 @@ module derlo_qual_tb;
     check(ready === 1'b0 && clk_out === 1'b0, "outputs low while disabled");
     en = 1'b1;
     $display("qual_tb: first enable");
-    run_ready(3);
+    run_ready(3, "enable");
 
     // disable at several phases of clk_in, for 2 us and for 100 ns
     foreach (lags[i]) begin

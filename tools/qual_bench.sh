@@ -29,7 +29,7 @@ cd "$work"
 echo "qual_bench: compiling $bench with the model $model"
 iverilog -g2012 -o "$bench.vvp" "$model" "$root/rtl/derlo_qual.sv" "$root/tb/$bench.sv"
 
-# Run one period. The model's own output stays in the log.
+# Run the testbench at one period. The model's own output stays in the log.
 run() {
   local name=$1 r_ohm=$2 c_f=$3
   printf 'r_ohm = %s\nc_f = %s\n' "$r_ohm" "$c_f" > "params_$name.txt"
@@ -40,11 +40,12 @@ run() {
   grep '^qual' "$bench.$name.log" || true
 }
 
-# Parse the result line of one run, or stop.
-result() {
-  local log=$1 pattern=$2 line
-  line=$(grep -E "$pattern" "$log" | tail -1) || fail "no result line in $log"
-  echo "$line" | grep -oE '[0-9]+' | head -2
+# Read the two counts of a run's result line, or stop.
+counts() {
+  local log=$1 pattern=$2 found
+  found=$(sed -nE "s/$pattern/\1 \2/p" "$log" | tail -1)
+  [ -n "$found" ] || fail "no result line in $log"
+  echo "$found"
 }
 
 # run the qualifier at the corners' shortest, typical and longest periods
@@ -55,9 +56,8 @@ if [ "$test" = qual ]; then
     name=${case%%:*}
     echo "qual_bench: period $name, r_ohm ${case#*:}, c_f 10e-12"
     run "$name" "${case#*:}" 10e-12
-    read -r -d '' failed checked < <(result "$bench.$name.log" \
-      '^qual_tb: result: [0-9]+ failures in [0-9]+ checks$'; printf '\0') || true
-    [ -n "${failed:-}" ] && [ -n "${checked:-}" ] || fail "unparsed result in $bench.$name.log"
+    found=$(counts "$bench.$name.log" '^qual_tb: result: ([0-9]+) failures in ([0-9]+) checks$')
+    read -r failed checked <<< "$found"
     [ "$checked" -gt 0 ] || fail "no checks ran at $name"
     failures=$((failures + failed))
     checks=$((checks + checked))
@@ -66,13 +66,12 @@ if [ "$test" = qual ]; then
   echo "qual_checks = $checks"
 fi
 
-# reset test at the typical period
+# run the reset test at the typical period
 if [ "$test" = reset ]; then
   run typical 500e3 10e-12
-  read -r -d '' unknown samples < <(result "$bench.typical.log" \
-    '^qual_reset_tb: result: [0-9]+ unknown outputs in [0-9]+ samples and every change$'; \
-    printf '\0') || true
-  [ -n "${unknown:-}" ] && [ -n "${samples:-}" ] || fail "unparsed result in $bench.typical.log"
+  found=$(counts "$bench.typical.log" \
+    '^qual_reset_tb: result: ([0-9]+) unknown outputs in ([0-9]+) samples and every change$')
+  read -r unknown samples <<< "$found"
   [ "$samples" -gt 0 ] || fail "no samples taken"
   echo "qual_reset_x = $unknown"
 fi
