@@ -40,7 +40,7 @@ results=$work/results/$platform/derlo_qual/base
 reports=$work/reports/$platform/derlo_qual/base
 logs=$work/logs/$platform/derlo_qual/base
 [ -f "$results/5_route.odb" ] || fail "no routed design in $results"
-grep -E '^ +[0-9]+ +[0-9.]+ +sg13g2_' "$reports/synth_stat.txt" | sed 's/^ */qual_flow: synthesised /' || true
+awk '$3 ~ /^sg13g2_/ { print "qual_flow: synthesised", $1, $3 }' "$reports/synth_stat.txt"
 
 # count the detailed router's violations in its report and in its last iteration
 [ -f "$reports/5_route_drc.rpt" ] || fail "no DRC report from the detailed router"
