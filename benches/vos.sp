@@ -73,6 +73,9 @@ foreach phs 0 1
   let vop = 1000*(v(sum) - v(vg))
   let vlad = 1000*(v(vg) - vddv/2)
   echo point ph=$phs: offset $&vos mV, op-amp $&vop mV, ladder $&vlad mV, level within $&err V
+  let t75 = v(xld.tap75)/vddv
+  let t25 = v(xld.tap25)/vddv
+  echo point ph=$phs: tap shares $&t75 and $&t25
   if abs(vos) > abs($vosworst)
     set vosworst = "$&vos"
     set opworst = "$&vop"
