@@ -285,3 +285,33 @@ corner. No crossing is kept as a row, because none misses one.
     Fix: one oscillator, started three ways in turn (alterparam and reset), each run ending 1.75 T
     after its start; about 2 minutes a corner. A B-source for the late IBIAS stopped the EN-pulse
     run at ss_cold with 'timestep too small' on the IBIAS node; a plain PWL current source runs.
+
+## Disabled current and period jitter
+
+44. **The disabled oscillator still takes the reference's 4 uA.** With EN low the off bench reads
+    4.014 uA at tt against the project's 1 uA (row off_current), while the VDD pin itself draws
+    0.28 nA (`signoff sim signoff/derlo.toml off --corner tt`). Cause: derlo_bias's enable clamp
+    Xcl holds the IBIAS pin at VSS, so the reference keeps sourcing its whole current into VSS
+    (the pin sits at 12 mV). The bench feeds IBIAS from a PMOS mirror on its own supply, because
+    an ideal current source would force 4 uA into any disabled design. Not fixed in this cut. On a
+    copy of the tree, an NMOS switch (2u/0.45u, gate on EN) between the pin and the bank's gate
+    line, with the clamp moved to the inner side, let the pin rise to the reference's supply and
+    the total fell to 0.28 nA (same command on the copy). With that change every bench that feeds
+    IBIAS from an ideal source while EN is low (osc, supply, start) needs a source of finite
+    compliance, because an ideal one would drive the open pin far above VDD while EN is low.
+45. **The VDD current with EN low keeps falling for milliseconds.** Nodes held only by leakage
+    charge slowly: at tt the VDD current is 1.5 nA at 10 us, 0.28 nA at 160 us and 0.08 nA at 5 ms
+    (a copy of the off bench run to 5 ms). The bench takes its figure at 150 to 160 us, which
+    bounds the settled value from above.
+46. **Every operating point of the jitter netlist costs 4 to 8 s.** Newton fails from the zero
+    guess and ngspice's gmin stepping finishes it, with or without node sets taken from a solved
+    point, and each .noise run repeats it. The first cut, with six servo steps a threshold and
+    a 1 MHz resistor check on the big netlist, took 135 CPU-seconds at tt. The bench now steps
+    the servo only while tri_i is more than 5 mV off, and the resistor check runs in a deck of its
+    own (rnoise): 37 to 49 CPU-seconds a corner.
+47. **The jitter is set by the comparator and the op-amp, not by R.** At tt the comparator's
+    input noise is about 39 nV/rtHz (white) over a response to z of about 30 MHz, 227 uV rms at
+    each crossing. tri_i less ref carries about 50 nV/rtHz, flat from 1 to 15 MHz, the integrator
+    loop's bandwidth: that is the op-amp's noise, since the capacitors on vg and the taps filter
+    theirs above about 150 kHz. R's own random walk gives 123 ps of the 2.43 ns period jitter
+    (`signoff sim signoff/derlo.toml jitter --corner tt`).
