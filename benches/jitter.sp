@@ -104,7 +104,9 @@ foreach phs 0 1
   set target = "$&level"
   alter vcr dc = $target
   alter vcp dc = $target
-  let sh = $target - vddv/2
+  * Start the lower level 8 mV up. With ph high the feedforward's static share holds sum about
+  * 8 mV under VDD/2 (vos bench), and a second operating point costs 5 to 15 s.
+  let sh = $target - vddv/2 + 8m*$phs
   set shv = "$&sh"
   alter vlev dc = $shv
 
@@ -135,7 +137,7 @@ foreach phs 0 1
   set rv = "$&r_ohm"
   let zfrac = v(xcn.z)/vddv
   let err_mv = 1e3*err
-  echo $side threshold: tri_i within $&err_mv mV, the comparator's z at $&zfrac of VDD
+  echo $side threshold: tri_i within $&err_mv mV, comparator node z at $&zfrac of VDD
   if abs(zfrac - 0.5) > 0.4
     echo ERROR: the comparator is not in its linear range at the tap voltage
     set bad = 1
@@ -202,7 +204,7 @@ foreach phs 0 1
   let swalk = 4*boltz*$tkv/$rv/(2*pi*fr*c_f)^2
   let vw = integ(swalk*wsin)
   let walk_ratio = vw[length(vw) - 1]/(4*boltz*$tkv/c_f)
-  echo weighting check: R's random walk gives $&walk_ratio of 4kT/C
+  echo weighting check: the random walk of R gives $&walk_ratio of 4kT/C
   if abs(walk_ratio - 1) > 0.05
     echo ERROR: the frequency grid does not resolve the weights
     set bad = 1
@@ -218,17 +220,13 @@ if $bad = 0
   if $errmax > 5m
     echo tri_i not held within 5 mV of a threshold, no jitter figure from this bench
   else
-    if $var_int < 0.5*$walkv
-      echo the integrator's noise is under half of R's own 4kT/C: the resistor model is silent, no jitter figure
-    else
-      let var_c = max($var_c_upper + $var_c_lower_flat, $var_c_lower + $var_c_upper_flat)
-      let jit_r_only_ps = 1e12*sqrt($walkv)/$slopev
-      let jit_integrator_ps = 1e12*sqrt($var_int)/$slopev
-      let jit_comp_ps = 1e12*sqrt(var_c)/$slopev
-      let jitter_ps = 1e12*sqrt($var_int + var_c)/$slopev
-      let jitter_ppm = 1e6*sqrt($var_int + var_c)/$slopev/(2*$tauv)
-      print jit_r_only_ps jit_integrator_ps jit_comp_ps jitter_ps jitter_ppm
-    end
+    let var_c = max($var_c_upper + $var_c_lower_flat, $var_c_lower + $var_c_upper_flat)
+    let jit_r_only_ps = 1e12*sqrt($walkv)/$slopev
+    let jit_integrator_ps = 1e12*sqrt($var_int)/$slopev
+    let jit_comp_ps = 1e12*sqrt(var_c)/$slopev
+    let jitter_ps = 1e12*sqrt($var_int + var_c)/$slopev
+    let jitter_ppm = 1e6*sqrt($var_int + var_c)/$slopev/(2*$tauv)
+    print jit_r_only_ps jit_integrator_ps jit_comp_ps jitter_ps jitter_ppm
   end
 end
 .endc

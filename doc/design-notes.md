@@ -304,11 +304,13 @@ corner. No crossing is kept as a row, because none misses one.
     (a copy of the off bench run to 5 ms). The bench takes its figure at 150 to 160 us, which
     bounds the settled value from above.
 46. **Every operating point of the jitter netlist costs 4 to 8 s.** Newton fails from the zero
-    guess and ngspice's gmin stepping finishes it, with or without node sets taken from a solved
-    point, and each .noise run repeats it. The first cut, with six servo steps a threshold and
-    a 1 MHz resistor check on the big netlist, took 135 CPU-seconds at tt. The bench now steps
-    the servo only while tri_i is more than 5 mV off, and the resistor check runs in a deck of its
-    own (rnoise): 37 to 49 CPU-seconds a corner.
+    guess and ngspice's gmin stepping finishes it (source stepping at ss_hot_lowrc), with or
+    without node sets taken from a solved point, and each .noise run repeats it. The first cut,
+    with six servo steps a threshold and the resistor check on the big netlist, took 135
+    CPU-seconds at tt. The bench now starts the lower threshold's level 8 mV up, where the op-amp's
+    static offset with ph high puts it, steps the servo only while tri_i is more than 5 mV off, and
+    leaves the resistor check to a deck of its own (rnoise). That is six operating points a corner,
+    34 to 53 CPU-seconds (`signoff sim signoff/derlo.toml jitter --corner C`, two runs at a time).
 47. **The jitter is set by the comparator and the op-amp, not by R.** At tt the comparator's
     input noise is about 39 nV/rtHz (white) over a response to z of about 30 MHz, 227 uV rms at
     each crossing. tri_i less ref carries about 50 nV/rtHz, flat from 1 to 15 MHz, the integrator
