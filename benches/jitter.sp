@@ -19,7 +19,7 @@ Derlo period jitter, an estimate from .noise
 * independent, which overstates their slow part. Above 2/tau each weight is replaced by its mean
 * (6, 2 and 4), since the frequency grid cannot follow it there. Each spectrum is weighted by the
 * comparator's response to z, normalised to its DC gain, and integrated from 100 Hz, because
-* noise slower than about a hundred periods is frequency wander rather than period jitter.
+* noise slower than about a thousand periods is frequency wander rather than period jitter.
 
 * integrator as it runs, with the bias bank and the comparator on tri_i and ref
 Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
