@@ -50,3 +50,23 @@ qual:
 
 qual-flow:
 	signoff sim signoff/derlo.toml qual_flow --corner tt --out build/signoff/derlo.sim.qual_flow
+
+# sweep the model over temperature and offset samples (outside CI); writes doc/sweep and the
+# datasheet's plots. Like make sim, a missed row is printed and a failed run is recorded.
+SWEEP_OUT = build/sweep
+SWEEP_TEMPS = -40,-25,-10,5,20,35,50,65,80,95,110,125
+.PHONY: sweep plots
+sweep: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	-DERLO_MODEL_TRANSISTORS=1 signoff sim signoff/derlo.toml model --corner tt \
+	  --at temp=$(SWEEP_TEMPS) -j 5 --out $(SWEEP_OUT)/temperature
+	-signoff sim signoff/derlo.toml model --corner tt --out $(SWEEP_OUT)/typical
+	-signoff sim signoff/derlo.toml vos comp --corner tt --samples 30 -j 5 --out $(SWEEP_OUT)/mismatch
+	$(PYTHON) tools/model_sweep.py $(SWEEP_OUT)
+
+# the loop gain plot and the op-amp's layout plot for the datasheet
+plots: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	-signoff sim signoff/derlo.toml loop --corner tt --out build/plots/loop
+	$(PYTHON) tools/plot_loop.py build/plots/loop
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

@@ -115,6 +115,11 @@ foreach phs 0 1
     set pmv = "$&pm"
     set fcv = "$&fc"
     echo point ph=$phs level $fr VDD: phase margin $pmv deg at $fcv Hz, level held within $errv V
+
+    * keep the loop gain for the datasheet's plot
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_ph{$phs}_{$fr}.txt tdb tph
     if pm < $pmleast
       set pmleast = "$&pm"
     end

@@ -1,71 +1,95 @@
 Derlo loop delay: from the tap crossing to drv at mid-swing
 
-* oscillator loop around an ideal integrator
-* The real comparator, control, ladder and derlo_rc close the loop, so the triangle has the
-* corner's slope, ref comes through the tap's resistance and capacitance (DR-3) and drv carries R
-* (DR-2). Only the integrator's amplifier is ideal, so that the delay alone is seen.
-Xctl en bok cmp enb ph phb rst vdd vss derlo_ctl
-Xcmp tri_i ref cmp ibc enb vdd vss derlo_comp
+* comparator, control and ladder as in the oscillator, the triangle from a ramp source
+* tri_i comes through 200 Ohm, about the op-amp's closed-loop output impedance at the
+* comparator's kick, and ramps at the corner's slope VDD/(2RC) through each threshold in the
+* oscillator's direction: up through tap75, then, after a fast return, down through tap25. ref
+* comes through the real tap (DR-3) and drv carries derlo_rc's R into a node held at VDD/2 (DR-2).
+Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
+Xctl en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
+Xcmp tri_i ref cmp ib_cmp enb vdd vss derlo_comp
 Xlad ph phb enb vg ref drv vdd vss derlo_ladder
-Xrc drv sum tri_i tri rst vss derlo_rc
-* ideal amplifier: 0.1 S into 10 pF and 10 MOhm
-* A gain with no pole of its own oscillates against Rz and the capacitor's bottom-plate wire
-* (a pole near 10 GHz) and stops the run at the first edge, so its bandwidth is held at 1.6 GHz,
-* still a thousand times the real op-amp's.
-Gop 0 tri_i vg sum 0.1
-Cop tri_i 0 10p
-Rop tri_i 0 10meg
-Ctri tri 0 3p
-Ibc ibc vss 2u
-* VDD ramps up in 200 ns from an all-zero start (uic): the disabled blocks have no operating
-* point that ngspice finds (Derlo design notes, "Benches")
+Xbuf ph enb clk vdd vss derlo_buf
+XRa drv ra  vss rhigh w=1u l=84.45u
+XRb ra  rb  vss rhigh w=1u l=84.45u
+XRc rb  rc  vss rhigh w=1u l=84.45u
+XRd rc  sum vss rhigh w=1u l=84.45u
+Vsum sum 0 {vdd/2}
+Ropa ib_opa vdd 200k
+Cclk clk 0 1p
+Iibias vdd ibias 4u
+Cibias ibias 0 1p
+
+* triangle: 0.4 us of ramp before each tap, 0.3 us past it; ta and slope are set below
+.param ta = 6u
+.param slope = 0.33e6
+Vtri trs 0 pwl(0 {vdd/2} {ta} {vdd/2} {ta+20n} {0.75*vdd-0.4u*slope} {ta+20n+0.7u}
++ {0.75*vdd+0.3u*slope} {ta+0.8u} {0.25*vdd+0.4u*slope} {ta+0.8u+0.7u} {0.25*vdd-0.3u*slope})
+Rtri trs tri_i 200
+Ctri tri_i 0 50f
+
+* bare copies of derlo_rc's R and C, for the slope
+Vr1 r1 0 {vdd}
+XR1a r1  r1a vss rhigh w=1u l=84.45u
+XR1b r1a r1b vss rhigh w=1u l=84.45u
+XR1c r1b r1c vss rhigh w=1u l=84.45u
+XR1d r1c s1  vss rhigh w=1u l=84.45u
+Vs1 s1 0 {vdd/2}
+XC3a s3 t3 cap_cmim w=40.78u l=40.78u
+XC3b s3 t3 cap_cmim w=40.78u l=40.78u
+XC3c s3 t3 cap_cmim w=40.78u l=40.78u
+XC3d s3 t3 cap_cmim w=40.78u l=40.78u
+Vs3 s3 0 {vdd/2}
+Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
+
+* supply, EN at 1 us
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
-Bbok bok 0 v = v(vdd)
 .csparam vddv={vdd}
+
 .control
-save v(tri_i) v(ref) v(xlad.tap75) v(xlad.tap25) v(cmp) v(drv) v(ph) v(rst)
-tran 1n 25u 0 1n uic
-* skip the release
-* The reset switch's channel charge kicks sum when rst falls, and the ideal amplifier answers
-* with a ring of about 1 ns that crosses 0.55 VDD, so the slope is sought from 50 ns after it.
-meas tran trel when v(rst)=0.5*vddv fall=1 td=1.1u
-let tslope = trel + 50n
-meas tran ta when v(tri_i)=0.55*vddv rise=1 td=$&tslope
-meas tran tb when v(tri_i)=0.7*vddv rise=1 td=$&tslope
-meas tran tmu when v(cmp)=0.5*vddv rise=1 td=1.1u
-meas tran tdu when v(drv)=0.5*vddv rise=1 td=1.1u
-* the falling half is sought from 100 ns after drv rose, well after the rising decision
-let tdn = tdu + 100n
-meas tran tfa when v(tri_i)=0.45*vddv fall=1 td=$&tdn
-meas tran tfb when v(tri_i)=0.3*vddv fall=1 td=$&tdn
-meas tran tmd when v(cmp)=0.5*vddv fall=1 td=$&tdn
-meas tran tdd when v(drv)=0.5*vddv fall=1 td=$&tdn
-* find each crossing on the straight ramp
-* At the decision ref jumps to the other tap and the dummy's charge kicks both taps, so a
-* crossing read at ref after the decision can be that jump (0.67 ns at ss_cold), and a comparator
-* whose offset decides early never meets the tap at all. The ramp is extended from 200 ns before
-* the decision to the tap's voltage at that instant. t_loop runs from there to drv at VDD/2 and
-* includes the comparator's hysteresis (DR-10) and its offset at that threshold.
-let sup = 0.15*vddv/(tb - ta)
-let sdn = 0.15*vddv/(tfb - tfa)
-let tqu = tmu - 200n
-let tqd = tmd - 200n
-meas tran vtu find v(xlad.tap75) at=$&tqu
-meas tran vqu find v(tri_i) at=$&tqu
-meas tran vtd find v(xlad.tap25) at=$&tqd
-meas tran vqd find v(tri_i) at=$&tqd
-let tcu = tqu + (vtu - vqu)/sup
-let tcd = tqd + (vqd - vtd)/sdn
-* T = 2RC from the rising slope between 0.55 and 0.7 VDD; the worse turn is reported
-let tper = (tb - ta)/0.15
-let t_comp_ns = 1e9*max(tmu - tcu, tmd - tcd)
-let t_loop_ns = 1e9*max(tdu - tcu, tdd - tcd)
-let t_loop_share_pct = 100*4*(t_loop_ns*1e-9)/tper
+* read R, C and the release of the reset, with the triangle still parked at mid-rail
+save i(vs1) i(vs3) v(rst)
+tran 2n 7u 0 50n uic
+meas tran i1 avg i(vs1) from=0.5u to=0.9u
+meas tran i3 avg i(vs3) from=0.5u to=0.85u
+meas tran trel when v(rst)=0.5*vddv fall=1 td=1.01u
+let r_ohm = (vddv/2)/abs(i1)
+let c_f = abs(i3)/(0.5*vddv/0.5u)
+let sl = vddv/(2*r_ohm*c_f)
+let tav = trel + 0.3u
+let tper = 2e6*r_ohm*c_f
+let tdn = tav + 0.8u
+let tstop = tav + 1.5u
+set tper_s = "$&tper"
+set tav_s = "$&tav"
+set tdn_s = "$&tdn"
+set tstop_s = "$&tstop"
+alterparam slope = $&sl
+alterparam ta = $&tav
+reset
+
+* ramp through both thresholds
+save v(tri_i) v(xlad.tap75) v(xlad.tap25) v(cmp) v(drv)
+tran 1n $tstop_s 0 5n uic
+meas tran tmu when v(cmp)=0.5*vddv rise=1 td=$tav_s
+meas tran tdu when v(drv)=0.5*vddv rise=1 td=$tav_s
+meas tran tmd when v(cmp)=0.5*vddv fall=1 td=$tdn_s
+meas tran tdd when v(drv)=0.5*vddv fall=1 td=$tdn_s
+
+* time each turn from the triangle's crossing of the tap itself
+* Near the decision the comparator's input couples the ramp into ref and moves the active tap
+* towards the triangle, so the crossing is taken against the tap as it is at that instant.
+* t_loop includes the comparator's hysteresis (DR-10) and its offset at that threshold.
+meas tran tcu when v(tri_i)=v(xlad.tap75) rise=1 td=$tav_s
+meas tran tcd when v(tri_i)=v(xlad.tap25) fall=1 td=$tdn_s
 let t_up_ns = 1e9*(tdu - tcu)
 let t_down_ns = 1e9*(tdd - tcd)
-let period_ideal_us = tper*1e6
+let t_comp_ns = 1e9*max(tmu - tcu, tmd - tcd)
+let t_loop_ns = max(t_up_ns, t_down_ns)
+let period_ideal_us = $tper_s
+let t_loop_share_pct = 100*4*(t_loop_ns*1e-3)/period_ideal_us
 print t_up_ns t_down_ns period_ideal_us
 print t_comp_ns t_loop_ns t_loop_share_pct
 .endc

@@ -38,8 +38,10 @@ module derlo_osc (
   real gbw_hz = 15.0e6;
   real ff_share = 0.9;
 
-  // op-amp settling at each turn, as a further step of the triangle against the new ramp
-  real v_turn_v = 0.0;
+  // op-amp settling at the upper and the lower turn, as a further step of the triangle against
+  // the new ramp
+  real v_turn_hi_v = 0.0;
+  real v_turn_lo_v = 0.0;
 
   // start: EN to the release of the integrator's reset
   real t_release_ns = 1500.0;
@@ -86,7 +88,8 @@ module derlo_osc (
               "gain_db":      gain_db = value;
               "eps_v":        eps_v = value;
               "eps_from_gbw": eps_from_gbw = value;
-              "v_turn_v":     v_turn_v = value;
+              "v_turn_hi_v":  v_turn_hi_v = value;
+              "v_turn_lo_v":  v_turn_lo_v = value;
               "gbw_hz":       gbw_hz = value;
               "ff_share":     ff_share = value;
               "t_release_ns": t_release_ns = value;
@@ -133,9 +136,9 @@ module derlo_osc (
       // distance that the capacitor's own voltage travels in each half: the swing, the
       // overshoot during the last turn's loop delay, the 2*eps step and the op-amp's settling,
       // less Rz's head start
-      d_up = (v_hi - v_lo) + s_dn * t_loop_lo_ns * 1.0e-9 + 2.0 * eps + v_turn_v
+      d_up = (v_hi - v_lo) + s_dn * t_loop_lo_ns * 1.0e-9 + 2.0 * eps + v_turn_lo_v
              - (i_up + i_dn) * rz_ohm;
-      d_dn = (v_hi - v_lo) + s_up * t_loop_hi_ns * 1.0e-9 + 2.0 * eps + v_turn_v
+      d_dn = (v_hi - v_lo) + s_up * t_loop_hi_ns * 1.0e-9 + 2.0 * eps + v_turn_hi_v
              - (i_up + i_dn) * rz_ohm;
 
       // half periods from drive edge to drive edge; CLK is high while the triangle falls

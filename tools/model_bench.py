@@ -105,26 +105,25 @@ def model_params(directory):
                                   "thalf": half_period, "rbare": r_ohm},
                           needs=("eps_mv", "vos_op_mv", "tap_hi", "tap_vg", "tap_lo",
                                  "rsw_p_ohm", "rsw_n_ohm", "s_up_v_us", "s_dn_v_us",
-                                 "turn_step_mv"))
+                                 "turn_hi_mv", "turn_lo_mv"))
     comparator = run_deck(directory, "comp", "benches/comp.sp", needs=("vos_hi_mv", "vos_lo_mv"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     slope = vdd / (2 * half_period)
-    loop = run_deck(directory, "turn", "benches/model/turn.sp",
-                    params={"ta": t_release + 0.3e-6, "slope": slope},
-                    needs=("t_up_ns", "t_down_ns"))
+    loop = run_deck(directory, "loop_delay", "benches/loop_delay.sp", needs=("t_up_ns", "t_down_ns"))
 
     # the DC gain where the triangle's mean sits, mid-rail
     gain = run_deck(directory, "gain", "benches/gain.sp", needs=("gain_min_db",),
                     replace={"foreach fr 0.2 0.35 0.5 0.65 0.8": "foreach fr 0.5"})
 
-    # the turn run times each turn from the tap's crossing, so its figure holds the
+    # the loop delay bench times each turn from the tap's crossing, so its figure holds the
     # comparator's static offset as a time; take that part out, the model adds it as a voltage
     slope_v_per_ns = slope * 1e-9
-    # the op-amp's settling at a turn: the step that the integrator run saw, less the 2 eps step
-    # and Rz's head start that the model books apart
+    # the op-amp's settling at each turn: the step that the integrator run saw, less the 2 eps
+    # step and Rz's head start, which the model books apart
     eps = integrator["eps_mv"] * 1e-3
     head_start = c_f * (integrator["s_up_v_us"] + integrator["s_dn_v_us"]) * 1e6 * release["rz_ohm"]
-    v_turn = integrator["turn_step_mv"] * 1e-3 - (2 * eps - head_start)
+    v_turn_hi = integrator["turn_hi_mv"] * 1e-3 - (2 * eps - head_start)
+    v_turn_lo = integrator["turn_lo_mv"] * 1e-3 - (2 * eps - head_start)
 
     vos_hi = comparator["vos_hi_mv"] * 1e-3
     vos_lo = comparator["vos_lo_mv"] * 1e-3
@@ -145,7 +144,8 @@ def model_params(directory):
         "vos_op_v": integrator["vos_op_mv"] * 1e-3,
         "gain_db": gain["gain_min_db"],
         "eps_v": eps,
-        "v_turn_v": v_turn,
+        "v_turn_hi_v": v_turn_hi,
+        "v_turn_lo_v": v_turn_lo,
         "t_release_ns": release["t_release_ns"],
     }
 

@@ -2,8 +2,9 @@ Derlo model run: integrator error, offset, taps and drive switches
 
 * the oscillator with its comparator's decision taken from a source
 * The comparator stays in place as the load of tri_i and ref, but its output goes to a dummy
-* node. cmp comes from a step through two inverters at t1, a quarter period after the release,
-* so the triangle rises from vg to the upper tap and then falls for most of a half period.
+* node. cmp comes from a source through two inverters: high at t1, a quarter period after the
+* release, and low again at t2 = t1 + RC, so the triangle rises from vg, turns at the upper tap,
+* falls a whole half period, turns at the lower tap and rises a whole half period.
 Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
 Xctl en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
 Xopa vg sum tri_i ib_opa ph phb enb vdd vss derlo_opamp
@@ -16,8 +17,8 @@ Ctri tri 0 3p
 Iibias vdd ibias 4u
 Cibias ibias 0 1p
 
-* decision source: low until t1, 5 ns edge
-Vsq sq 0 pwl(0 0 {t1} 0 {t1+5n} {vdd})
+* decision source, 5 ns edges
+Vsq sq 0 pwl(0 0 {t1} 0 {t1+5n} {vdd} {t1+thalf} {vdd} {t1+thalf+5n} 0)
 Xi1p sqb sq vdd vdd sg13_hv_pmos w=2u l=0.4u
 Xi1n sqb sq vss vss sg13_hv_nmos w=1u l=0.45u
 Xi2p cmp sqb vdd vdd sg13_hv_pmos w=2u l=0.4u
@@ -34,45 +35,52 @@ Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 .csparam rv={rbare}
 
 .control
-save v(sum) v(vg) v(tri_i) v(drv) v(xlad.tap75) v(xlad.tap25) v(ph)
-let tstop = t1v + 0.85*thv
+save v(sum) v(vg) v(tri_i) v(drv) v(xlad.tap75) v(xlad.tap25)
+let t2 = t1v + thv
+let tstop = t2 + thv
 set tstopv = "$&tstop"
 tran 2n $tstopv 0 20n uic
 
-* rising ramp (drv low) from the release to t1, falling ramp (drv high) after t1
-* The rising window starts 40 % into the quarter period, after the op-amp has settled from the
-* release; the falling one is the middle 60 % of the half period.
-let ua = trv + 0.2*thv
-let ub = t1v - 0.05*thv
+* windows on the straight ramps
+* The first rising one starts 40 % into the quarter period, after the op-amp has settled from
+* the release; the others are the middle 60 % of their half periods.
+let qa = trv + 0.2*thv
+let qb = t1v - 0.05*thv
 let fa = t1v + 0.2*thv
 let fb = t1v + 0.8*thv
-set fav = "$&fa"
-set fbv = "$&fb"
-set uav = "$&ua"
-set ubv = "$&ub"
+let ua = t2 + 0.2*thv
+let ub = t2 + 0.8*thv
 let err = v(sum) - v(vg)
-meas tran m_dn avg err from=$fav to=$fbv
-meas tran m_up avg err from=$uav to=$ubv
-meas tran vsum_dn avg v(sum) from=$fav to=$fbv
-meas tran vsum_up avg v(sum) from=$uav to=$ubv
-meas tran vdrv_dn avg v(drv) from=$fav to=$fbv
-meas tran vdrv_up avg v(drv) from=$uav to=$ubv
-meas tran vg_avg avg v(vg) from=$uav to=$fbv
-meas tran t75_avg avg v(xlad.tap75) from=$uav to=$fbv
-meas tran t25_avg avg v(xlad.tap25) from=$uav to=$fbv
-meas tran tri_fa find v(tri_i) at=$fav
-meas tran tri_fb find v(tri_i) at=$fbv
-meas tran tri_ua find v(tri_i) at=$uav
-meas tran tri_ub find v(tri_i) at=$ubv
+meas tran m_dn avg err from=$&fa to=$&fb
+meas tran m_up avg err from=$&ua to=$&ub
+meas tran vsum_dn avg v(sum) from=$&fa to=$&fb
+meas tran vsum_up avg v(sum) from=$&ua to=$&ub
+meas tran vdrv_dn avg v(drv) from=$&fa to=$&fb
+meas tran vdrv_up avg v(drv) from=$&ua to=$&ub
+meas tran vg_avg avg v(vg) from=$&fa to=$&ub
+meas tran tri_qa find v(tri_i) at=$&qa
+meas tran tri_qb find v(tri_i) at=$&qb
+meas tran tri_fa find v(tri_i) at=$&fa
+meas tran tri_fb find v(tri_i) at=$&fb
+meas tran tri_ua find v(tri_i) at=$&ua
+meas tran tri_ub find v(tri_i) at=$&ub
 
 * ramp error and offset: half the difference and the mean of sum - vg over the two halves
 let eps_mv = 1e3*(m_dn - m_up)/2
 let vos_op_mv = 1e3*(m_dn + m_up)/2
 
-* taps as shares of VDD
-let tap_hi = t75_avg/vddv
+* taps as shares of VDD, each where the triangle meets it
+* While the triangle ramps, the comparator's input couples it into ref, so the active tap drifts
+* a few mV towards it over the half period; the thresholds are read where the oscillator's
+* triangle would cross them, about one loop delay before each turn (at the end of the run for
+* the upper one).
+let x_lo = t2 - 15n
+let x_hi = t2 + thv - 15n
+meas tran t25_x find v(xlad.tap25) at=$&x_lo
+meas tran t75_x find v(xlad.tap75) at=$&x_hi
+let tap_hi = t75_x/vddv
 let tap_vg = vg_avg/vddv
-let tap_lo = t25_avg/vddv
+let tap_lo = t25_x/vddv
 
 * drive switches: drop over the switch against the current that R carries
 let i_dn = (vdrv_dn - vsum_dn)/rv
@@ -81,19 +89,26 @@ let rsw_p_ohm = (vddv - vdrv_dn)/i_dn
 let rsw_n_ohm = vdrv_up/i_up
 
 * slopes of tri_i
+let s_q = (tri_qb - tri_qa)/(qb - qa)
 let s_dn = (tri_fa - tri_fb)/(fb - fa)
 let s_up = (tri_ub - tri_ua)/(ub - ua)
 let s_dn_v_us = s_dn*1e-6
 let s_up_v_us = s_up*1e-6
 
-* the turn: both straight ramps carried to the instant drv crosses mid-swing; the gap between
-* them is the step that tri_i takes at the turn (the 2 eps step, Rz's head start and the
-* op-amp's settling together)
-let tlook = t1v - 10n
-meas tran tsw when v(drv)=0.5*vddv rise=1 td=$&tlook
-let tri_up_sw = tri_ub + s_up*(tsw - ub)
-let tri_dn_sw = tri_fa + s_dn*(fa - tsw)
-let turn_step_mv = 1e3*(tri_dn_sw - tri_up_sw)
-print eps_mv vos_op_mv tap_hi tap_vg tap_lo rsw_p_ohm rsw_n_ohm s_dn_v_us s_up_v_us turn_step_mv
+* the turns: the straight ramps on either side carried to the instant drv crosses mid-swing;
+* the gap is the step that tri_i takes at the turn (the 2 eps step, Rz's head start and the
+* op-amp's settling together), counted positive against the new ramp
+let look1 = t1v - 10n
+let look2 = t2 - 10n
+meas tran tsw1 when v(drv)=0.5*vddv rise=1 td=$&look1
+meas tran tsw2 when v(drv)=0.5*vddv fall=1 td=$&look2
+let hi_before = tri_qb + s_q*(tsw1 - qb)
+let hi_after = tri_fa + s_dn*(fa - tsw1)
+let lo_before = tri_fb - s_dn*(tsw2 - fb)
+let lo_after = tri_ua - s_up*(ua - tsw2)
+let turn_hi_mv = 1e3*(hi_after - hi_before)
+let turn_lo_mv = 1e3*(lo_before - lo_after)
+print eps_mv vos_op_mv tap_hi tap_vg tap_lo rsw_p_ohm rsw_n_ohm s_dn_v_us s_up_v_us
+print turn_hi_mv turn_lo_mv
 .endc
 .end

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Derlo model sweeps: period error against temperature, and offset spreads."""
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+TAPS = re.compile(r"point ph=(\d): tap shares ([-+0-9.eE]+) and ([-+0-9.eE]+)")
+SAMPLES = 200
+SEED = 1
+
+
+def figures(path):
+    found = {}
+    if path.exists():
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_params(path):
+    params = {}
+    for line in path.read_text().splitlines():
+        key, value = line.split("=")
+        params[key.strip()] = float(value)
+    return params
+
+
+def temperature_table(run):
+    """One row a temperature from the model bench's runs at tt."""
+    rows = []
+    for folder in sorted((run / "spec" / "model").glob("tt_temp_*"),
+                         key=lambda p: float(p.name.split("_")[-1])):
+        temp = float(folder.name.split("_")[-1])
+        found = figures(folder / "command.log")
+        row = {"temp_c": temp}
+        for key in ("model_period_error_pct", "model_duty_pct", "transistor_period_error_pct",
+                    "model_match_pct", "t_loop_hi_ns", "t_loop_lo_ns"):
+            row[key] = found.get(key)
+        params = folder / "model_params.txt"
+        if params.exists():
+            p = read_params(params)
+            row["eps_mv"] = 1e3 * p["eps_v"]
+            row["vos_op_mv"] = 1e3 * p["vos_op_v"]
+            row["rz_c_ns"] = 1e9 * p["rz_ohm"] * p["c_f"]
+        row["status"] = "ok" if row["model_period_error_pct"] is not None else "failed: see " + str(folder.relative_to(ROOT) / "command.log")
+        print(f"model sweep: {temp:6.1f} C {row['status']}", flush=True)
+        rows.append(row)
+    if not rows:
+        raise SystemExit(f"model sweep: no temperature runs under {run}")
+    return rows
+
+
+def mismatch_offsets(run):
+    """Per-sample offsets of the op-amp, the ladder's taps and the comparator at tt."""
+    samples = []
+    for folder in sorted((run / "spec" / "vos").glob("tt_sample_*"), key=lambda p: int(p.name.split("_")[-1])):
+        number = folder.name.split("_")[-1]
+        vos_log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+        comp = figures(run / "spec" / "comp" / f"tt_sample_{number}" / "run.log")
+        vos = figures(folder / "run.log")
+        taps = [(float(a), float(b)) for _, a, b in TAPS.findall(vos_log)]
+        if not taps or "vos_opamp_mv" not in vos or "vos_hi_mv" not in comp:
+            print(f"model sweep: mismatch sample {number} has no figures, left out", flush=True)
+            continue
+        samples.append([vos["vos_opamp_mv"], vos["vos_ladder_mv"],
+                        np.mean([t[0] for t in taps]), np.mean([t[1] for t in taps]),
+                        comp["vos_hi_mv"], comp["vos_lo_mv"]])
+    if len(samples) < 10:
+        raise SystemExit(f"model sweep: only {len(samples)} mismatch samples under {run}")
+    return np.array(samples)
+
+
+def run_model(params, directory, binary):
+    path = directory / "params.txt"
+    path.write_text("".join(f"{k} = {v:.9g}\n" for k, v in params.items()))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+derlo_params={path}"],
+                            capture_output=True, text=True)
+    found = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if result.returncode != 0 or "model_period_error_pct" not in found:
+        return None
+    return found
+
+
+def spread(base, offsets, work):
+    """Model runs with offsets drawn from the mismatch runs' covariance, about zero."""
+    binary = work / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "derlo_osc.sv"),
+                    str(ROOT / "model" / "derlo_osc_meter.sv")], check=True)
+    covariance = np.cov(offsets, rowvar=False)
+    draws = np.random.default_rng(SEED).multivariate_normal(np.zeros(offsets.shape[1]), covariance, SAMPLES)
+    rows = []
+    for n, d in enumerate(draws):
+        params = dict(base)
+        params["vos_op_v"] += 1e-3 * d[0]
+        params["tap_vg"] += 1e-3 * d[1] / params["vdd"]
+        params["tap_hi"] += d[2]
+        params["tap_lo"] += d[3]
+        params["vos_cmp_hi_v"] += 1e-3 * d[4]
+        params["vos_cmp_lo_v"] += 1e-3 * d[5]
+        found = run_model(params, work, binary)
+        rows.append({"sample": n + 1, "vos_op_mv": d[0], "vos_ladder_mv": d[1],
+                     "tap_hi_shift": d[2], "tap_lo_shift": d[3], "vos_cmp_hi_mv": d[4],
+                     "vos_cmp_lo_mv": d[5],
+                     "period_error_pct": found["model_period_error_pct"] if found else None,
+                     "duty_pct": found["model_duty_pct"] if found else None})
+        if (n + 1) % 50 == 0:
+            print(f"model sweep: {n + 1} of {SAMPLES} spread samples", flush=True)
+    return rows, covariance
+
+
+def write_csv(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0].keys()))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: ("" if v is None else (f"{v:.6g}" if isinstance(v, float) else v))
+                             for k, v in row.items()})
+
+
+def plot(temps, spread_rows, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # period error against temperature
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    ok = [r for r in temps if r["model_period_error_pct"] is not None]
+    axis.plot([r["temp_c"] for r in ok], [r["model_period_error_pct"] for r in ok], "o-", label="model")
+    tr = [r for r in temps if r["transistor_period_error_pct"] is not None]
+    axis.plot([r["temp_c"] for r in tr], [r["transistor_period_error_pct"] for r in tr], "s--",
+              label="transistors")
+    for bound in (-1.5, 1.5):
+        axis.axhline(bound, color="grey", lw=0.8)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("period error (%)")
+    axis.set_title("Period error against 2RC, tt, 3.3 V")
+    axis.set_ylim(-2, 2)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "period_vs_temperature.png")
+    plt.close(figure)
+
+    # period error and duty over the offset samples
+    good = [r for r in spread_rows if r["period_error_pct"] is not None]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=110)
+    left.hist([r["period_error_pct"] for r in good], bins=20, color="C0")
+    left.set_xlabel("period error (%)")
+    left.set_ylabel("samples")
+    right.hist([r["duty_pct"] for r in good], bins=20, color="C1")
+    right.set_xlabel("duty (%)")
+    figure.suptitle(f"Model, tt, {len(good)} offset samples", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "offset_spread.png")
+    plt.close(figure)
+
+
+def main():
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "sweep"
+    out = ROOT / "doc" / "sweep"
+    out.mkdir(parents=True, exist_ok=True)
+    work = build / "spread"
+    work.mkdir(parents=True, exist_ok=True)
+
+    temps = temperature_table(build / "temperature")
+    write_csv(out / "temperature.csv", temps)
+
+    base_folder = build / "typical" / "spec" / "model" / "tt"
+    base = read_params(base_folder / "model_params.txt")
+    offsets = mismatch_offsets(build / "mismatch")
+    spread_rows, covariance = spread(base, offsets, work)
+    write_csv(out / "spread.csv", spread_rows)
+    plot(temps, spread_rows, out)
+
+    # summary
+    good = np.array([[r["period_error_pct"], r["duty_pct"]] for r in spread_rows if r["period_error_pct"] is not None])
+    failed = SAMPLES - len(good)
+    sigma = np.sqrt(np.diag(covariance))
+    lines = [
+        "# Model sweeps",
+        "",
+        "Generated by `tools/model_sweep.py` (`make sweep`); do not edit by hand.",
+        "",
+        "## Period error against temperature",
+        "",
+        "tt process, 3.3 V. Each temperature has its own block runs (`signoff sim signoff/derlo.toml",
+        "model --corner tt --at temp=...`, with the transistor oscillator at every temperature).",
+        "",
+        "| temp (C) | model period error (%) | transistor period error (%) | model match (%) | model duty (%) | status |",
+        "|---|---|---|---|---|---|",
+    ]
+    fmt = lambda v, f="{:.3f}": "" if v is None else f.format(v)
+    for r in temps:
+        lines.append(f"| {r['temp_c']:.0f} | {fmt(r['model_period_error_pct'])} | "
+                     f"{fmt(r['transistor_period_error_pct'])} | {fmt(r['model_match_pct'])} | "
+                     f"{fmt(r['model_duty_pct'])} | {r['status']} |")
+    lines += [
+        "",
+        "## Offset spread",
+        "",
+        f"{SAMPLES} model runs at tt (seed {SEED}). Offsets are drawn about zero from the covariance of",
+        f"{len(offsets)} mismatch samples of the vos and comp benches at tt (`signoff sim signoff/derlo.toml",
+        "vos comp --corner tt --samples 30`) and added to the typical block-run parameters.",
+        "",
+        "| offset | sigma |",
+        "|---|---|",
+        f"| op-amp (mV) | {sigma[0]:.3f} |",
+        f"| ladder centre tap (mV) | {sigma[1]:.3f} |",
+        f"| upper tap share | {sigma[2]:.2e} |",
+        f"| lower tap share | {sigma[3]:.2e} |",
+        f"| comparator, upper threshold (mV) | {sigma[4]:.3f} |",
+        f"| comparator, lower threshold (mV) | {sigma[5]:.3f} |",
+        "",
+        "| figure | mean | sigma | min | max |",
+        "|---|---|---|---|---|",
+        f"| period error (%) | {good[:, 0].mean():.3f} | {good[:, 0].std(ddof=1):.3f} | {good[:, 0].min():.3f} | {good[:, 0].max():.3f} |",
+        f"| duty (%) | {good[:, 1].mean():.3f} | {good[:, 1].std(ddof=1):.3f} | {good[:, 1].min():.3f} | {good[:, 1].max():.3f} |",
+        "",
+        f"Failed model runs: {failed} of {SAMPLES}.",
+    ]
+    (out / "results.md").write_text("\n".join(lines) + "\n")
+    print(f"model sweep: wrote {out.relative_to(ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
