@@ -48,6 +48,12 @@ Veo4 xop.mo4 eo4 0
 Xqo41 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
 Xqo42 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
 
+* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
+* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
+Vsen sena 0 1
+Rsen sena sen 1G
+Csen sen 0 1n
+
 .csparam vddv={vdd}
 .control
 * Lower gmin from 1e-12 to 1e-15 S, because at -40 C the wells are held by fA: the default
@@ -83,6 +89,10 @@ foreach drs 0 1
       strcmp same "$curplot" "$p0"
       if $same = 0
         echo ERROR: operating point failed at drv=$drs level $fr VDD
+        set bad = 1
+      end
+      if v(sen) < 0.99
+        echo ERROR: the operating point at drv=$drs level $fr VDD came from the transient fallback
         set bad = 1
       end
     end

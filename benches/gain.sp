@@ -19,6 +19,12 @@ Csv outf 0 1
 Vlev lev 0 {vdd/2}
 Esv innd vg outf lev 1
 Vac inn innd dc 0 ac 1
+* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
+* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
+Vsen sena 0 1
+Rsen sena sen 1G
+Csen sen 0 1n
+
 .csparam vddv={vdd}
 .control
 * gain at 1 Hz at five output levels
@@ -44,6 +50,10 @@ foreach fr 0.2 0.35 0.5 0.65 0.8
     strcmp same "$curplot" "$p0"
     if $same = 0
       echo ERROR: operating point failed at level $fr VDD
+      set bad = 1
+    end
+    if v(sen) < 0.99
+      echo ERROR: the operating point at level $fr VDD came from the transient fallback
       set bad = 1
     end
   end

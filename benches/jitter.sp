@@ -74,6 +74,12 @@ XR2d r2c s2  vss rhigh w=1u l=84.45u
 Vs2 s2 0 {vdd/2}
 .csparam vddv={vdd}
 
+* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
+* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
+Vsen sena 0 1
+Rsen sena sen 1G
+Csen sen 0 1n
+
 .control
 * Take the loop bench's default pivots and 1 TOhm shunts: derlo_ladder has no operating point at
 * ss_cold without them (Derlo design notes, "Benches"). ngspice's shunts add no noise.
@@ -117,6 +123,10 @@ foreach phs 0 1
     strcmp same "$curplot" "$p0"
     if $same = 0
       echo ERROR: operating point failed at the $side threshold
+      set bad = 1
+    end
+    if v(sen) < 0.99
+      echo ERROR: the operating point at the $side threshold came from the transient fallback
       set bad = 1
     end
     let err = abs(v(tri_i) - $target)

@@ -27,6 +27,12 @@ Ii 0 tri_i dc 0 ac 0
 * when it passes 5 mV. A failed op or ac, or a point with no crossing, voids the run.
 Lsv tri_i nsv 1G
 Vlev nsv sum dc 0
+* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
+* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
+Vsen sena 0 1
+Rsen sena sen 1G
+Csen sen 0 1n
+
 .csparam vddv={vdd}
 .control
 * DC and AC here take ngspice's default pivot thresholds (the sign-off options' stricter ones are
@@ -66,6 +72,10 @@ foreach phs 0 1
       strcmp same "$curplot" "$p0"
       if $same = 0
         echo ERROR: operating point failed at ph=$phs level $fr VDD
+        set bad = 1
+      end
+      if v(sen) < 0.99
+        echo ERROR: the operating point at ph=$phs level $fr VDD came from the transient fallback
         set bad = 1
       end
     end

@@ -21,6 +21,12 @@ Vphb phb 0 {vdd}
 Lsv tri_i nsv 1G
 Vlev nsv sum dc 0
 
+* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
+* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
+Vsen sena 0 1
+Rsen sena sen 1G
+Csen sen 0 1n
+
 .csparam vddv={vdd}
 .control
 * Take ngspice's default pivots and a 1 TOhm shunt on every node for the DC runs, because
@@ -58,6 +64,10 @@ foreach phs 0 1
     strcmp same "$curplot" "$p0"
     if $same = 0
       echo ERROR: operating point failed at ph=$phs
+      set bad = 1
+    end
+    if v(sen) < 0.99
+      echo ERROR: the operating point at ph=$phs came from the transient fallback
       set bad = 1
     end
   end

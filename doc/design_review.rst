@@ -80,8 +80,12 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
    * - DR-11
      - The model lacked the terms that set the period.
      - Medium
-     - Not built yet: the real-number model carries each term of the period.
-     - Still open (pending: model, model_match)
+     - The real-number model (model/derlo_osc.sv) carries R and C, the taps where the triangle
+       meets them, the drive switches, Rz, the op-amp's offset, gain, input error while slewing
+       and settling at each turn, and the comparator's offset and loop delay at each threshold,
+       each from a block run at the corner.
+     - model at every corner, rows model_match (tt), model_period_error and
+       model_period_error_margin (ss_hot_lowrc); planted fault comp_tail_narrow
    * - DR-12
      - The duty budget's ladder share was too small.
      - Medium

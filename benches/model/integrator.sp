@@ -39,7 +39,9 @@ save v(sum) v(vg) v(tri_i) v(drv) v(xlad.tap75) v(xlad.tap25)
 let t2 = t1v + thv
 let tstop = t2 + thv
 set tstopv = "$&tstop"
-tran 2n $tstopv 0 20n uic
+* The 5 ns step limit is the osc bench's: with 20 ns the IBIAS node stopped the run with
+* 'timestep too small' just before EN at -40 to 20 C.
+tran 2n $tstopv 0 5n uic
 
 * windows on the straight ramps
 * The first rising one starts 40 % into the quarter period, after the op-amp has settled from

@@ -11,7 +11,10 @@ arrays whose PMOS parts are forward-body-biased through an augmented-DTMOS devic
 Transistors" (Rodovalho, Rodrigues, Aiello), sections 2 to 4.
 
 Every block is on transistors. The op-amp is drawn (layout/opamp.py) and every bench that holds it
-simulates its extracted netlist; the other blocks are schematics with estimated wire loads. What
+simulates its extracted netlist; the other blocks are schematics with estimated wire loads. A
+level shifter and a clock qualifier bring the clock to the core's 1.2 V supply, and a real-number
+model stands for the oscillator in SoC simulation. The user guide, with the pins, the operating
+conditions, the electrical characteristics and the area, is the datasheet, doc/datasheet.md. What
 is not met or not built yet is on the pending list, `signoff/pending`, which every sign-off run
 prints.
 
@@ -54,6 +57,9 @@ crossing.
 | derlo_bias | blocks/bias.spice | cascode ICT mirror bank, enable, bias_ok |
 | derlo_ctl | blocks/ctl.spice | level-sensitive enable and start control, settling timer |
 | derlo_buf | blocks/buf.spice | clock buffer |
+| derlo_ls | blocks/ls.spice | level shifter of CLK from VDD to the core supply VDDC |
+| derlo_qual | rtl/derlo_qual.sv, flow/qual | clock qualifier at VDDC: READY after the first full period, glitch-free gate |
+| derlo_osc model | model/derlo_osc.sv | real-number SystemVerilog model of the oscillator |
 
 The op-amp's layout is a core of unit devices in rows, 110.9 um x 164.2 um, with an area of
 18,214 um2 (derlo_opamp.area_um2 of `signoff run signoff/opamp.toml`). The plot
@@ -62,19 +68,7 @@ The input pair is a common-centroid array over two rows with a dummy at each end
 ICT mirror's and the NMOS sinks' halves are interdigitated between dummies. Each forward-biased
 array sits in its own n-well (wla, wlb, wop) with its own tap, joined to its protection device.
 
-## The op-amp against the reference paper
-
-The op-amp keeps the paper's architecture (sections 2 to 4) and changes what the kit, the supply
-and the integrator ask for.
-
-| reference paper | Derlo | why |
-|---|---|---|
-| bulk-driven rail-to-rail input pair | gate-driven PMOS pair, its n-well on the common source | the inputs sit at VDD/2, and a gate-driven pair gives several times the gm for the same current, which the loop's bandwidth needs |
-| units of 2.0/0.5 um for a 1.8 V class | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
-| forward body bias on the PMOS arrays through an augmented-DTMOS device | the same, on the drain-side halves of the ICT mirror and of the output PMOS only, each in its own n-well; NMOS bulks at VSS | the specification allows forward bias only on the PMOS arrays; the well current stays far under 1% of each branch at 125 C (fbb) |
-| compact class AB output | the same: a floating PMOS/NMOS control pair between the two output gates, biased by two diode stacks | |
-| cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop keeps 63.8 to 68.3 degrees of margin over the corners (phase_margin in the results below) |
-| none | a ramp feedforward current, a VDD/R replica steered by ph into one folding node or the other | while the triangle ramps the Miller capacitors carry a steady current, which the pair would otherwise need an input error to supply (DR-1) |
+The op-amp's changes from the reference paper, each with its reason, are in the datasheet.
 
 ## Tools this project needs
 
@@ -86,7 +80,10 @@ and the integrator ask for.
 - ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT, KLayout (the op-amp's layout script), and
   Magic and Netgen (the sign-off's extraction and LVS).
 - python3 with numpy, scipy and pytest, for the period and duty extractor (tools/osc_extract.py)
-  and its tests. `make` installs them where they are missing.
+  and its tests, and the model bench (tools/model_bench.py). `make` installs them where they are
+  missing. `make sweep` and `make plots` also install matplotlib.
+- Icarus Verilog, for the model and the qualifier's testbenches, and OpenROAD with the kit's stock
+  flow in $FLOW_HOME (platform ihp-sg13g2), for the qualifier's flow (flow/qual/run.sh).
 
 The specification asks for two of the kit's rules to be measured: LU.b (every N+ area outside a
 well within 20 um of a substrate tie) and the wide-line spacing rules of Metal1 to TopMetal2. Both
@@ -99,6 +96,10 @@ writes no check of its own for what the sign-off checks. So no script of the pro
     make test       # the extractor's tests, the op-amp's layout, then both sign-off runs
     make layout     # draw the op-amp: build/layout/derlo_opamp.gds
     make crossings  # each block's bench at the crossings of the ranges (outside CI)
+    make qual       # the qualifier's testbench and reset test around the model
+    make qual-flow  # the qualifier's flow to routing, with its slack and violations
+    make sweep      # the model over temperature and 200 offset samples (outside CI): doc/sweep
+    make plots      # the datasheet's loop gain and layout plots
 
 `make sim` runs `signoff sim signoff/derlo.toml osc --corner tt --samples 0`. It prints every row
 of that bench, and exits non-zero only when a run gives no value, so a missed row is printed and

@@ -330,3 +330,39 @@ corner. No crossing is kept as a row, because none misses one.
     loop's bandwidth: that is the op-amp's noise, since the capacitors on vg and the taps filter
     theirs above about 150 kHz. R's own random walk gives 123 ps of the 2.43 ns period jitter
     (`signoff sim signoff/derlo.toml jitter --corner tt`).
+
+## The real-number model
+
+49. **The first model missed 0.2% of the period at tt.** With the taps averaged over the
+    integrator run's ramps, the ramp error, Rz's head start and the loop delay, the model gave
+    9.973 us against the transistors' 9.994 us at tt (model bench, sizing runs of its decks). Two
+    terms were missing. The active tap drifts towards the triangle over each half period, because
+    the comparator's input couples the ramp into ref behind the tap's 400 kOhm: in the whole
+    oscillator tap75 reads 0.75015 VDD where the triangle meets it and 0.74950 VDD averaged over
+    the half period, and tap25 0.24983 against 0.25038 (osc at tt with the taps saved), 4.9 mV
+    more swing in all. And the op-amp's settling at each turn adds about 2.6 mV to the triangle's
+    step beyond the 2·eps step and Rz's head start. Fix: the integrator run reads each tap where
+    the triangle would meet it and the step at both turns; the model books the settling as a step
+    of its own at each turn. The model then gives 9.996 us, 0.027% from the transistors
+    (`signoff sim signoff/derlo.toml model --corner tt`).
+50. **A negative ramp error switched the model to its GBW estimate.** The first model read a
+    negative eps_v as "not measured" and took the input error from GBW instead, but with the
+    feedforward the error is negative at tt (-0.77 mV). Fix: a separate switch, eps_from_gbw,
+    selects the GBW estimate; eps_v takes either sign.
+51. **The loop delay bench had an ideal amplifier in the loop.** Its integrator was a 0.1 S
+    transconductor into 10 pF, which stood in for the op-amp between derlo_rc and the comparator,
+    and it ran 25 us at a 1 ns step (69 CPU-seconds at tt). Fix: the triangle comes from a ramp
+    source through 200 Ohm at the corner's slope VDD/(2RC), through each threshold in the
+    oscillator's direction, and each turn is timed from the triangle's crossing of the tap as it
+    is at that instant; R and C and the release time come from a first, coarse run. At tt t_loop
+    reads 9.86 ns rising and 11.19 ns falling against 9.91 and 11.24 ns in the whole oscillator
+    (osc at tt with the taps and drv saved), and the run takes about 20 CPU-seconds
+    (`signoff sim signoff/derlo.toml loop_delay --corner tt`).
+52. **The integrator run stopped at -40 to 20 C with a 20 ns step limit.** 'Timestep too small'
+    on the IBIAS node just before EN, at 5 of 12 temperatures of the first temperature sweep.
+    Fix: the 5 ns limit of the osc bench.
+53. **A transient fallback passed the operating-point check.** The gain, loop, vos, fbb and
+    jitter benches checked that each op made a new plot, which ngspice's fallback to a transient
+    operating point also does (found with the drive bench, item 44). Fix: a sentinel in each,
+    1 V through 1 GOhm into 1 nF, which a true operating point leaves at 1 V and a transient one
+    near 0; a reading under 0.99 V voids the run.

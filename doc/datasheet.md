@@ -1,0 +1,206 @@
+# Derlo datasheet
+
+Derlo is a 100 kHz integrating RC relaxation oscillator for IHP SG13G2, built of sg13_hv devices
+only. It gives the watchdog and the sensor sequencer of a microcontroller a timebase that is set
+by one rhigh resistor and one MIM capacitor: the period is 4·k·R·C = 2RC (k = 0.5, R = 500 kOhm,
+C = 10 pF, so 10 us at typical), and the circuit around them adds less than ±0.5% to it from
+-40 to 125 C. It runs from one supply of 3.0 to 3.6 V, takes a 4 uA bias current and an enable,
+and gives a full-swing clock. A level shifter and a clock qualifier bring the clock to the core's
+1.2 V supply.
+
+## How it works
+
+A rail-to-rail integrator with its input resistor R switched between VDD and VSS, about a virtual
+ground at VDD/2 from a resistor ladder, ramps its output (the triangle, tri_i) at VDD/(2RC). A
+comparator steers its reference to the ladder's 0.75 VDD tap while the triangle rises and to the
+0.25 VDD tap while it falls, and turns the drive when the triangle meets the tap. Each half period
+is then RC, and VDD drops out to first order because the slope and the thresholds both scale with
+it. The loop's delay and the op-amp's input error while slewing add a fixed time at each turn; a
+small resistor Rz in series with C moves the triangle ahead of the capacitor by I·Rz and takes
+that time back. The integrator's op-amp is a class AB two-stage amplifier of improved composite
+transistors (self-cascode arrays, the PMOS parts forward-body-biased through an augmented-DTMOS
+device), after "Rail-to-Rail Input/Output Bulk Driven Class AB Operational Amplifier with
+Improved Composite Transistors" (Rodovalho, Rodrigues, Aiello), sections 2 to 4. A feedforward
+current, steered by the drive phase, carries the Miller capacitors' current while the triangle
+ramps, so that the input pair needs almost no error to slew.
+
+CLK is high while the triangle falls and rises at the upper threshold. With EN low the oscillator
+draws no supply current, holds CLK low and releases its IBIAS pin.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog and drive supply |
+| VSS | supply | 0 V | ground, the substrate's tie |
+| IBIAS | input | VDD | 4 uA bias current into the pin, from a current source to VDD; the pin sits near 1 V |
+| EN | input | VDD | enable, active high, full-swing at VDD |
+| CLK | output | VDD | clock, full swing, low while EN is low; 1 pF load |
+| TRI | output | VDD | the triangle behind 20 kOhm, for test only; at most 3 pF |
+
+The core-side cells, placed in the core next to the SoC's logic:
+
+| cell | pin | direction | domain | description |
+|---|---|---|---|---|
+| derlo_ls | in | input | VDD | CLK from the oscillator |
+| derlo_ls | out | output | VDDC | CLK at core levels |
+| derlo_ls | vddc, vss | supply | | core supply and ground; derlo_ls draws nothing from VDD |
+| derlo_qual | clk_in | input | VDDC | derlo_ls's out |
+| derlo_qual | rst_n | input | VDDC | core reset, active low, asynchronous; clears READY and closes the gate at once |
+| derlo_qual | en | input | VDDC | the EN that the SoC gives the oscillator, at core levels; low clears READY |
+| derlo_qual | ready | output | VDDC | rises with the clk_in rise that ends the first full period after EN (or after reset) |
+| derlo_qual | clk_out | output | VDDC | clk_in while READY is high, low otherwise, without runt pulses |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDC (derlo_ls, derlo_qual) | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| IBIAS | | 4 | | uA |
+| CLK load | | 1 | | pF |
+| TRI load | | 3 | 3 | pF |
+
+The figures below hold at the five corners of the sign-off: tt (3.3 V, 27 C, typical devices and
+R and C), ss_hot (3.0 V, 125 C, slow devices, high R and C), ss_hot_lowrc (3.0 V, 125 C, slow
+devices, low R and C), ss_cold (3.0 V, -40 C, slow devices, high R and C) and ff_cold (3.6 V,
+-40 C, fast devices, low R and C). VDDC is 1.2 V at tt, 1.08 V at the slow corners and 1.32 V at
+ff_cold.
+
+## Using Derlo
+
+Give IBIAS before or with EN. When EN rises, the bias bank and the ladder settle for a fixed time
+set by an on-chip RC (about 2 us at typical), then the integrator's reset opens and the triangle
+starts from VDD/2. CLK rises for the first time a quarter period later, and the first full period
+ends one period after that, within 30 us of EN at every corner. A start is decided by levels
+only, so a short EN-low pulse, or IBIAS arriving after EN, gives a full new start.
+
+On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
+edge that ends the first full period, and from that edge clk_out carries the clock; before it,
+clk_out is held low. Use READY to start the watchdog's or the sequencer's counting. The qualifier
+gates the clock with a latch that is open while the clock is low, so neither enable nor disable
+makes a runt pulse on clk_out.
+
+When EN falls, the oscillator stops at once with CLK low, so a clock pulse under way is cut short,
+and clk_out's last pulse with it. Drop EN while CLK is low, or stop using clk_out first, if that
+last pulse matters. With EN low every node is held at a rail, VDD draws under a nanoampere at
+typical, and the IBIAS pin is released: the bias source's output goes to its own rail.
+
+TRI is for test and characterisation only. It sits behind 20 kOhm, so a probe of a few pF does not
+disturb the loop.
+
+### Simulating Derlo in the SoC
+
+model/derlo_osc.sv is a real-number SystemVerilog model of the oscillator with the ports EN and
+CLK. It computes the period and duty from the terms that move them (R and C, the taps, the drive
+switches, Rz, the op-amp's offset, gain, input error while slewing and settling at each turn, the
+comparator's offset at each threshold and the loop delay) and starts and stops as the transistors
+do. Its parameters are plain `key = value` lines in a file that you name with the plusarg
+`+derlo_params=FILE`; without it the model runs with typical values. The model bench writes the
+file for each corner from block simulations (build/signoff/derlo/spec/model/CORNER/model_params.txt
+after a sign-off run). The model matches the transistors' period within 0.03% at typical (row
+model_match) and within 0.04% from -40 to 125 C (doc/sweep/results.md).
+
+## Electrical characteristics
+
+Each figure is the least and the most over the five corners, and the value at tt, from the
+sign-off run `signoff run signoff/derlo.toml` of `.ci/run` unless the run column says otherwise.
+The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
+wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
+(no op-amp in the bench), model (the real-number model with parameters from block runs) or RTL.
+
+| parameter | condition | min | typ | max | unit | source | run (bench) |
+|---|---|---|---|---|---|---|---|
+| period error against 2RC | every corner | -0.33 | -0.11 | +0.03 | % | extracted | osc |
+| period error, 30 mismatch samples | ss_hot_lowrc | -0.84 | | +1.06 | % | extracted | osc |
+| period error, model | every corner | @MPE_MIN@ | @MPE_TT@ | @MPE_MAX@ | % | model | model |
+| model against transistors | tt | | @MATCH@ | | % | model, extracted | model |
+| duty cycle | every corner | 49.87 | 49.89 | 49.92 | % | extracted | osc |
+| duty cycle, 30 mismatch samples | tt | 49.51 | | 50.22 | % | extracted | osc |
+| period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
+| first full period after EN | every corner | 8.2 | 14.7 | 23.3 | us | extracted | osc |
+| first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.8 | 28.3 | us | extracted | start |
+| supply current, running | tt | | 63.5 | | uA | extracted | osc |
+| supply current, EN low | tt | | @OFF_TT@ | | uA | extracted | off |
+| supply current, EN low | ss_hot | | @OFF_HOT@ | | uA | extracted | off |
+| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter |
+| op-amp DC gain, outputs 0.2 to 0.8 VDD | every corner | 99.2 | 102.9 | 103.3 | dB | extracted | gain |
+| integrator loop phase margin | every corner | 63.8 | 66.2 | 68.3 | deg | extracted | loop |
+| op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.01 | mV | extracted | osc |
+| loop delay, share of the period (4·t_loop/T) | every corner | @LD_MIN@ | @LD_TT@ | @LD_MAX@ | % | schematic | loop_delay |
+| comparator delay | ss_hot, ss_hot_lowrc | @CD_MIN@ | | @CD_MAX@ | ns | schematic | loop_delay |
+| comparator hysteresis | every corner | 0.062 | 0.078 | 0.097 | mV | schematic | comp |
+| comparator offset difference between thresholds, mean ± 3 sigma of 30 samples | ss_hot_lowrc, ss_cold | -6.6 | | +7.3 | mV | schematic | comp |
+| virtual-ground offset | every corner | -11.5 | -7.9 | -4.7 | mV | extracted | vos |
+| virtual-ground offset, 30 mismatch samples | tt | -15.2 | | +10.3 | mV | extracted | vos |
+| well-diode current against the 2 uA bias | 125 C | | 0.013 | | % | extracted | fbb |
+| drive switch resistance | every corner | 50 | 70 | 109 | Ohm | schematic | drive |
+| level shifter delay, CLK rise | every corner | 0.33 | 0.58 | 1.01 | ns | schematic | ls |
+| level shifter delay, CLK fall | every corner | 1.46 | 2.10 | 3.15 | ns | schematic | ls |
+| level shifter duty shift | every corner | +0.011 | +0.015 | +0.021 | % | schematic | ls |
+| qualifier setup slack, 1 us clock, 5% derate | slow, fast Liberty | @SETUP@ | | | ns | routed | qual_flow |
+| qualifier hold slack, 5% derate | slow, fast Liberty | @HOLD@ | | | ns | routed | qual_flow |
+
+The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in a transient run. The jitter bench holds the triangle at each threshold
+with a servo, takes the integrator's noise at the comparator's input and the comparator's own
+input noise from .noise, weights each by the comparator's response and by how a late crossing
+carries into the next half period, and divides by the ramp slope. The comparator and the op-amp
+set it about equally; R's own thermal noise adds 0.08 to 0.18 ns. The kit's rhigh, rsil and rppd
+were checked to make their 4kTR noise first (bench rnoise, ratio 1.00 to 1.01).
+
+## Plots
+
+Period error against temperature at tt and 3.3 V, the model against the transistors
+(`make sweep`, doc/sweep/results.md):
+
+![period error against temperature](sweep/period_vs_temperature.png)
+
+Period error and duty of the model over 200 offset samples at tt, the offsets drawn from the
+spread that the mismatch runs of the vos and comp benches measure (`make sweep`):
+
+![period and duty spread](sweep/offset_spread.png)
+
+The integrator loop's gain and phase at tt, at each drive state and triangle level
+(`make plots`, from `signoff sim signoff/derlo.toml loop --corner tt`):
+
+![loop gain](loop_gain.png)
+
+The op-amp's layout (`make plots`, from layout/opamp.py):
+
+![op-amp layout](opamp_layout.png)
+
+## Area
+
+| block | area (um2) | how |
+|---|---|---|
+| derlo_opamp | 18,214 | drawn, 110.9 um x 164.2 um (`signoff run signoff/opamp.toml`) |
+@AREA_ROWS@
+
+Only the op-amp is drawn. The other blocks' areas are estimates from their devices
+(`python3 tools/area_estimate.py`): each MOS takes its W·L with its diffusion ends and spacing,
+times the drawn op-amp's own ratio of layout area to MOS area (9.9), and each resistor or MIM
+array its devices' area with a fifth more. Most of the area is the ladder's and the integrator's
+rhigh and cap_cmim, whose size is set by matching and by the period.
+
+## The op-amp against the reference paper
+
+The op-amp keeps the paper's architecture (sections 2 to 4) and changes what the kit, the supply
+and the integrator ask for.
+
+| reference paper | Derlo | why |
+|---|---|---|
+| bulk-driven rail-to-rail input pair | gate-driven PMOS pair, its n-well on the common source | the inputs sit at VDD/2, and a gate-driven pair gives several times the gm for the same current, which the loop's bandwidth needs |
+| units of 2.0/0.5 um for a 1.8 V class | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
+| forward body bias on the PMOS arrays through an augmented-DTMOS device | the same, on the drain-side halves of the ICT mirror and of the output PMOS only, each in its own n-well; NMOS bulks at VSS | forward bias is allowed only on the PMOS arrays; the well current stays far under 1% of each branch at 125 C (fbb) |
+| compact class AB output | the same: a floating PMOS/NMOS control pair between the two output gates, biased by two diode stacks | |
+| cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop keeps 63.8 to 68.3 degrees of margin over the corners |
+| none | a ramp feedforward current, a VDD/R replica steered by ph into one folding node or the other | while the triangle ramps the Miller capacitors carry a steady current, which the pair would otherwise need an input error to supply |
+
+## Limitations
+
+- Only the op-amp is drawn. The comparator, the ladder and the other blocks are simulated as
+  schematics with estimated wire loads, and the whole oscillator is not extracted.
+- The jitter is an estimate from .noise, not a transient measurement.
+- The qualifier's flow is timed with a 1 us clock, five times the fastest oscillator clock.
