@@ -40,7 +40,7 @@ def temperature_table(run):
                          key=lambda p: float(p.name.split("_")[-1])):
         temp = float(folder.name.split("_")[-1])
         found = figures(folder / "command.log")
-        row = {"temp_c": temp}
+        row = {"temp_c": temp, "eps_mv": None, "vos_op_mv": None, "rz_c_ns": None}
         for key in ("model_period_error_pct", "model_duty_pct", "transistor_period_error_pct",
                     "model_match_pct", "t_loop_hi_ns", "t_loop_lo_ns"):
             row[key] = found.get(key)
@@ -141,12 +141,11 @@ def plot(temps, spread_rows, out):
     tr = [r for r in temps if r["transistor_period_error_pct"] is not None]
     axis.plot([r["temp_c"] for r in tr], [r["transistor_period_error_pct"] for r in tr], "s--",
               label="transistors")
-    for bound in (-1.5, 1.5):
-        axis.axhline(bound, color="grey", lw=0.8)
+    axis.axhline(0, color="grey", lw=0.8)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("period error (%)")
     axis.set_title("Period error against 2RC, tt, 3.3 V")
-    axis.set_ylim(-2, 2)
+    axis.set_ylim(-0.6, 0.6)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -168,7 +167,7 @@ def plot(temps, spread_rows, out):
 
 
 def main():
-    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "sweep"
+    build = (Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "sweep").resolve()
     out = ROOT / "doc" / "sweep"
     out.mkdir(parents=True, exist_ok=True)
     work = build / "spread"
