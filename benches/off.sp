@@ -5,6 +5,7 @@ Derlo disabled current
 * 0.1 V under it (over 10 MOhm to a rail) counts as floating. off_total_ua is printed only when
 * no watched node floats and CLK is low.
 .include blocks/osc.spice
+.include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
 
 * supply and pins
@@ -15,14 +16,10 @@ Venlow enlow 0 0
 Cclk clk 0 1p
 Ctri tri 0 3p
 
-* IBIAS from a PMOS mirror on its own supply
-* A real reference has finite compliance, so a pin that lets go while disabled would stop its
-* current; an ideal source would force 4 uA into any design. Vib carries the pin's current alone.
-Vref vref 0 pwl(0 0 200n {vdd})
+* IBIAS from the bench reference on its own supply
+* Vib carries the pin's current alone.
 Vib vib 0 pwl(0 0 200n {vdd})
-Iref rg 0 pwl(0 0 200n 4u)
-Xrd rg rg vref vref sg13_hv_pmos w=2u l=4u
-Xro ibias rg vib vib sg13_hv_pmos w=2u l=4u
+Xref ibias vib vss ibias_reference
 Cibias ibias 0 1p
 
 * float probes, off until the currents are taken

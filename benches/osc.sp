@@ -1,8 +1,10 @@
 Derlo oscillator at one corner
 * EN rises at 1 us and the run stops two settled periods after the first full one. IBIAS comes
-* from VDD, so idd counts it. CLK carries 1 pF and TRI 2 pF plus 1 pF of pad (DR-9). The deck
-* writes osc_ideal.txt and osc_wave.txt for tools/osc_extract.py.
+* from a PMOS mirror whose output device is on VDD, so idd counts it. CLK carries 1 pF and TRI
+* 2 pF plus 1 pF of pad (DR-9). The deck writes osc_ideal.txt and osc_wave.txt for
+* tools/osc_extract.py.
 .include blocks/osc.spice
+.include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
 
 * supply and pins
@@ -10,7 +12,7 @@ Xosc vdd vss ibias en clk tri derlo_osc
 * ngspice finds (Derlo design notes, "Benches").
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Iibias vdd ibias 4u
+Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Cclk clk 0 1p

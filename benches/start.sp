@@ -1,9 +1,11 @@
 Derlo start-up: the first full period in three starts
-* One oscillator started three ways in turn (DR-6), IBIAS 4 uA from VDD, CLK into 1 pF and TRI into
-* 3 pF. powerup: EN tied to VDD, which ramps from 0 in 1 us, timed from the start of the ramp.
-* late_ibias: EN rises at 1 us and IBIAS 5 us later, timed from EN. en_pulse: a 100 ns EN-low pulse
-* while it runs, timed from EN's return. Each figure runs to the second CLK rise after its start.
+* One oscillator started three ways in turn (DR-6), IBIAS 4 uA from a PMOS mirror on VDD, CLK
+* into 1 pF and TRI into 3 pF. powerup: EN tied to VDD, which ramps from 0 in 1 us, timed from the
+* start of the ramp. late_ibias: EN rises at 1 us and the reference current 5 us later, timed from
+* EN. en_pulse: a 100 ns EN-low pulse while it runs, timed from EN's return. Each figure runs to
+* the second CLK rise after its start.
 .include blocks/osc.spice
+.include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
 .param tramp=200n entied=0 tibias=1n pulse=0 tpulse=20u
 
@@ -11,7 +13,7 @@ Xosc vdd vss ibias en clk tri derlo_osc
 * Start from all zero with VDD ramping, as the osc bench does.
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vss vss 0 0
-Iibias vdd ibias pwl(0 0 {tibias} 0 {tibias + 10n} 4u)
+Xref ibias vdd vss ibias_reference delay={tibias}
 Cibias ibias 0 1p
 Ben en 0 v = v(vdd)*(entied + (1 - entied)*(min(max((time - 1u)/10n, 0), 1) - pulse*(min(max((time - tpulse)/10n, 0), 1) - min(max((time - tpulse - 100n)/10n, 0), 1))))
 Cclk clk 0 1p

@@ -4,6 +4,7 @@ Derlo period against the supply
 * earlier runs are removed, so that no point can report another's period (DR-7). The post script
 * tools/osc_extract.py prints period_change_pct = 100*(Tmax - Tmin)/T(3.3 V).
 .include blocks/osc.spice
+.include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
 
 * supply and pins
@@ -11,7 +12,7 @@ Xosc vdd vss ibias en clk tri derlo_osc
 .param vsup={vdd}
 Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
-Iibias vdd ibias 4u
+Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 Cclk clk 0 1p
