@@ -28,7 +28,8 @@ Xrc drv sum tri_i tri rst vss derlo_rc
 Xld ph phb enb vg ref drv vdd vss derlo_ladder
 Xcm tri_i ref cmp ib_cmp enb vdd vss derlo_comp
 Ctri tri 0 3p
-Iibias vdd ibias 4u
+.include benches/reference.spice
+Xref ibias vdd vss ibias_reference
 
 * supplies and static control
 Vdd vdd 0 {vdd}

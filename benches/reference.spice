@@ -4,7 +4,7 @@
 .subckt ibias_reference ibias supply vss params: iref=4u delay=1n
 * reference branch on its own copy of the supply
 Esup sup vss supply vss 1
-Iref rg vss pwl(0 0 {delay} 0 {delay + 10n} {iref})
+Iref rg vss dc {iref} pwl(0 0 {delay} 0 {delay + 10n} {iref})
 Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
 
 * output device, its source on the bench's supply

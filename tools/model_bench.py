@@ -46,7 +46,7 @@ def run_deck(directory, name, deck, params=None, needs=(), replace=None):
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value:.9g}")
     for line in body[1:]:
-        if line.lower().startswith(".include blocks/"):
+        if line.lower().startswith((".include blocks/", ".include benches/")):
             line = ".include " + str(ROOT / line.split()[1])
         lines.append(line)
     path = directory / f"{name}.sp"

@@ -14,7 +14,8 @@ Xrc drv sum tri_i tri rst vss derlo_rc
 Xbuf ph enb clk vdd vss derlo_buf
 Cclk clk 0 1p
 Ctri tri 0 3p
-Iibias vdd ibias 4u
+.include benches/reference.spice
+Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
 
 * decision source, 5 ns edges

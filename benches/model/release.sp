@@ -3,7 +3,8 @@ Derlo model run: release time, R, C and Rz
 * bias and control, started as in the oscillator
 Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
 Xctl en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
-Iibias vdd ibias 4u
+.include benches/reference.spice
+Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
 Ropa ib_opa vdd 200k
 Rcmp ib_cmp vdd 200k
