@@ -301,17 +301,27 @@ corner. No crossing is kept as a row, because none misses one.
 
 ## Disabled current and period jitter
 
-45. **The disabled oscillator still takes the reference's 4 uA.** With EN low the off bench reads
-    4.014 uA at tt against the project's 1 uA (row off_current), while the VDD pin itself draws
-    0.28 nA (`signoff sim signoff/derlo.toml off --corner tt`). Cause: derlo_bias's enable clamp
-    Xcl holds the IBIAS pin at VSS, so the reference keeps sourcing its whole current into VSS
-    (the pin sits at 12 mV). The bench feeds IBIAS from a PMOS mirror on its own supply, because
-    an ideal current source would force 4 uA into any disabled design. Not fixed in this cut. On a
-    copy of the tree, an NMOS switch (2u/0.45u, gate on EN) between the pin and the bank's gate
-    line, with the clamp moved to the inner side, let the pin rise to the reference's supply and
-    the total fell to 0.28 nA (same command on the copy). With that change every bench that feeds
-    IBIAS from an ideal source while EN is low (osc, supply, start) needs a source of finite
-    compliance, because an ideal one would drive the open pin far above VDD while EN is low.
+45. **The disabled oscillator took the reference's 4 uA.** With EN low the off bench read 4.014 uA
+    at tt against the project's 1 uA (row off_current), while the VDD pin itself drew 0.28 nA
+    (`signoff sim signoff/derlo.toml off --corner tt`). Cause: derlo_bias's enable clamp Xcl held
+    the IBIAS pin at VSS, so the reference kept sourcing its whole current into VSS (the pin sat at
+    12 mV). Fix: an NMOS switch Xsw (2u/0.45u, gate on EN) now sits between the pin and the bank's
+    gate line ig, and the clamp holds ig instead of the pin. With EN low the pin rises to the
+    reference's supply and the total falls to 0.28 nA at tt and 5.1 nA at ss_hot
+    (`signoff sim signoff/derlo.toml off --corner tt,ss_hot`). At 4 uA the switch drops 2.7 to
+    10.8 mV over the corners, under 1% of the 1.14 to 1.32 V on ig, and bias_ok stays low with no
+    IBIAS and with EN low (sizing run of derlo_bias alone at tt, ss_hot, ss_cold and ff_cold).
+    An ideal current source would drive the open pin far above VDD, so every bench that feeds
+    derlo_bias now takes IBIAS from one PMOS mirror (ibias_reference). Its diode branch carries an
+    ideal 4 uA from its own copy of the supply, and its output device is on the bench's VDD, so
+    osc's idd still counts the IBIAS current. It delivers 4.002 to 4.010 uA into the pin (same
+    sizing run). Note that the pin now waits at VDD with its capacitance charged while EN is low,
+    and that charge goes into ig when EN rises. With the bench's 1 pF on the pin, ig overshoots to
+    1.8 to 2.3 V and settles within 10 mV in 0.31 to 0.39 us, and bias_ok rises 12 to 19 ns after
+    EN (sizing run at tt, ss_cold and ff_cold). Before the fix the bank waited about 0.4 us for
+    4 uA to charge the pin, so the first period is now 0.37 to 0.75 us shorter at every corner
+    (`signoff sim signoff/derlo.toml osc --corner C --samples 0` at each corner). A reference with
+    more capacitance on the pin gives a larger and longer overshoot.
 46. **The VDD current with EN low keeps falling for milliseconds.** Nodes held only by leakage
     charge slowly: at tt the VDD current is 1.5 nA at 10 us, 0.28 nA at 160 us and 0.08 nA at 5 ms
     (a copy of the off bench run to 5 ms). The bench takes its figure at 150 to 160 us, which
