@@ -17,7 +17,8 @@ XRd rc  sum vss rhigh w=1u l=84.45u
 Vsum sum 0 {vdd/2}
 Ropa ib_opa vdd 200k
 Cclk clk 0 1p
-Iibias vdd ibias 4u
+.include benches/reference.spice
+Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
 
 * triangle: 0.4 us of ramp before each tap, 0.3 us past it; ta and slope are set below
