@@ -1,5 +1,5 @@
 Derlo oscillator at one corner
-* EN rises at 1 us and the run stops two settled periods after the first full one. IBIAS comes
+* EN rises at 1 us and the run stops one settled period after the first full one. IBIAS comes
 * from a PMOS mirror whose output device is on VDD, so idd counts it. CLK carries 1 pF and TRI
 * 2 pF plus 1 pF of pad (DR-9). The deck writes osc_ideal.txt and osc_wave.txt for
 * tools/osc_extract.py.
@@ -14,7 +14,7 @@ Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
-Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
+Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 Cclk clk 0 1p
 Ctri tri 0 3p
 
@@ -60,16 +60,19 @@ let r_kohm = r_ohm/1k
 let c_pf = c_f*1e12
 print r_kohm c_pf
 
-* run to the fourth CLK rise with room to spare
-* The first rise comes T/4 after release and the fourth 3.25 T after it; the settling time before
-* release is at most 0.2 T (ss_hot_lowrc), so 3.8 T after EN leaves a third of a period spare.
-let tstop = 1u + 3.8*2*r_ohm*c_f
+* run to the third CLK rise with room to spare
+* The first rise comes T/4 after release and the third 2.25 T after it; the settling time before
+* release is at most 0.2 T (ss_hot_lowrc), so 2.8 T after EN leaves a third of a period spare.
+* The period after the second rise is settled: at tt the one after it differs by 0.001%
+* (design notes, "CI time").
+let tstop = 1u + 2.8*2*r_ohm*c_f
 let tstop_us = tstop*1e6
 print tstop_us
 set tstopv = "$&tstop"
 destroy all
 save v(clk) v(en) v(xosc.sum) v(xosc.vg) i(vdd)
-tran 2n $tstopv 0 5n uic
+* A 10 ns step limit gives the figures of a 5 ns one (design notes, "CI time").
+tran 2n $tstopv 0 10n uic
 let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -1,13 +1,13 @@
 Derlo start-up: the first full period in three starts
 * One oscillator started three ways in turn (DR-6), IBIAS 4 uA from a PMOS mirror on VDD, CLK
-* into 1 pF and TRI into 3 pF. powerup: EN tied to VDD, which ramps from 0 in 1 us, timed from the
+* into 1 pF and TRI into 3 pF. powerup: EN rises with VDD, both from 0 in 1 us, timed from the
 * start of the ramp. late_ibias: EN rises at 1 us and the reference current 5 us later, timed from
 * EN. en_pulse: a 100 ns EN-low pulse while it runs, timed from EN's return. Each figure runs to
 * the second CLK rise after its start.
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-.param tramp=200n entied=0 tibias=1n pulse=0 tpulse=20u
+.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u
 
 * supply and pins
 * Start from all zero with VDD ramping, as the osc bench does.
@@ -15,7 +15,10 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vss vss 0 0
 Xref ibias vdd vss ibias_reference delay={tibias}
 Cibias ibias 0 1p
-Ben en 0 v = v(vdd)*(entied + (1 - entied)*(min(max((time - 1u)/10n, 0), 1) - pulse*(min(max((time - tpulse)/10n, 0), 1) - min(max((time - tpulse - 100n)/10n, 0), 1))))
+* EN rises from ena to enb and, with pulse = 1, falls for 100 ns at tpulse; a PWL source gives
+* the solver its corners, where a B-source's kinks stopped 10 ns steps
+Ven en 0 pwl(0 0 {ena} 0 {enb} {vdd} {tpulse} {vdd} {tpulse+10n} {vdd*(1-pulse)} {tpulse+100n}
++ {vdd*(1-pulse)} {tpulse+110n} {vdd})
 Cclk clk 0 1p
 Ctri tri 0 3p
 
@@ -58,10 +61,11 @@ destroy all
 
 * power-up with EN tied high
 alterparam tramp = 1u
-alterparam entied = 1
+alterparam ena = 1p
+alterparam enb = 1u
 reset
 save v(clk)
-tran 2n $tend1 0 5n uic
+tran 2n $tend1 0 10n uic
 meas tran tpa when v(clk)=0.5*vddv rise=2
 let first_period_powerup_us = tpa*1e6
 set fpa = "$&first_period_powerup_us"
@@ -69,11 +73,12 @@ destroy all
 
 * IBIAS 5 us after EN
 alterparam tramp = 200n
-alterparam entied = 0
+alterparam ena = 1u
+alterparam enb = 1.01u
 alterparam tibias = 6u
 reset
 save v(clk)
-tran 2n $tend2 0 5n uic
+tran 2n $tend2 0 10n uic
 meas tran tpb when v(clk)=0.5*vddv rise=2
 let first_period_late_ibias_us = (tpb - 1u)*1e6
 set fpb = "$&first_period_late_ibias_us"
@@ -85,7 +90,7 @@ alterparam pulse = 1
 alterparam tpulse = $tpv
 reset
 save v(clk)
-tran 2n $tend3 0 5n uic
+tran 2n $tend3 0 10n uic
 meas tran tpc when v(clk)=0.5*vddv rise=2 td=$tpv
 let first_period_en_pulse_us = (tpc - $tpv - 100n)*1e6
 set fpc = "$&first_period_en_pulse_us"

@@ -14,7 +14,7 @@ Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
 Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
-Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
+Ven en 0 pwl(0 0 1u 0 1.01u {vsup})
 Cclk clk 0 1p
 Ctri tri 0 3p
 
@@ -42,8 +42,8 @@ meas tran i1 avg i(vs1) from=0.5u to=0.9u
 meas tran i3 avg i(vs3) from=0.5u to=0.85u
 let tper = 2*(1.65/abs(i1))*(abs(i3)/(1.65/0.5u))
 
-* run each supply to its fourth CLK rise with half a period spare, as the osc bench does
-let tstop = 1u + 3.8*tper
+* run each supply to its third CLK rise with a third of a period spare, as the osc bench does
+let tstop = 1u + 2.8*tper
 set tstopv = "$&tstop"
 set wr_singlescale
 set wr_vecnames
@@ -51,7 +51,7 @@ foreach v 3.0 3.3 3.6
   alterparam vsup = $v
   reset
   save v(clk) v(en)
-  tran 2n $tstopv 0 5n uic
+  tran 2n $tstopv 0 10n uic
   wrdata supply_{$v}.txt v(clk) v(en)
   destroy all
 end

@@ -95,6 +95,14 @@ def test_square_clock(tmp_path, duty):
     assert f["first_period_us"] == pytest.approx(12.5, abs=1e-6)   # T/4 + T
 
 
+def test_one_settled_period_is_enough(tmp_path):
+    t, clk, en = make_clock(duty=0.4, n_rises=3)
+    write_osc(tmp_path, t, clk, en)
+    f = ox.osc_figures(tmp_path)
+    assert f["period_us"] == pytest.approx(10.0, abs=1e-6)
+    assert f["duty_pct"] == pytest.approx(40.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("period, error_pct", [(10.05e-6, 0.5), (9.9e-6, -1.0), (10e-6, 0.0)])
 def test_period_error(tmp_path, period, error_pct):
     t, clk, en = make_clock(period=period)
@@ -189,8 +197,8 @@ def _no_edge(d):
     write_osc(d, t, np.zeros_like(t), en)
 
 
-def _one_settled_period(d):
-    write_osc(d, *make_clock(n_rises=3))
+def _no_settled_period(d):
+    write_osc(d, *make_clock(n_rises=2))
 
 
 def _en_never_rises(d):
@@ -225,7 +233,7 @@ def _bad_ideal(d):
 
 @pytest.mark.parametrize("build, file, cause", [
     (_no_edge, "osc_wave.txt", "no CLK edge"),
-    (_one_settled_period, "osc_wave.txt", "too few CLK edges"),
+    (_no_settled_period, "osc_wave.txt", "too few CLK edges"),
     (_en_never_rises, "osc_wave.txt", "EN never rises"),
     (_malformed, "osc_wave.txt", "line 101"),
     (_short_row, "osc_wave.txt", "5 columns"),
@@ -243,7 +251,7 @@ def test_command_line_errors(tmp_path, build, file, cause):
 
 
 def test_library_error_is_extract_error(tmp_path):
-    _one_settled_period(tmp_path)
+    _no_settled_period(tmp_path)
     with pytest.raises(ox.ExtractError, match="too few"):
         ox.osc_figures(tmp_path)
 

@@ -16,7 +16,7 @@ Definitions:
   first period  from EN rising to the second CLK rise after it (the first rise
                 comes a quarter period after release).
   settled       the whole rise-to-rise periods from the second rise after EN on;
-                at least two are needed. period is their mean; duty is the mean
+                at least one is needed. period is their mean; duty is the mean
                 high time (rise to the next fall) over the mean period.
   idd           trapezoidal mean of idd over the settled span.
   eps, offset   means of sum - vg over the settled span's CLK-high time (the triangle
@@ -134,9 +134,9 @@ def settled_periods(path, t, clk, en, vdd):
     if len(rises) == 0 and len(falls) == 0:
         raise ExtractError(f"{path}: no CLK edge at all")
     rises = rises[rises > t_en]
-    if len(rises) < 4:
+    if len(rises) < 3:
         raise ExtractError(f"{path}: too few CLK edges: {len(rises)} rises after EN, "
-                           f"need 4 (first period and two settled periods)")
+                           f"need 3 (first period and one settled period)")
     starts, ends = rises[1:-1], rises[2:]
     j = np.searchsorted(falls, starts, side="right")
     if np.any(j >= len(falls)) or np.any(falls[np.minimum(j, len(falls) - 1)] >= ends):

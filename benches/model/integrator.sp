@@ -28,7 +28,7 @@ Xi2n cmp sqb vss vss sg13_hv_nmos w=1u l=0.45u
 * supply, EN at 1 us
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
+Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 .csparam vddv={vdd}
 .csparam trv={trel}
 .csparam t1v={t1}
@@ -40,8 +40,8 @@ save v(sum) v(vg) v(tri_i) v(drv) v(xlad.tap75) v(xlad.tap25)
 let t2 = t1v + thv
 let tstop = t2 + thv
 set tstopv = "$&tstop"
-* The 5 ns step limit is the osc bench's: with 20 ns the IBIAS node stopped the run with
-* 'timestep too small' just before EN at -40 to 20 C.
+* With a 20 ns step limit and EN from a B-source the IBIAS node stopped the run with 'timestep
+* too small' just before EN at -40 to 20 C.
 tran 2n $tstopv 0 5n uic
 
 * windows on the straight ramps

@@ -376,3 +376,25 @@ corner. No crossing is kept as a row, because none misses one.
     operating point also does (found with the drive bench, item 44). Fix: a sentinel in each,
     1 V through 1 GOhm into 1 nF, which a true operating point leaves at 1 V and a transient one
     near 0; a reading under 0.99 V voids the run.
+
+## CI time
+
+54. **The sign-off took 234 CPU-minutes.** The first clean-clone CI run of the model and the
+    core-side logic (commit 835a59d, `time bash .ci/run` on 8 cores) took 36 min 52 s of wall
+    time and 234 CPU-minutes, against 125 for the run before them. The run folders' times put
+    143 of them in the 65 runs of the osc bench, about 130 s each, and 25 in the start bench; on
+    this machine an osc run took 109 s at the earlier commit too, so the machine was slower, not
+    the bench. Fix: the osc and supply benches run to the third CLK rise (2.8 T) instead of the
+    fourth (3.8 T) and take their figures from one settled period, because the period after the
+    second rise is settled (at tt the one after it differs by 0.001%, osc at tt with the taps
+    saved); the osc, supply and start benches limit the step to 10 ns instead of 5 ns. With a
+    B-source EN the 10 ns limit stopped the run at ss_cold ('timestep too small' on the IBIAS
+    node just before EN), so EN is a PWL source, whose corners the solver sees. Every figure of
+    osc, supply and start at the five corners equals the 5 ns, 3.8 T figure of the CI run to the
+    printed digits (period error -0.10565 against -0.105557% at tt, the largest change), and an
+    osc run takes about 60 s on a lightly loaded machine (`signoff sim signoff/derlo.toml osc
+    start supply model --corner C --samples 0`).
+55. **CPU time grows with the number of runs in parallel.** The same osc run took about 60
+    CPU-seconds with three runs at a time and 115 to 130 with eight, so the user time of a
+    sign-off on all 8 cores overstates what a 2-core CI machine spends. The CI time in the README
+    is measured with .ci/run confined to two cores (`taskset -c 0,1`).
