@@ -109,57 +109,66 @@ is not on the pending list fails. `.ci/run` installs what it uses and runs `make
 ## Results
 
 The figures below are from the sign-off runs that `.ci/run` made on a clean clone of this tree
-(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`). The op-amp is simulated
-from its extracted netlist (C only) in every bench that holds it; every other block is a schematic
-with estimated wire loads, so a row that holds the whole oscillator is judged on a mixed netlist
-(the sign-off calls it "met on the schematic"). Rows on the op-amp alone (opamp_gain, opamp_level)
-are extracted. Corners are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C,
-high R and C), ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C, high R and C),
-ff_cold (3.6 V, -40 C, low R and C). A dash is a corner where the row is not judged. Both runs end
-in SIGNOFF PASS: every row that they hold is met. The specification is not complete, and the
-pending list names what is not built yet (the model, the core-side logic, the drive and off
-benches, the jitter estimate, the datasheet, the other blocks' layouts), so no release is cut.
+(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`), commit @CICOMMIT@. The
+op-amp is simulated from its extracted netlist (C only) in every bench that holds it; every other
+block is a schematic with estimated wire loads, so a row that holds the whole oscillator is judged
+on a mixed netlist (the sign-off calls it "met on the schematic"). Rows on the op-amp alone
+(opamp_gain, opamp_level) are extracted, the model rows come from the real-number model with its
+parameters from block runs, and the qualifier's rows from its RTL and its routed layout. Corners
+are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, high R and C),
+ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C, high R and C), ff_cold (3.6 V,
+-40 C, low R and C). A dash is a corner where the row is not judged. Both runs end in SIGNOFF
+PASS: every row that they hold is met. The pending list still names the comparator's and the
+ladder's layouts and the whole oscillator's extraction, which the specification leaves to later
+work, so no release is cut.
 
 | row | limit | tt | ss_hot | ss_hot_lowrc | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | period_error, % | ±1.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
 | period_error_margin (stretch, project), % | ±0.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
 | period_error_typical (stretch), % | ±0.5 | -0.11 | – | – | – | – |
-| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | -0.84 to +1.06 | – | – |
+| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | @PEM@ | – | – |
 | duty, % | 49 to 51 | 49.89 | 49.90 | 49.89 | 49.92 | 49.87 |
-| duty_mismatch, 30 samples, % | 49 to 51 | 49.51 to 50.22 | – | – | – | – |
+| duty_mismatch, 30 samples, % | 49 to 51 | @DM@ | – | – | – | – |
 | supply_sensitivity, % | ≤ 0.5 | 0.044 | – | – | – | – |
-| startup, us | ≤ 30 | 14.74 | 16.02 | 8.18 | 23.33 | 12.00 |
+| startup, us | ≤ 30 | 14.32 | 15.65 | 7.81 | 22.94 | 11.25 |
 | supply_current, uA | ≤ 140 | 63.5 | – | – | – | – |
 | supply_budget (project), uA | ≤ 70 | 63.5 | – | – | – | – |
+| off_current (project), uA | ≤ 1 | 0.00028 | – | – | – | – |
 | opamp_gain (extracted), dB | ≥ 80 | 102.9 | 100.1 | 99.2 | 103.3 | 103.3 |
 | opamp_gain_typical (stretch, extracted), dB | ≥ 100 | 102.9 | – | – | – | – |
 | phase_margin, deg | ≥ 55 | 66.2 | 68.3 | 65.0 | 67.3 | 63.8 |
 | ramp_error (project, DR-1), mV | ±1.2 | -0.60 | -0.52 | -0.01 | -0.43 | -0.69 |
-| loop_delay (project, DR-2), % of T | ≤ 1.0 | 0.46 | 0.51 | 0.95 | 0.46 | 0.53 |
-| comparator_delay (project), ns | ≤ 20 | – | 12.7 | 11.8 | – | – |
+| loop_delay (project, DR-2), % of T | ≤ 1.0 | 0.45 | 0.51 | 0.94 | 0.46 | 0.52 |
+| comparator_delay (project), ns | ≤ 20 | – | 12.8 | 11.5 | – | – |
 | comp_offset_difference (project, DR-15), mean ± 3 sigma of 30 samples, mV | ±8 | – | – | -2.4 to +3.0 | -6.6 to +7.3 | – |
 | comp_hysteresis (project, DR-10), mV | ≤ 1 | 0.078 | 0.097 | 0.091 | 0.082 | 0.062 |
 | vg_offset_corners (project, DR-12), mV | ±30 | -7.9 | -7.8 | -11.5 | -4.7 | -9.3 |
 | vg_offset (project, DR-12), 30 samples, mV | ±30 | -15.2 to +10.3 | – | – | – | – |
 | fbb_diode (project, DR-8), % | ≤ 1 | – | 0.013 | 0.013 | – | – |
-| startup_powerup (project, DR-6), us | ≤ 30 | 14.81 | 16.13 | 8.33 | 23.41 | 11.76 |
-| startup_late_ibias (project, DR-6), us | ≤ 30 | 19.75 | 21.02 | 13.18 | 28.33 | 17.00 |
-| startup_en_pulse (project, DR-6), us | ≤ 30 | 14.75 | 16.03 | 8.18 | 23.34 | 12.00 |
+| startup_powerup (project, DR-6), us | ≤ 30 | 14.83 | 16.15 | 8.34 | 23.47 | 11.77 |
+| startup_late_ibias (project, DR-6), us | ≤ 30 | 19.76 | 21.04 | 13.20 | 28.35 | 17.00 |
+| startup_en_pulse (project, DR-6), us | ≤ 30 | 14.40 | 15.69 | 7.84 | 22.99 | 11.72 |
 | opamp_level, loop_level, vos_level, fbb_level (project, DR-7), mV | ≤ 5 | under 0.01 | under 0.01 | under 0.01 | under 0.01 | under 0.01 |
+| drive_switch (project), Ohm | < 2000 | 70 | 109 | 109 | 84 | 50 |
+| ls_duty_shift (project), % | ±0.2 | +0.015 | +0.021 | +0.021 | +0.021 | +0.011 |
+| model_match (project, model), % | ≤ 0.5 | 0.029 | – | – | – | – |
+| model_period_error (project, model), % | ±1.5 | -0.08 | -0.32 | +0.01 | -0.06 | +0.08 |
+| model_period_error_margin (project, model), % | ±0.5 | – | – | +0.01 | – | – |
+| qual_bench, qual_reset (project, RTL), failed checks, unknown outputs | 0 | 0, 0 | – | – | – | – |
+| flow_drc_violations, flow_antenna_violations, flow_unrouted_nets (project, routed) | 0 | 0, 0, 0 | – | – | – | – |
+| setup_slack_slow, setup_slack_fast (project, routed, 1 us clock, 5% derate), ns | ≥ 0 | 499.5, 499.8 | – | – | – | – |
+| hold_slack_slow, hold_slack_fast (project, routed, 5% derate), ns | ≥ 0 | 0.306, 0.129 | – | – | – | – |
 
 The op-amp alone (`signoff run signoff/opamp.toml`) passes DRC (the kit's KLayout deck, LU.b and
 the wide-line spacing rules included) and LVS, with an area of 18,214 um2; its gain row there reads
 the same figures as opamp_gain. The planted faults are caught: an input-pair drain wired to the
 other side (LVS), a ladder unit a tenth as long (vg_offset_corners), a comparator tail a tenth as
-wide (loop_delay), and two servos off their levels (opamp_level, loop_level).
+wide (the model's period error at ss_hot_lowrc, model_period_error_margin), two servos off their
+levels (opamp_level, loop_level), and READY raised a period early in the qualifier (qual_bench).
+The qualifier's rows are judged once (its benches have no corner); the sign-off prints them at tt.
 
-`time bash .ci/run` on a clean clone, on this machine's 8 cores with an empty HOME: 17 min 37 s of
-wall time and 125 CPU-minutes of user time on the last run, of commit dccd641 (the limit is 150, so
-that a 2-core machine stays within CI's 120 minutes). The run before it, of commit 4e24cdb with the
-same benches, took 14 min 44 s and 102 CPU-minutes, and every figure of the two runs is the same. The sign-off runs' logs are in build/signoff/opamp and
-build/signoff/derlo; the per-sample figures of the mismatch rows are in
-build/signoff/derlo/spec/values.csv.
+@CITIME@
 
 ## Design review
 

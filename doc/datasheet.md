@@ -25,7 +25,7 @@ current, steered by the drive phase, carries the Miller capacitors' current whil
 ramps, so that the input pair needs almost no error to slew.
 
 CLK is high while the triangle falls and rises at the upper threshold. With EN low the oscillator
-draws no supply current, holds CLK low and releases its IBIAS pin.
+draws under a nanoampere at typical, holds CLK low and releases its IBIAS pin.
 
 ## Pins
 
@@ -33,7 +33,7 @@ draws no supply current, holds CLK low and releases its IBIAS pin.
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog and drive supply |
 | VSS | supply | 0 V | ground, the substrate's tie |
-| IBIAS | input | VDD | 4 uA bias current into the pin, from a current source to VDD; the pin sits near 1 V |
+| IBIAS | input | VDD | 4 uA bias current into the pin, from a current source to VDD; the pin sits at 1.1 to 1.3 V while EN is high (design notes, item 45) |
 | EN | input | VDD | enable, active high, full-swing at VDD |
 | CLK | output | VDD | clock, full swing, low while EN is low; 1 pF load |
 | TRI | output | VDD | the triangle behind 20 kOhm, for test only; at most 3 pF |
@@ -71,7 +71,7 @@ ff_cold.
 ## Using Derlo
 
 Give IBIAS before or with EN. When EN rises, the bias bank and the ladder settle for a fixed time
-set by an on-chip RC (about 2 us at typical), then the integrator's reset opens and the triangle
+set by an on-chip RC (2.3 us at typical, the model bench's release run), then the integrator's reset opens and the triangle
 starts from VDD/2. CLK rises for the first time a quarter period later, and the first full period
 ends one period after that, within 30 us of EN at every corner. A start is decided by levels
 only, so a short EN-low pulse, or IBIAS arriving after EN, gives a full new start.
@@ -85,7 +85,11 @@ makes a runt pulse on clk_out.
 When EN falls, the oscillator stops at once with CLK low, so a clock pulse under way is cut short,
 and clk_out's last pulse with it. Drop EN while CLK is low, or stop using clk_out first, if that
 last pulse matters. With EN low every node is held at a rail, VDD draws under a nanoampere at
-typical, and the IBIAS pin is released: the bias source's output goes to its own rail.
+typical, and an internal switch releases the IBIAS pin, so the reference's current stops and its
+output goes to its own rail. The reference must tolerate that. When EN rises, the charge on the
+pin goes into the bias bank, which starts it within about 20 ns; with 1 pF on the pin the bank's
+gate line overshoots to about 2 V and settles in under 0.4 us (design notes, item 45). More
+capacitance on the pin gives a larger and longer overshoot.
 
 TRI is for test and characterisation only. It sits behind 20 kOhm, so a probe of a few pF does not
 disturb the loop.
@@ -108,28 +112,29 @@ Each figure is the least and the most over the five corners, and the value at tt
 sign-off run `signoff run signoff/derlo.toml` of `.ci/run` unless the run column says otherwise.
 The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
 wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
-(no op-amp in the bench), model (the real-number model with parameters from block runs) or RTL.
+(no op-amp in the bench), model (the real-number model with parameters from block runs), or
+routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 
 | parameter | condition | min | typ | max | unit | source | run (bench) |
 |---|---|---|---|---|---|---|---|
 | period error against 2RC | every corner | -0.33 | -0.11 | +0.03 | % | extracted | osc |
 | period error, 30 mismatch samples | ss_hot_lowrc | -0.84 | | +1.06 | % | extracted | osc |
-| period error, model | every corner | @MPE_MIN@ | @MPE_TT@ | @MPE_MAX@ | % | model | model |
-| model against transistors | tt | | @MATCH@ | | % | model, extracted | model |
+| period error, model | every corner | -0.32 | -0.08 | +0.08 | % | model | model |
+| model against transistors | tt | | 0.029 | | % | model, extracted | model |
 | duty cycle | every corner | 49.87 | 49.89 | 49.92 | % | extracted | osc |
 | duty cycle, 30 mismatch samples | tt | 49.51 | | 50.22 | % | extracted | osc |
 | period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
-| first full period after EN | every corner | 8.2 | 14.7 | 23.3 | us | extracted | osc |
+| first full period after EN | every corner | 7.8 | 14.3 | 22.9 | us | extracted | osc |
 | first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.8 | 28.3 | us | extracted | start |
 | supply current, running | tt | | 63.5 | | uA | extracted | osc |
-| supply current, EN low | tt | | @OFF_TT@ | | uA | extracted | off |
-| supply current, EN low | ss_hot | | @OFF_HOT@ | | uA | extracted | off |
-| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter |
+| supply current, EN low | tt | | 0.00028 | | uA | extracted | off |
+| supply current, EN low | ss_hot | | 0.0051 | | uA | extracted | off (signoff sim) |
+| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim) |
 | op-amp DC gain, outputs 0.2 to 0.8 VDD | every corner | 99.2 | 102.9 | 103.3 | dB | extracted | gain |
 | integrator loop phase margin | every corner | 63.8 | 66.2 | 68.3 | deg | extracted | loop |
 | op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.01 | mV | extracted | osc |
-| loop delay, share of the period (4·t_loop/T) | every corner | @LD_MIN@ | @LD_TT@ | @LD_MAX@ | % | schematic | loop_delay |
-| comparator delay | ss_hot, ss_hot_lowrc | @CD_MIN@ | | @CD_MAX@ | ns | schematic | loop_delay |
+| loop delay, share of the period (4·t_loop/T) | every corner | 0.45 | 0.45 | 0.94 | % | schematic | loop_delay |
+| comparator delay | ss_hot, ss_hot_lowrc | 11.5 | | 12.8 | ns | schematic | loop_delay |
 | comparator hysteresis | every corner | 0.062 | 0.078 | 0.097 | mV | schematic | comp |
 | comparator offset difference between thresholds, mean ± 3 sigma of 30 samples | ss_hot_lowrc, ss_cold | -6.6 | | +7.3 | mV | schematic | comp |
 | virtual-ground offset | every corner | -11.5 | -7.9 | -4.7 | mV | extracted | vos |
@@ -139,8 +144,8 @@ wiring capacitance, and every other block as a schematic with estimated wire loa
 | level shifter delay, CLK rise | every corner | 0.33 | 0.58 | 1.01 | ns | schematic | ls |
 | level shifter delay, CLK fall | every corner | 1.46 | 2.10 | 3.15 | ns | schematic | ls |
 | level shifter duty shift | every corner | +0.011 | +0.015 | +0.021 | % | schematic | ls |
-| qualifier setup slack, 1 us clock, 5% derate | slow, fast Liberty | @SETUP@ | | | ns | routed | qual_flow |
-| qualifier hold slack, 5% derate | slow, fast Liberty | @HOLD@ | | | ns | routed | qual_flow |
+| qualifier setup slack, 1 us clock, 5% derate | slow, fast Liberty | 499.5 | | | ns | routed | qual_flow |
+| qualifier hold slack, 5% derate | slow, fast Liberty | 0.129 | | | ns | routed | qual_flow |
 
 The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in a transient run. The jitter bench holds the triangle at each threshold
@@ -176,7 +181,14 @@ The op-amp's layout (`make plots`, from layout/opamp.py):
 | block | area (um2) | how |
 |---|---|---|
 | derlo_opamp | 18,214 | drawn, 110.9 um x 164.2 um (`signoff run signoff/opamp.toml`) |
-@AREA_ROWS@
+| derlo_bias | 1,716 | estimated from 19 devices |
+| derlo_comp | 2,008 | estimated from 37 devices |
+| derlo_ladder | 14,539 | estimated from 59 devices |
+| derlo_rc | 9,879 | estimated from 14 devices |
+| derlo_ctl | 3,835 | estimated from 40 devices |
+| derlo_buf | 336 | estimated from 8 devices |
+| derlo_ls | 195 | estimated from 4 devices |
+| whole oscillator | about 50,700 | the op-amp drawn, the rest estimated; routing between the blocks not counted |
 
 Only the op-amp is drawn. The other blocks' areas are estimates from their devices
 (`python3 tools/area_estimate.py`): each MOS takes its W·L with its diffusion ends and spacing,

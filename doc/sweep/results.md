@@ -9,18 +9,18 @@ model --corner tt --at temp=...`, with the transistor oscillator at every temper
 
 | temp (C) | model period error (%) | transistor period error (%) | model match (%) | model duty (%) | status |
 |---|---|---|---|---|---|
-| -40 |  |  |  |  | failed: see build/sweep/temperature/spec/model/tt_temp_-40.0/command.log |
-| -25 |  |  |  |  | failed: see build/sweep/temperature/spec/model/tt_temp_-25.0/command.log |
-| -10 |  |  |  |  | failed: see build/sweep/temperature/spec/model/tt_temp_-10.0/command.log |
-| 5 |  |  |  |  | failed: see build/sweep/temperature/spec/model/tt_temp_5.0/command.log |
-| 20 |  |  |  |  | failed: see build/sweep/temperature/spec/model/tt_temp_20.0/command.log |
-| 35 | -0.090 | -0.117 | 0.028 | 49.891 | ok |
-| 50 | -0.113 | -0.141 | 0.029 | 49.889 | ok |
-| 65 | -0.136 | -0.165 | 0.030 | 49.887 | ok |
-| 80 | -0.161 | -0.191 | 0.030 | 49.885 | ok |
-| 95 | -0.189 | -0.218 | 0.029 | 49.884 | ok |
-| 110 | -0.215 | -0.246 | 0.031 | 49.881 | ok |
-| 125 | -0.243 | -0.275 | 0.032 | 49.879 | ok |
+| -40 | 0.007 | -0.018 | 0.025 | 49.904 | ok |
+| -25 | -0.009 | -0.036 | 0.027 | 49.901 | ok |
+| -10 | -0.028 | -0.054 | 0.027 | 49.898 | ok |
+| 5 | -0.047 | -0.075 | 0.028 | 49.896 | ok |
+| 20 | -0.067 | -0.096 | 0.029 | 49.893 | ok |
+| 35 | -0.088 | -0.118 | 0.031 | 49.890 | ok |
+| 50 | -0.111 | -0.142 | 0.031 | 49.888 | ok |
+| 65 | -0.135 | -0.166 | 0.031 | 49.886 | ok |
+| 80 | -0.160 | -0.192 | 0.032 | 49.885 | ok |
+| 95 | -0.186 | -0.219 | 0.033 | 49.882 | ok |
+| 110 | -0.213 | -0.246 | 0.034 | 49.879 | ok |
+| 125 | -0.240 | -0.276 | 0.035 | 49.877 | ok |
 
 ## Offset spread
 
@@ -39,7 +39,7 @@ vos comp --corner tt --samples 30`) and added to the typical block-run parameter
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| period error (%) | -0.085 | 0.143 | -0.434 | 0.236 |
-| duty (%) | 49.917 | 0.196 | 49.477 | 50.448 |
+| period error (%) | -0.083 | 0.143 | -0.433 | 0.238 |
+| duty (%) | 49.916 | 0.196 | 49.476 | 50.447 |
 
 Failed model runs: 0 of 200.
