@@ -54,7 +54,7 @@ crossing.
 | derlo_comp | blocks/comp.spice | continuous-time two-stage comparator, complementary input pairs |
 | derlo_ladder | blocks/ladder.spice | threshold ladder, tap switches with antiphase dummy, drive inverters |
 | derlo_rc | blocks/rc.spice | R, C, delay compensation Rz, reset switch, 20 kOhm to TRI |
-| derlo_bias | blocks/bias.spice | cascode ICT mirror bank, enable, bias_ok |
+| derlo_bias | blocks/bias.spice | enable switch at the IBIAS pin, cascode ICT mirror bank, bias_ok |
 | derlo_ctl | blocks/ctl.spice | level-sensitive enable and start control, settling timer |
 | derlo_buf | blocks/buf.spice | clock buffer |
 | derlo_ls | blocks/ls.spice | level shifter of CLK from VDD to the core supply VDDC |
@@ -109,7 +109,7 @@ is not on the pending list fails. `.ci/run` installs what it uses and runs `make
 ## Results
 
 The figures below are from the sign-off runs that `.ci/run` made on a clean clone of this tree
-(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`), commit @CICOMMIT@. The
+(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`), commit 5adc071. The
 op-amp is simulated from its extracted netlist (C only) in every bench that holds it; every other
 block is a schematic with estimated wire loads, so a row that holds the whole oscillator is judged
 on a mixed netlist (the sign-off calls it "met on the schematic"). Rows on the op-amp alone
@@ -127,9 +127,9 @@ work, so no release is cut.
 | period_error, % | ±1.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
 | period_error_margin (stretch, project), % | ±0.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
 | period_error_typical (stretch), % | ±0.5 | -0.11 | – | – | – | – |
-| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | @PEM@ | – | – |
+| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | -0.60 to +0.79 | – | – |
 | duty, % | 49 to 51 | 49.89 | 49.90 | 49.89 | 49.92 | 49.87 |
-| duty_mismatch, 30 samples, % | 49 to 51 | @DM@ | – | – | – | – |
+| duty_mismatch, 30 samples, % | 49 to 51 | 49.31 to 50.14 | – | – | – | – |
 | supply_sensitivity, % | ≤ 0.5 | 0.044 | – | – | – | – |
 | startup, us | ≤ 30 | 14.32 | 15.65 | 7.81 | 22.94 | 11.25 |
 | supply_current, uA | ≤ 140 | 63.5 | – | – | – | – |
@@ -168,7 +168,15 @@ wide (the model's period error at ss_hot_lowrc, model_period_error_margin), two 
 levels (opamp_level, loop_level), and READY raised a period early in the qualifier (qual_bench).
 The qualifier's rows are judged once (its benches have no corner); the sign-off prints them at tt.
 
-@CITIME@
+`time bash .ci/run` on a clean clone of commit 5adc071 with an empty HOME, confined to two of this
+machine's cores as CI's machine has (`taskset -c 0,1`): 1 h 4 min 40 s of wall time and 126
+CPU-minutes of user time (the limits are 150 CPU-minutes and CI's 120 minutes of wall time). The
+clean-clone run before it (commit 835a59d, the same benches with 5 ns steps and runs to the fourth
+CLK rise) took 36 min 52 s and 234 CPU-minutes on all 8 cores; on this machine a run's CPU time
+grows with the number of runs in parallel (design notes, items 54 and 55). The commits after
+5adc071 change documents, the sweep script and the sweep's committed results only. The sign-off
+runs' logs are in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the
+mismatch rows are in build/signoff/derlo/spec/values.csv.
 
 ## Design review
 

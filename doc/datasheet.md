@@ -71,10 +71,11 @@ ff_cold.
 ## Using Derlo
 
 Give IBIAS before or with EN. When EN rises, the bias bank and the ladder settle for a fixed time
-set by an on-chip RC (2.3 us at typical, the model bench's release run), then the integrator's reset opens and the triangle
-starts from VDD/2. CLK rises for the first time a quarter period later, and the first full period
-ends one period after that, within 30 us of EN at every corner. A start is decided by levels
-only, so a short EN-low pulse, or IBIAS arriving after EN, gives a full new start.
+set by an on-chip RC (2.3 us at typical, the model bench's release run), then the integrator's
+reset opens and the triangle starts from VDD/2. CLK rises for the first time a quarter period
+later, and the first full period ends one period after that, within 30 us of EN at every corner.
+A start is decided by levels only, so a short EN-low pulse, or IBIAS arriving after EN, gives a
+full new start.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
 edge that ends the first full period, and from that edge clk_out carries the clock; before it,
@@ -109,7 +110,8 @@ model_match) and within 0.04% from -40 to 125 C (doc/sweep/results.md).
 ## Electrical characteristics
 
 Each figure is the least and the most over the five corners, and the value at tt, from the
-sign-off run `signoff run signoff/derlo.toml` of `.ci/run` unless the run column says otherwise.
+sign-off run `signoff run signoff/derlo.toml` that `.ci/run` made on a clean clone of commit
+5adc071, unless the run column says otherwise.
 The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
 wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
 (no op-amp in the bench), model (the real-number model with parameters from block runs), or
@@ -118,11 +120,11 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | parameter | condition | min | typ | max | unit | source | run (bench) |
 |---|---|---|---|---|---|---|---|
 | period error against 2RC | every corner | -0.33 | -0.11 | +0.03 | % | extracted | osc |
-| period error, 30 mismatch samples | ss_hot_lowrc | -0.84 | | +1.06 | % | extracted | osc |
+| period error, 30 mismatch samples | ss_hot_lowrc | -0.60 | | +0.79 | % | extracted | osc |
 | period error, model | every corner | -0.32 | -0.08 | +0.08 | % | model | model |
 | model against transistors | tt | | 0.029 | | % | model, extracted | model |
 | duty cycle | every corner | 49.87 | 49.89 | 49.92 | % | extracted | osc |
-| duty cycle, 30 mismatch samples | tt | 49.51 | | 50.22 | % | extracted | osc |
+| duty cycle, 30 mismatch samples | tt | 49.31 | | 50.14 | % | extracted | osc |
 | period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
 | first full period after EN | every corner | 7.8 | 14.3 | 22.9 | us | extracted | osc |
 | first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.8 | 28.3 | us | extracted | start |
@@ -158,17 +160,20 @@ were checked to make their 4kTR noise first (bench rnoise, ratio 1.00 to 1.01).
 ## Plots
 
 Period error against temperature at tt and 3.3 V, the model against the transistors
-(`make sweep`, doc/sweep/results.md):
+(`make sweep` at commit 5adc071, every temperature with its own block runs; doc/sweep/results.md):
 
 ![period error against temperature](sweep/period_vs_temperature.png)
 
 Period error and duty of the model over 200 offset samples at tt, the offsets drawn from the
-spread that the mismatch runs of the vos and comp benches measure (`make sweep`):
+spread that the mismatch runs of the vos and comp benches measure (the same `make sweep`). The
+model's duty sigma of 0.20% is near the transistors' 0.16% over the 30 samples of duty_mismatch
+in the sign-off run:
 
 ![period and duty spread](sweep/offset_spread.png)
 
 The integrator loop's gain and phase at tt, at each drive state and triangle level
-(`make plots`, from `signoff sim signoff/derlo.toml loop --corner tt`):
+(`signoff sim signoff/derlo.toml loop --corner tt`, plotted by tools/plot_loop.py as `make plots`
+does):
 
 ![loop gain](loop_gain.png)
 

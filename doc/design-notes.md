@@ -398,3 +398,10 @@ corner. No crossing is kept as a row, because none misses one.
     CPU-seconds with three runs at a time and 115 to 130 with eight, so the user time of a
     sign-off on all 8 cores overstates what a 2-core CI machine spends. The CI time in the README
     is measured with .ci/run confined to two cores (`taskset -c 0,1`).
+56. **The mismatch rows moved with the IBIAS switch and the bench reference.** After item 45 the
+    30 samples of duty_mismatch at tt span 49.31 to 50.14% (49.51 to 50.22% before) and those of
+    period_error_mismatch at ss_hot_lowrc -0.60 to +0.79% (-0.84 to +1.06% before), in the
+    sign-off runs of commits 835a59d and 5adc071 alike. Each sample now also draws the switch Xsw
+    and the bench reference's two PMOS, so IBIAS differs from sample to sample as a real
+    reference's would; which draw moves the figures was not run apart. Both rows stay within
+    their limits, and the figures without mismatch did not move.
