@@ -130,8 +130,8 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.8 | 28.3 | us | extracted | start |
 | supply current, running | tt | | 63.5 | | uA | extracted | osc |
 | supply current, EN low | tt | | 0.00028 | | uA | extracted | off |
-| supply current, EN low | ss_hot | | 0.0051 | | uA | extracted | off (signoff sim) |
-| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim) |
+| supply current, EN low | ss_hot | | 0.0051 | | uA | extracted | off (signoff sim at fa1f4e4) |
+| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim at fa1f4e4) |
 | op-amp DC gain, outputs 0.2 to 0.8 VDD | every corner | 99.2 | 102.9 | 103.3 | dB | extracted | gain |
 | integrator loop phase margin | every corner | 63.8 | 66.2 | 68.3 | deg | extracted | loop |
 | op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.01 | mV | extracted | osc |
@@ -155,7 +155,8 @@ with a servo, takes the integrator's noise at the comparator's input and the com
 input noise from .noise, weights each by the comparator's response and by how a late crossing
 carries into the next half period, and divides by the ramp slope. The comparator and the op-amp
 set it about equally; R's own thermal noise adds 0.08 to 0.18 ns. The kit's rhigh, rsil and rppd
-were checked to make their 4kTR noise first (bench rnoise, ratio 1.00 to 1.01).
+were checked to make their 4kTR noise first (bench rnoise at every corner, at fa1f4e4: ratio 1.00
+to 1.01).
 
 ## Plots
 
