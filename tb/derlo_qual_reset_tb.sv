@@ -31,23 +31,23 @@ module derlo_qual_reset_tb;
   bit watching = 1'b0;
   bit saw_ready = 1'b0;
 
-  // count unknown outputs at every change and every 100 ns
-  always @(ready or clk_out)
-    if (watching && ($isunknown(ready) || $isunknown(clk_out))) begin
+  task automatic check_known;
+    if ($isunknown(ready) || $isunknown(clk_out)) begin
       unknowns++;
       $display("qual_reset_tb: unknown output at %0.3f ns (ready %b clk_out %b)", $realtime, ready,
                clk_out);
     end
+  endtask
+
+  // count unknown outputs at every change and every 100 ns
+  always @(ready or clk_out)
+    if (watching) check_known();
 
   always begin
     #100;
     if (watching) begin
       samples++;
-      if ($isunknown(ready) || $isunknown(clk_out)) begin
-        unknowns++;
-        $display("qual_reset_tb: unknown output at %0.3f ns (ready %b clk_out %b)", $realtime,
-                 ready, clk_out);
-      end
+      check_known();
     end
   end
 
