@@ -405,3 +405,26 @@ corner. No crossing is kept as a row, because none misses one.
     and the bench reference's two PMOS, so IBIAS differs from sample to sample as a real
     reference's would; which draw moves the figures was not run apart. Both rows stay within
     their limits, and the figures without mismatch did not move.
+
+## Core-side logic
+
+57. **The kit's clock-gate cell is not usable.** The platform's DONT_USE_CELLS and the kit's own
+    Liberty mark sg13g2_lgcp_1 as dont_use, so the flow would not map a gate onto it. Fix: the
+    qualifier's gate is a latch open while clk_in is low and an AND gate, written in the RTL
+    (sg13g2_dllrq_1 and sg13g2_and2_1 after synthesis). OpenSTA infers no gating check on an AND
+    gate that drives a port, so flow/qual/report.tcl adds the setup and hold checks at the gate by
+    hand, and the four slack rows include them (`make qual-flow`).
+58. **READY stayed unknown in the first testbench until EN first rose.** Flip-flops whose clear is
+    already low at time zero never see its edge in Icarus, so their state stayed X. The gates are
+    not at fault. Fix: the testbenches drive EN and rst_n from X to their first levels 1 ns after
+    time zero (`make qual`).
+59. **A gate without its latch passed the first testbench.** In zero-delay RTL the oscillator's
+    EN and the qualifier's en fall in the same instant, so an unlatched gate and the latched one
+    gave the same clk_out. Fix: the testbench also runs every disable with the oscillator's EN
+    50 ns behind the qualifier's, as through the up-shifter and the oscillator's control. On a
+    copy with the gate unlatched (clk_out = clk_in & started) the testbench now counts 303
+    failures (tools/qual_bench.sh qual). The lag is a stimulus value, not a measured figure.
+60. **The level shifter's first cut skewed the duty by up to 0.033%.** Its input PMOS turns on only
+    near the end of CLK's fall, which delays the falling edge. Fix: a long, narrow input NMOS
+    (0.3u/2u instead of 0.5u/0.45u) delays the rising edge alike; the shift is +0.011 to
+    +0.021% over the corners (`signoff sim signoff/derlo.toml ls --corner C`).
