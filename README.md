@@ -173,10 +173,10 @@ machine's cores as CI's machine has (`taskset -c 0,1`): 1 h 4 min 40 s of wall t
 CPU-minutes of user time (the limits are 150 CPU-minutes and CI's 120 minutes of wall time). The
 clean-clone run before it (commit 835a59d, the same benches with 5 ns steps and runs to the fourth
 CLK rise) took 36 min 52 s and 234 CPU-minutes on all 8 cores; on this machine a run's CPU time
-grows with the number of runs in parallel (design notes, items 54 and 55). The commits after
-5adc071 change documents, the sweep script and the sweep's committed results only. The sign-off
-runs' logs are in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the
-mismatch rows are in build/signoff/derlo/spec/values.csv.
+grows with the number of runs in parallel (design notes, items 54 and 55). The commits after 5adc071
+change documents, the sweep script and the sweep's committed results, and the reset test's form (one
+task, same checks). The sign-off runs' logs are in build/signoff/opamp and build/signoff/derlo; the
+per-sample figures of the mismatch rows are in build/signoff/derlo/spec/values.csv.
 
 ## Design review
 
