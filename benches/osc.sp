@@ -12,7 +12,8 @@ Xosc vdd vss ibias en clk tri derlo_osc
 * ngspice finds (Derlo design notes, "Benches").
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Xref ibias vdd vss ibias_reference
+.param iref=4u
+Xref ibias vdd vss ibias_reference iref={iref}
 Cibias ibias 0 1p
 Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 Cclk clk 0 1p

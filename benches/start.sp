@@ -7,13 +7,13 @@ Derlo start-up: the first full period in three starts
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u
+.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u iref=4u
 
 * supply and pins
 * Start from all zero with VDD ramping, as the osc bench does.
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vss vss 0 0
-Xref ibias vdd vss ibias_reference delay={tibias}
+Xref ibias vdd vss ibias_reference iref={iref} delay={tibias}
 Cibias ibias 0 1p
 * EN rises from ena to enb and, with pulse = 1, falls for 100 ns at tpulse; a PWL source gives
 * the solver its corners, where a B-source's kinks stopped 10 ns steps
