@@ -18,21 +18,40 @@ Xoa2 ib_cmp ig mo2 vss sg13_hv_nmos w=1u l=1u
 Xob2 mo2 ig vss vss sg13_hv_nmos w=1u l=8u
 * enable clamp: EN low pulls the gate line to vss
 Xcl ig enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-* bias_ok: a copy of IBIAS against a pull-up stack
-* The half-width copy sinks from k against long PMOS pull-ups gated by ig (0.12 to 0.69 uA
-* while IBIAS flows). With no IBIAS the input diode pulls ig to vss, the copy is off and the
-* pull-up holds k high, so bias_ok stays low. The IBIAS level where it trips is not measured.
-Xka k ig mk vss sg13_hv_nmos w=0.5u l=2u
-Xkb mk ig vss vss sg13_hv_nmos w=0.5u l=10u
-Xke kp1 enb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-Xku1 kp2 ig kp1 vdd sg13_hv_pmos w=0.3u l=10u
-Xku2 kp3 ig kp2 vdd sg13_hv_pmos w=0.3u l=10u
-Xku3 k ig kp3 vdd sg13_hv_pmos w=0.3u l=10u
-* EN low holds k at vdd (no floating node, bias_ok low)
-Xkc k en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+* bias_ok: a copy of IBIAS/2 pulls node d down through Rd, and a PMOS detector with its gate on d
+* turns on once the drop across Rd passes its own threshold. The trip, |Vgs|/(Rd*IBIAS/2), does
+* not follow VDD, and rhigh falls with temperature as the PMOS threshold does. Above the trip d
+* sinks to vss and the branch takes VDD/Rd, about 2 uA.
+Xda d ig md vss sg13_hv_nmos w=1u l=1u
+Xdb md ig vss vss sg13_hv_nmos w=1u l=8u
+* Rd: 2.46 MOhm, six rhigh units of 0.5u/125.5u
+XRd1 vdd ra vss rhigh w=0.5u l=125.5u
+XRd2 ra rb vss rhigh w=0.5u l=125.5u
+XRd3 rb rc vss rhigh w=0.5u l=125.5u
+XRd4 rc re vss rhigh w=0.5u l=125.5u
+XRd5 re rf vss rhigh w=0.5u l=125.5u
+XRd6 rf d vss rhigh w=0.5u l=125.5u
+* hysteresis: 0.3 of the copy, switched in by bias_ok, so it falls at about 0.77 of the trip
+Xha d ig mh vss sg13_hv_nmos w=0.3u l=1u
+Xhb mh ig hs vss sg13_hv_nmos w=0.3u l=8u
+Xhs hs bias_ok vss vss sg13_hv_nmos w=0.3u l=0.45u
+* detector, wide so that it reaches its load current close to its threshold
+Xdp det d vdd vdd sg13_hv_pmos w=4u l=1u
+* detector load: a small copy of IBIAS that pulls det down as the current falls
+Xla det ig ml vss sg13_hv_nmos w=0.3u l=1u
+Xlb ml ig vss vss sg13_hv_nmos w=0.3u l=8u
+* Hold det low while bias_ok is low: with no IBIAS the load is off too. The keeper is long, so
+* the detector overrides it a little above its threshold.
+Xdk1 det detb dk vss sg13_hv_nmos w=0.3u l=10u
+Xdk2 dk detb vss vss sg13_hv_nmos w=0.3u l=10u
+* EN low pulls det to vss
+Xde det enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+* first inverter long, to bound its current while det passes slowly
+Xi1n detb det vss vss sg13_hv_nmos w=0.3u l=2u
+Xi1p detb det vdd vdd sg13_hv_pmos w=0.3u l=2u
 * output inverter
-Xbn bias_ok k vss vss sg13_hv_nmos w=0.5u l=0.45u
-Xbp bias_ok k vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xbn bias_ok detb vss vss sg13_hv_nmos w=0.5u l=0.45u
+Xbp bias_ok detb vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * wire loads: 0.1 fF per um, at least 1 fF
 * outputs: ib_opa 150 um to the op-amp, ib_cmp 100 um to the comparator, bias_ok 50 um to ctl
@@ -47,9 +66,18 @@ Cw_ma1 ma1 vss 1f
 Cw_ma2 ma2 vss 1f
 Cw_mo1 mo1 vss 1f
 Cw_mo2 mo2 vss 1f
-Cw_mk mk vss 1f
-Cw_k k vss 1f
-Cw_kp1 kp1 vss 1f
-Cw_kp2 kp2 vss 1f
-Cw_kp3 kp3 vss 1f
+Cw_md md vss 1f
+Cw_mh mh vss 1f
+Cw_hs hs vss 1f
+Cw_ml ml vss 1f
+Cw_det det vss 1f
+Cw_dk dk vss 1f
+Cw_detb detb vss 1f
+* Rd: links between units 5 um each, d 20 um to the copies and the detector
+Cw_ra ra vss 1f
+Cw_rb rb vss 1f
+Cw_rc rc vss 1f
+Cw_re re vss 1f
+Cw_rf rf vss 1f
+Cw_d d vss 2f
 .ends
