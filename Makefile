@@ -7,7 +7,7 @@ every_row_has_a_value = awk -F, 'NR > 1 && $$3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+
   END { if (NR < 2 || bad) { print "a row has no value, so a simulation failed"; exit 1 } }' \
   $(1)/spec/values.csv
 
-.PHONY: setup sim test pytest layout signoff crossings
+.PHONY: setup sim test pytest layout signoff crossings ibias
 
 # install the extractor's packages where they are missing
 setup:
@@ -42,6 +42,16 @@ crossings: setup layout
 	-signoff sim tests/cases/crossings.toml gain loop loop_delay comp vos fbb start osc ls drive \
 	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
 	@$(call every_row_has_a_value,$(CROSS_OUT))
+
+# run the oscillator and its starts with the reference 20% low and high (outside CI)
+# The rows that scale with the bias are judged at 4 uA; here the period, duty and start rows
+# must hold as well. Like make sim, a missed row is printed and only a row left without a value
+# fails the target.
+IBIAS_OUT = build/signoff/ibias
+ibias: setup layout
+	-signoff sim signoff/derlo.toml osc start --corner tt,ss_hot,ss_hot_lowrc,ss_cold,ff_cold \
+	  --at iref=3.2u,4.8u --samples 0 -j 2 --out $(IBIAS_OUT)
+	@$(call every_row_has_a_value,$(IBIAS_OUT))
 
 # run the clock qualifier's testbenches, then its flow to routing
 .PHONY: qual qual-flow

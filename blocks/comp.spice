@@ -17,9 +17,22 @@ Cwinn inn vss 3f
 Xpb ib ib vdd vdd sg13_hv_pmos w=2u l=2u
 Xpn nb ib vdd vdd sg13_hv_pmos w=1u l=2u
 Xnb nb nb vss vss sg13_hv_nmos w=1u l=2u
-* wire loads: ib 30 um (five gates), nb 20 um
+* missing-bias sense
+* Without bias both stage-3 devices are off and z floats, so the output could fight the
+* control's keeper on cmp. A copy of the nb current holds q low whenever the comparator is
+* biased. Without bias the two long diodes lift q towards vdd, and the follower Xcq then drives
+* u2, so that Xno holds z low. The follower feeds u2, a diode node, because a clamp's drain on z
+* cost 70 ps of loop delay at ss_hot_lowrc.
+Xqn q nb vss vss sg13_hv_nmos w=2u l=2u
+Xqp1 q q qp vdd sg13_hv_pmos w=0.3u l=10u
+Xqp2 qp qp vdd vdd sg13_hv_pmos w=0.3u l=10u
+Xcq vdd q u2 vss sg13_hv_nmos w=0.3u l=10u
+
+* wire loads: ib 30 um (five gates), nb 25 um, q 10 um
 Cwib ib vss 3f
-Cwnb nb vss 2f
+Cwnb nb vss 2.5f
+Cwq q vss 1f
+Cwqp qp vss 1f
 
 * NMOS pair, serves the upper threshold: 2 uA tail
 Xnt tn nb vss vss sg13_hv_nmos w=2u l=2u
