@@ -26,13 +26,16 @@ Xnb nb nb vss vss sg13_hv_nmos w=1u l=2u
 Xqn q nb vss vss sg13_hv_nmos w=2u l=2u
 Xqp1 q q qp vdd sg13_hv_pmos w=0.3u l=10u
 Xqp2 qp qp vdd vdd sg13_hv_pmos w=0.3u l=10u
-Xcq vdd q u2 vss sg13_hv_nmos w=0.3u l=10u
+* EN low opens the follower's drain: the sense sees no bias then as well
+Xqs qd enb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+Xcq qd q u2 vss sg13_hv_nmos w=0.3u l=10u
 
-* wire loads: ib 30 um (five gates), nb 25 um, q 10 um
+* wire loads: ib 30 um (five gates), nb 25 um, q, qp and qd 10 um
 Cwib ib vss 3f
 Cwnb nb vss 2.5f
 Cwq q vss 1f
 Cwqp qp vss 1f
+Cwqd qd vss 1f
 
 * NMOS pair, serves the upper threshold: 2 uA tail
 Xnt tn nb vss vss sg13_hv_nmos w=2u l=2u
