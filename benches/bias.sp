@@ -22,7 +22,9 @@ Vlow lows 0 {0.4*vdd}
 Rlow lows low 10k
 
 * IBIAS from a PMOS mirror like the bench reference's, on its own supply
-* Vib carries the pin's current alone.
+* Vib carries the pin's current alone. The ramps are slow because the gate line charges and the
+* detector's load current is small: at ss_cold a 20 us ramp read the rise 13% high and the fall
+* 41% low against a 300 us one, and this 100 us ramp reads them 1.6% high and 6.5% low.
 Vib vib 0 pwl(0 0 200n {vdd})
 Esup sup 0 vib 0 1
 Iref rg 0 pwl(0 0 5u 0 {5u + ramp} {ipeak} {10u + ramp} {ipeak} {10u + 2*ramp} 0)
@@ -58,7 +60,7 @@ end
 
 * read the pin current where bias_ok crosses mid-rail
 let half = vddv/2
-meas tran iup find i(vib) when v(bias_ok)=$&half rise=1
+meas tran iup find i(vib) when v(bias_ok)=$&half rise=1 td=5u
 meas tran idown find i(vib) when v(bias_ok)=$&half fall=1 td=$&tdown
 meas tran idd_top avg i(vdd) from=$&ttop to=$&tdown
 let idd_top_ua = -1e6*idd_top

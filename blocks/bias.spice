@@ -21,27 +21,32 @@ Xcl ig enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * bias_ok: a copy of IBIAS/2 pulls node d down through Rd, and a PMOS detector with its gate on d
 * turns on once the drop across Rd passes its own threshold. The trip, |Vgs|/(Rd*IBIAS/2), does
 * not follow VDD, and rhigh falls with temperature as the PMOS threshold does. Above the trip d
-* sinks to vss and the branch takes VDD/Rd, about 2 uA.
+* sinks to vss and the branch takes VDD/Rd, 1.3 uA at 3.3 V.
+* copy: one input unit, so IBIAS/2
 Xda d ig md vss sg13_hv_nmos w=1u l=1u
 Xdb md ig vss vss sg13_hv_nmos w=1u l=8u
-* Rd: 2.46 MOhm, six rhigh units of 0.5u/125.5u
+* Rd: 2.46 MOhm, six rhigh units of 0.5u/125.5u. Its +-25% sheet spread is most of the trip's
+* spread, so it is sized to put the corners' trips in the middle of the window, on a log scale.
 XRd1 vdd ra vss rhigh w=0.5u l=125.5u
 XRd2 ra rb vss rhigh w=0.5u l=125.5u
 XRd3 rb rc vss rhigh w=0.5u l=125.5u
 XRd4 rc re vss rhigh w=0.5u l=125.5u
 XRd5 re rf vss rhigh w=0.5u l=125.5u
 XRd6 rf d vss rhigh w=0.5u l=125.5u
-* hysteresis: 0.3 of the copy, switched in by bias_ok, so it falls at about 0.77 of the trip
+* hysteresis: 0.3 of the copy, switched in by bias_ok
 Xha d ig mh vss sg13_hv_nmos w=0.3u l=1u
 Xhb mh ig hs vss sg13_hv_nmos w=0.3u l=8u
 Xhs hs bias_ok vss vss sg13_hv_nmos w=0.3u l=0.45u
-* detector, wide so that it reaches its load current close to its threshold
+* detector: wide, so that it reaches its load current close to its threshold, and 4 um2 of gate
+* to hold its threshold mismatch to a few mV
 Xdp det d vdd vdd sg13_hv_pmos w=4u l=1u
-* detector load: a small copy of IBIAS that pulls det down as the current falls
+* detector load: 0.15 of IBIAS, so it pulls det down as the current falls
 Xla det ig ml vss sg13_hv_nmos w=0.3u l=1u
 Xlb ml ig vss vss sg13_hv_nmos w=0.3u l=8u
-* Hold det low while bias_ok is low: with no IBIAS the load is off too. The keeper is long, so
-* the detector overrides it a little above its threshold.
+* keeper: holds det low while bias_ok is low, because with no IBIAS the load is off too. The
+* detector must overcome it, so the rise needs 0.3 to 0.4 V more on Rd than the fall, which puts
+* the fall at about half the rise. It is long, so its current moves the trip only 3 to 5% over
+* 3.0 to 3.6 V.
 Xdk1 det detb dk vss sg13_hv_nmos w=0.3u l=10u
 Xdk2 dk detb vss vss sg13_hv_nmos w=0.3u l=10u
 * EN low pulls det to vss
