@@ -19,26 +19,16 @@ Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 Cclk clk 0 1p
 Ctri tri 0 3p
 
-* ideal R: bare copies of derlo_rc's rhigh units, VDD/2 across them with the drive end at VDD
-* (from its own source, so that idd leaves it out) and at VSS
+* ideal R, VDD/2 across it with the drive end at VDD (from its own source, so that idd leaves it
+* out) and at VSS
 Vr1 r1 0 {vdd}
-XR1a r1  r1a vss rhigh w=1u l=84.45u
-XR1b r1a r1b vss rhigh w=1u l=84.45u
-XR1c r1b r1c vss rhigh w=1u l=84.45u
-XR1d r1c s1  vss rhigh w=1u l=84.45u
+XR1 r1 s1 vss ideal_r
 Vs1 s1 0 {vdd/2}
-XR2a 0   r2a vss rhigh w=1u l=84.45u
-XR2b r2a r2b vss rhigh w=1u l=84.45u
-XR2c r2b r2c vss rhigh w=1u l=84.45u
-XR2d r2c s2  vss rhigh w=1u l=84.45u
+XR2 0 s2 vss ideal_r
 Vs2 s2 0 {vdd/2}
 
-* ideal C: bare copies of derlo_rc's cap_cmim units, top plate at VDD/2, bottom plate ramped
-* from 0.25 to 0.75 VDD in 0.5 us
-XC3a s3 t3 cap_cmim w=40.78u l=40.78u
-XC3b s3 t3 cap_cmim w=40.78u l=40.78u
-XC3c s3 t3 cap_cmim w=40.78u l=40.78u
-XC3d s3 t3 cap_cmim w=40.78u l=40.78u
+* ideal C, top plate at VDD/2, bottom plate ramped from 0.25 to 0.75 VDD in 0.5 us
+XC3 s3 t3 ideal_c
 Vs3 s3 0 {vdd/2}
 Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
 .csparam vddv={vdd}
@@ -72,8 +62,32 @@ print tstop_us
 set tstopv = "$&tstop"
 destroy all
 save v(clk) v(en) v(xosc.sum) v(xosc.vg) i(vdd)
+save v(xosc.tri_i) v(xosc.xlad.tap75) v(xosc.xlad.tap25) v(xosc.cmp) v(xosc.drv)
 * A 10 ns step limit gives the figures of a 5 ns one (design notes, "CI time").
 tran 2n $tstopv 0 10n uic
+
+* time both turns of the settled period, at the second CLK rise and the fall after it
+* t_loop runs from tri_i meeting the active tap to drv at mid-swing, so it holds the comparator's
+* hysteresis and its offset at that threshold (DR-2, DR-10); t_comp ends at cmp's mid-swing.
+meas tran tclk2 when v(clk)=0.5*vddv rise=2
+meas tran tclkf when v(clk)=0.5*vddv fall=1 td=tclk2
+let tupw = tclk2 - 100n
+let tdnw = tclkf - 100n
+set tupv = "$&tupw"
+set tdnv = "$&tdnw"
+meas tran tcu when v(xosc.tri_i)=v(xosc.xlad.tap75) rise=1 td=$tupv
+meas tran tcd when v(xosc.tri_i)=v(xosc.xlad.tap25) fall=1 td=$tdnv
+meas tran tmu when v(xosc.cmp)=0.5*vddv rise=1 td=$tupv
+meas tran tmd when v(xosc.cmp)=0.5*vddv fall=1 td=$tdnv
+meas tran tdu when v(xosc.drv)=0.5*vddv rise=1 td=$tupv
+meas tran tdd when v(xosc.drv)=0.5*vddv fall=1 td=$tdnv
+let t_up_ns = 1e9*(tdu - tcu)
+let t_down_ns = 1e9*(tdd - tcd)
+let t_comp_ns = 1e9*max(tmu - tcu, tmd - tcd)
+let t_loop_ns = max(t_up_ns, t_down_ns)
+let t_loop_share_pct = 100*4*t_loop_ns*1e-9/(2*$rv*$cv)
+print t_up_ns t_down_ns t_comp_ns t_loop_ns t_loop_share_pct
+
 let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames

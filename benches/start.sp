@@ -22,17 +22,10 @@ Ven en 0 pwl(0 0 {ena} 0 {enb} {vdd} {tpulse} {vdd} {tpulse+10n} {vdd*(1-pulse)}
 Cclk clk 0 1p
 Ctri tri 0 3p
 
-* the corner's R and C, from bare copies of derlo_rc's units, for the runs' lengths
-XRa 0  ra rc0 rhigh w=1u l=84.45u
-XRb ra rb rc0 rhigh w=1u l=84.45u
-XRc rb rc rc0 rhigh w=1u l=84.45u
-XRd rc s1 rc0 rhigh w=1u l=84.45u
-Vrc0 rc0 0 0
+* the corner's R and C, for the runs' lengths
+XR 0 s1 vss ideal_r
 Vs1 s1 0 {vdd/2}
-XCa s3 t3 cap_cmim w=40.78u l=40.78u
-XCb s3 t3 cap_cmim w=40.78u l=40.78u
-XCc s3 t3 cap_cmim w=40.78u l=40.78u
-XCd s3 t3 cap_cmim w=40.78u l=40.78u
+XC s3 t3 ideal_c
 Vs3 s3 0 {vdd/2}
 Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
 .csparam vddv={vdd}

@@ -18,17 +18,10 @@ Ven en 0 pwl(0 0 1u 0 1.01u {vsup})
 Cclk clk 0 1p
 Ctri tri 0 3p
 
-* the corner's R and C, from bare copies of derlo_rc's units, for the run's length
-XRa 0  ra rc0 rhigh w=1u l=84.45u
-XRb ra rb rc0 rhigh w=1u l=84.45u
-XRc rb rc rc0 rhigh w=1u l=84.45u
-XRd rc s1 rc0 rhigh w=1u l=84.45u
-Vrc0 rc0 0 0
+* the corner's R and C, for the run's length
+XR 0 s1 vss ideal_r
 Vs1 s1 0 1.65
-XCa s3 t3 cap_cmim w=40.78u l=40.78u
-XCb s3 t3 cap_cmim w=40.78u l=40.78u
-XCc s3 t3 cap_cmim w=40.78u l=40.78u
-XCd s3 t3 cap_cmim w=40.78u l=40.78u
+XC s3 t3 ideal_c
 Vs3 s3 0 1.65
 Vt3 t3 0 pwl(0 0.825 0.4u 0.825 0.9u 2.475)
 

@@ -2,13 +2,14 @@
 .subckt derlo_rc drv sum tri_i tri rst vss
 
 * input resistor, 500 kOhm typical
-* Four rhigh units of 125 kOhm, each 1u x 84.45u (352 effective squares). At 1 um wide the etch
-* bias moves R half as much as at 0.5 um, the ladder units have the same width so the two track,
-* and the distributed capacitance (about 50 fF) delays the current by 4 ns a half period.
-XRa drv ra  vss rhigh w=1u l=84.45u
-XRb ra  rb  vss rhigh w=1u l=84.45u
-XRc rb  rc  vss rhigh w=1u l=84.45u
-XRd rc  sum vss rhigh w=1u l=84.45u
+* Four rhigh units of 125 kOhm, each 1.4u x 121.2u (92 effective squares, 170 um2). R's own
+* mismatch enters the period one for one: twice the area of a 1u x 84.45u unit brings it to 0.19%
+* sigma, so the period's 3-sigma sum with the taps and the comparator stays within 1.5%. The
+* distributed capacitance (about 85 fF) delays the current by about 7 ns a half period.
+XRa drv ra  vss rhigh w=1.4u l=121.2u
+XRb ra  rb  vss rhigh w=1.4u l=121.2u
+XRc rb  rc  vss rhigh w=1.4u l=121.2u
+XRd rc  sum vss rhigh w=1.4u l=121.2u
 
 * integrating capacitor, 10 pF
 * Four 2.5 pF cap_cmim of 40.78 um square (the kit allows 8 pF a device). The top plate is on sum;

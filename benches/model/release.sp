@@ -17,33 +17,21 @@ Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
 Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
 
-* bare copies of derlo_rc's R, VDD/2 across each half as in the oscillator
+* the corner's R, VDD/2 across each half as in the oscillator
 Vr1 r1 0 {vdd}
-XR1a r1  r1a vss rhigh w=1u l=84.45u
-XR1b r1a r1b vss rhigh w=1u l=84.45u
-XR1c r1b r1c vss rhigh w=1u l=84.45u
-XR1d r1c s1  vss rhigh w=1u l=84.45u
+XR1 r1 s1 vss ideal_r
 Vs1 s1 0 {vdd/2}
-XR2a 0   r2a vss rhigh w=1u l=84.45u
-XR2b r2a r2b vss rhigh w=1u l=84.45u
-XR2c r2b r2c vss rhigh w=1u l=84.45u
-XR2d r2c s2  vss rhigh w=1u l=84.45u
+XR2 0 s2 vss ideal_r
 Vs2 s2 0 {vdd/2}
 
-* bare copy of derlo_rc's C, bottom plate ramped from 0.25 to 0.75 VDD in 0.5 us
-XC3a s3 t3 cap_cmim w=40.78u l=40.78u
-XC3b s3 t3 cap_cmim w=40.78u l=40.78u
-XC3c s3 t3 cap_cmim w=40.78u l=40.78u
-XC3d s3 t3 cap_cmim w=40.78u l=40.78u
+* the corner's C, bottom plate ramped from 0.25 to 0.75 VDD in 0.5 us
+XC3 s3 t3 ideal_c
 Vs3 s3 0 {vdd/2}
 Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
 
-* bare copy of derlo_rc's Rz at its operating drop of a few mV
+* the corner's Rz at its operating drop of a few mV
 Vz1 z1 0 {vdd/2 + 10m}
-XZa z1 za  vss rsil w=0.5u l=26u
-XZb za zb  vss rsil w=0.5u l=26u
-XZc zb zc  vss rsil w=0.5u l=26u
-XZd zc z2  vss rsil w=0.5u l=26u
+XZ z1 z2 vss ideal_rz
 Vz2 z2 0 {vdd/2}
 .csparam vddv={vdd}
 
