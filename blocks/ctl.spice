@@ -5,13 +5,46 @@
 Xp0 enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 
-* ---- okb = NAND(en, bias_ok): low only while both are high
+* ---- supply check: vok rises once VDD carries a PMOS and two NMOS thresholds
+* On a slow ramp the op-amp and the comparator do not work below about 2 V at ss_cold, and a
+* start released there decides its first turn from a wrong state (first full period 19% short
+* at ss_cold, 29% at ff_cold on a 20 us ramp). The stack needs |Vtp| + 2 Vtn, which tracks the
+* headroom of those blocks over process and temperature. The load on vb is twelve 10 um NMOS gated by
+* en and the stack's top is switched by enb, so the check draws nothing while disabled.
+Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xvp va va vs vs sg13_hv_pmos w=0.5u l=2u
+Xvn va va vb vss sg13_hv_nmos w=0.5u l=2u
+Xvl1 vb en vl1 vss sg13_hv_nmos w=0.3u l=10u
+Xvl2 vl1 en vl2 vss sg13_hv_nmos w=0.3u l=10u
+Xvl3 vl2 en vl3 vss sg13_hv_nmos w=0.3u l=10u
+Xvl4 vl3 en vl4 vss sg13_hv_nmos w=0.3u l=10u
+Xvl5 vl4 en vl5 vss sg13_hv_nmos w=0.3u l=10u
+Xvl6 vl5 en vl6 vss sg13_hv_nmos w=0.3u l=10u
+Xvl7 vl6 en vl7 vss sg13_hv_nmos w=0.3u l=10u
+Xvl8 vl7 en vl8 vss sg13_hv_nmos w=0.3u l=10u
+Xvl9 vl8 en vl9 vss sg13_hv_nmos w=0.3u l=10u
+Xvl10 vl9 en vl10 vss sg13_hv_nmos w=0.3u l=10u
+Xvl11 vl10 en vl11 vss sg13_hv_nmos w=0.3u l=10u
+Xvl12 vl11 en vss vss sg13_hv_nmos w=0.3u l=10u
+* detector: its pull-up mirrors a quarter of the stack's own current, so it trips where vb
+* reaches about one NMOS threshold, whatever that current is
+Xvd lowv vb vss vss sg13_hv_nmos w=1u l=1u
+Xvu lowv va vdd vdd sg13_hv_pmos w=0.3u l=5u
+* EN low holds lowv at vdd and vb at vss: no floating node and no current
+Xvc lowv en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+Xvb vb enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+Xvip vok lowv vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+Xvin vok lowv vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* ---- okb = NAND(en, bias_ok, vok): low only while all three are high
 * No latch anywhere: every output follows the present inputs and the timer capacitor, which is
-* emptied at once whenever en or bias_ok is low, so every start is decided by level (DR-6).
+* emptied at once whenever en, bias_ok or vok is low, so every start is decided by level (DR-6).
 Xp1a okb en      vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xp1b okb bias_ok vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xp1c okb vok     vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xn1a okb en      n1m vss sg13_hv_nmos w=1u l=0.45u
-Xn1b n1m bias_ok vss vss sg13_hv_nmos w=1u l=0.45u
+Xn1b n1m bias_ok n1n vss sg13_hv_nmos w=1u l=0.45u
+Xn1c n1n vok     vss vss sg13_hv_nmos w=1u l=0.45u
 
 * ---- settling timer: Rt = 1.64 MOhm (4 rhigh units w=0.5u l=125.5u, about 1000 squares) from
 * a pmos switch into Ct = 1 pF; RC = 1.6 us typ and it tracks the ladder's and the integrator's
@@ -81,6 +114,14 @@ Cw_phb phb vss 15f
 * local nets: 10 to 20 um each
 Cw_okb okb vss 2f
 Cw_n1m n1m vss 1f
+Cw_n1n n1n vss 1f
+Cw_vs vs vss 1f
+Cw_va va vss 1f
+Cw_vb vb vss 1f
+* the load chain: 12 devices in one row, 60 um
+Cw_vl vl6 vss 6f
+Cw_lowv lowv vss 1f
+Cw_vok vok vss 1f
 Cw_tsrc tsrc vss 1f
 Cw_ta ta vss 1f
 Cw_tb tb vss 1f
