@@ -17,8 +17,8 @@ Vph ph 0 0
 Vphb phb 0 {vdd}
 
 * DC-only servo on tri_i
-Lsv tri_i nsv 1G
-Vlev nsv sum dc 0
+.include benches/servo.spice
+Xsv tri_i sum servo_shift
 
 * Place the vertical PNP of each forward-biased p+ source (emitter on the source, base on its
 * well, collector on the substrate), one a device, sized to its source diffusion (as = 4u*0.34u,
@@ -48,11 +48,8 @@ Veo4 xop.mo4 eo4 0
 Xqo41 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
 Xqo42 vss xop.wop eo4 pnpMPA a=1.36p p=8.68u
 
-* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
-* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
-Vsen sena 0 1
-Rsen sena sen 1G
-Csen sen 0 1n
+* sentinel for the operating points
+Xsen sen servo_sentinel
 
 .csparam vddv={vdd}
 .control
@@ -63,7 +60,9 @@ Csen sen 0 1n
 * wells move by about 1 mV.
 option gmin=1e-15
 set bad = 0
+set servo_off = 0
 set errmax = 0
+set servo_node = tri_i
 set pctworst = 0
 set wlaleast = 1e6
 set wlbleast = 1e6
@@ -75,31 +74,11 @@ foreach drs 0 1
   alter vdrv dc = $&drvv
 
   foreach fr 0.2 0.5 0.8
-    * hold tri_i at the level, moving the level source by the residual twice
-    let target = $fr*vddv
-    let sh = target - vddv/2
-    alter vlev dc = $&sh
-    foreach it 1 2 3
-      if $it > 1
-        let sh = sh - (v(tri_i) - target)
-        alter vlev dc = $&sh
-      end
-      set p0 = "$curplot"
-      op
-      strcmp same "$curplot" "$p0"
-      if $same = 0
-        echo ERROR: operating point failed at drv=$drs level $fr VDD
-        set bad = 1
-      end
-      if v(sen) < 0.99
-        echo ERROR: the operating point at drv=$drs level $fr VDD came from the transient fallback
-        set bad = 1
-      end
-    end
-    let err = abs(v(tri_i) - target)
-    if err > $errmax
-      set errmax = "$&err"
-    end
+    * hold tri_i at the level
+    let servo_target = $fr*vddv
+    let servo_level = servo_target - vddv/2
+    set servo_where = "drv=$drs level $fr VDD"
+.include benches/servo_hold.spice
 
     * emitter current against the op-amp's 2 uA bias, each well
     * Every forward-biased array carries more than the bias current (3, 3 and 8 uA on the
@@ -124,7 +103,7 @@ foreach drs 0 1
     end
     let wop = 1000*(v(xop.wop) - mo)
     echo point drv=$drs level $fr VDD: wla $&pla % at $&wla mV, wlb $&plb % at $&wlb mV, wop $&pop % at $&wop mV
-    echo level within $&err V
+    echo level within $servo_errv V
 
     * refuse a well that is not below its sources
     * An inner net that the netlist lacks becomes a new node that only its PNP touches, whose
@@ -163,8 +142,8 @@ end
 if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
-  if $errmax > 5m
-    echo tri_i not held within 5 mV of its level, no figures from this bench
+  if $servo_off = 1
+    echo no well figures from this bench, since tri_i was not held at a level
   else
     echo "diode_pct = $pctworst"
     echo "wla_mv = $wlaleast"

@@ -41,8 +41,8 @@ Vph ph 0 0
 Vphb phb 0 {vdd}
 
 * DC-only servo, open above a few Hz
-Lsv tri_i nsv 1G
-Vlev nsv sum dc 0
+.include benches/servo.spice
+Xsv tri_i sum servo_shift
 * test current into sum, the integrator run's input: tri_i/Iinj = 1/(j*2*pi*f*C) gives C
 Iinj 0 sum dc 0 ac 1
 
@@ -75,18 +75,18 @@ XR2d r2c s2  vss rhigh w=1u l=84.45u
 Vs2 s2 0 {vdd/2}
 .csparam vddv={vdd}
 
-* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
-* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
-Vsen sena 0 1
-Rsen sena sen 1G
-Csen sen 0 1n
+* sentinel for the operating points
+Xsen sen servo_sentinel
 
 .control
 * Take the loop bench's default pivots and 1 TOhm shunts: derlo_ladder has no operating point at
 * ss_cold without them (Derlo design notes, "Benches"). ngspice's shunts add no noise.
 option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set bad = 0
+set servo_off = 0
 set errmax = 0
+set servo_node = tri_i
+set servo_early
 let tk = $temp + 273.15
 set tkv = "$&tk"
 set var_int = 0
@@ -113,41 +113,19 @@ foreach phs 0 1
   alter vcp dc = $target
   * Start the lower level 8 mV up. With ph high the feedforward's static share holds sum about
   * 8 mV under VDD/2 (vos bench), and a second operating point costs 5 to 15 s.
-  let sh = $target - vddv/2 + 8m*$phs
-  set shv = "$&sh"
-  alter vlev dc = $shv
+  setplot const
+  let servo_target = $target
+  let servo_level = $target - vddv/2 + 8m*$phs
+  set servo_where = "the $side threshold"
 
-  * hold tri_i at the threshold, moving the level source by the residual while it is over 5 mV
-  foreach it 1 2 3
-    set p0 = "$curplot"
-    op
-    strcmp same "$curplot" "$p0"
-    if $same = 0
-      echo ERROR: operating point failed at the $side threshold
-      set bad = 1
-    end
-    if v(sen) < 0.99
-      echo ERROR: the operating point at the $side threshold came from the transient fallback
-      set bad = 1
-    end
-    let err = abs(v(tri_i) - $target)
-    if err > 5m
-      let sh = $shv - (v(tri_i) - $target)
-      set shv = "$&sh"
-      alter vlev dc = $shv
-    else
-      break
-    end
-  end
-  if err > $errmax
-    set errmax = "$&err"
-  end
+  * hold tri_i at the threshold, moving the level source only while it is over 5 mV away
+.include benches/servo_hold.spice
 
   * read R and check that the comparator works in its linear range
   let r_ohm = ((vddv/2)/abs(i(vs1)) + (vddv/2)/abs(i(vs2)))/2
   set rv = "$&r_ohm"
   let zfrac = v(xcn.z)/vddv
-  let err_mv = 1e3*err
+  let err_mv = 1e3*servo_err
   echo $side threshold: tri_i within $&err_mv mV, comparator node z at $&zfrac of VDD
   if abs(zfrac - 0.5) > 0.4
     echo ERROR: the comparator is not in its linear range at the tap voltage
@@ -228,8 +206,8 @@ end
 if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
-  if $errmax > 5m
-    echo tri_i not held within 5 mV of a threshold, no jitter figure from this bench
+  if $servo_off = 1
+    echo no jitter figure from this bench, since tri_i was not held at a threshold
   else
     let var_c = max($var_c_upper + $var_c_lower_flat, $var_c_lower + $var_c_upper_flat)
     let jit_r_only_ps = 1e12*sqrt($walkv)/$slopev

@@ -22,16 +22,12 @@ Vphb phb 0 {vdd}
 Vi tri_i opo dc 0 ac 0
 Ii 0 tri_i dc 0 ac 0
 * DC-only servo
-* The integrator has no DC feedback, so 1 GH and a level source hold tri_i at each level; the
-* largest level error is a figure of its own (row loop_level) and leaves pm_min_deg unprinted
-* when it passes 5 mV. A failed op or ac, or a point with no crossing, voids the run.
-Lsv tri_i nsv 1G
-Vlev nsv sum dc 0
-* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
-* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
-Vsen sena 0 1
-Rsen sena sen 1G
-Csen sen 0 1n
+* The integrator has no DC feedback, so the servo holds tri_i at each level. The largest level
+* error is a figure of its own (row loop_level), and pm_min_deg is left unprinted when it passes
+* 5 mV. A failed op or ac, or a point with no crossing, voids the run.
+.include benches/servo.spice
+Xsv tri_i sum servo_shift
+Xsen sen servo_sentinel
 
 .csparam vddv={vdd}
 .control
@@ -44,8 +40,9 @@ Csen sen 0 1n
 option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set pmleast = 1000
 set bad = 0
-set lvoff = 0
+set servo_off = 0
 set errmax = 0
+set servo_node = tri_i
 foreach phs 0 1
   if $phs = 0
     alter vph dc = 0
@@ -58,36 +55,13 @@ foreach phs 0 1
   end
   foreach fr 0.25 0.5 0.75
     set pmv = none
-    let target = $fr*vddv
-    let sh = target - vddv/2
-    alter vlev dc = $&sh
-    * three operating points: the second and third after moving the level source by the residual
-    foreach it 1 2 3
-      if $it > 1
-        let sh = sh - (v(tri_i) - target)
-        alter vlev dc = $&sh
-      end
-      set p0 = "$curplot"
-      op
-      strcmp same "$curplot" "$p0"
-      if $same = 0
-        echo ERROR: operating point failed at ph=$phs level $fr VDD
-        set bad = 1
-      end
-      if v(sen) < 0.99
-        echo ERROR: the operating point at ph=$phs level $fr VDD came from the transient fallback
-        set bad = 1
-      end
-    end
-    let err = abs(v(tri_i) - target)
-    set errv = "$&err"
-    if err > $errmax
-      set errmax = "$&err"
-    end
-    if err > 5m
-      echo tri_i level $fr VDD not held: off by $&err V, no margin figure from this bench
-      set lvoff = 1
-    end
+    let servo_target = $fr*vddv
+    let servo_level = servo_target - vddv/2
+    set servo_where = "ph=$phs level $fr VDD"
+
+    * hold tri_i at the level
+.include benches/servo_hold.spice
+
     alter vi acmag = 1
     alter ii acmag = 0
     set p0 = "$curplot"
@@ -124,7 +98,7 @@ foreach phs 0 1
     end
     set pmv = "$&pm"
     set fcv = "$&fc"
-    echo point ph=$phs level $fr VDD: phase margin $pmv deg at $fcv Hz, level held within $errv V
+    echo point ph=$phs level $fr VDD: phase margin $pmv deg at $fcv Hz, level held within $servo_errv V
 
     * keep the loop gain for the datasheet's plot
     set wr_singlescale
@@ -141,8 +115,10 @@ end
 if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
-  if $lvoff = 0
+  if $servo_off = 0
     echo "pm_min_deg = $pmleast"
+  else
+    echo no margin figure from this bench, since a level was not held
   end
 end
 .endc

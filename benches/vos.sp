@@ -17,15 +17,10 @@ Vrst rst 0 0
 Vph ph 0 0
 Vphb phb 0 {vdd}
 
-* DC-only servo: a follower with a level shift at DC, open above a few Hz
-Lsv tri_i nsv 1G
-Vlev nsv sum dc 0
-
-* sentinel for the operating points: a true one leaves sen at 1 V, while ngspice's fallback to a
-* transient operating point, which also makes a new plot, leaves it near 0 through 1 nF
-Vsen sena 0 1
-Rsen sena sen 1G
-Csen sen 0 1n
+* DC-only servo and sentinel
+.include benches/servo.spice
+Xsv tri_i sum servo_shift
+Xsen sen servo_sentinel
 
 .csparam vddv={vdd}
 .control
@@ -33,7 +28,9 @@ Csen sen 0 1n
 * derlo_ladder has no operating point at ss_cold without them. The shunts move vg by 30 to 40 uV.
 option pivrel=1e-3 pivtol=1e-13 rshunt=1e12
 set bad = 0
+set servo_off = 0
 set errmax = 0
+set servo_node = tri_i
 set vosworst = 0
 set opworst = 0
 set ladworst = 0
@@ -50,39 +47,17 @@ foreach phs 0 1
     alter vphb dc = 0
   end
 
-  * hold tri_i at mid-rail, moving the level source by the residual twice
-  let target = vddv/2
-  let sh = 0
-  alter vlev dc = $&sh
-  foreach it 1 2 3
-    if $it > 1
-      let sh = sh - (v(tri_i) - target)
-      alter vlev dc = $&sh
-    end
-    set p0 = "$curplot"
-    op
-    strcmp same "$curplot" "$p0"
-    if $same = 0
-      echo ERROR: operating point failed at ph=$phs
-      set bad = 1
-    end
-    if v(sen) < 0.99
-      echo ERROR: the operating point at ph=$phs came from the transient fallback
-      set bad = 1
-    end
-  end
-
-  * check the level
-  let err = abs(v(tri_i) - target)
-  if err > $errmax
-    set errmax = "$&err"
-  end
+  * hold tri_i at mid-rail
+  let servo_target = vddv/2
+  let servo_level = 0
+  set servo_where = "ph=$phs"
+.include benches/servo_hold.spice
 
   * split the offset into its op-amp and ladder parts
   let vos = 1000*(v(sum) - vddv/2)
   let vop = 1000*(v(sum) - v(vg))
   let vlad = 1000*(v(vg) - vddv/2)
-  echo point ph=$phs: offset $&vos mV, op-amp $&vop mV, ladder $&vlad mV, level within $&err V
+  echo point ph=$phs: offset $&vos mV, op-amp $&vop mV, ladder $&vlad mV, level within $servo_errv V
   let t75 = v(xld.tap75)/vddv
   let t25 = v(xld.tap25)/vddv
   echo point ph=$phs: tap shares $&t75 and $&t25
@@ -98,8 +73,8 @@ end
 if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
-  if $errmax > 5m
-    echo tri_i not held within 5 mV of mid-rail, no offset figure from this bench
+  if $servo_off = 1
+    echo no offset figure from this bench, since tri_i was not held at mid-rail
   else
     echo "vos_mv = $vosworst"
     echo "vos_opamp_mv = $opworst"
