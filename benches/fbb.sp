@@ -143,7 +143,7 @@ if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
   if $servo_off = 1
-    echo no well figures from this bench, since tri_i was not held at a level
+    echo no well figures from this bench because tri_i was not held at a level
   else
     echo "diode_pct = $pctworst"
     echo "wla_mv = $wlaleast"

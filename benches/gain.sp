@@ -61,7 +61,7 @@ if $bad = 0
   if $servo_off = 0
     echo "gain_min_db = $gleast"
   else
-    echo no gain figure from this bench, since a level was not held
+    echo no gain figure from this bench because a level was not held
   end
 end
 .endc

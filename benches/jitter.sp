@@ -207,7 +207,7 @@ if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
   if $servo_off = 1
-    echo no jitter figure from this bench, since tri_i was not held at a threshold
+    echo no jitter figure from this bench because tri_i was not held at a threshold
   else
     let var_c = max($var_c_upper + $var_c_lower_flat, $var_c_lower + $var_c_upper_flat)
     let jit_r_only_ps = 1e12*sqrt($walkv)/$slopev

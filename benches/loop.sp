@@ -118,7 +118,7 @@ if $bad = 0
   if $servo_off = 0
     echo "pm_min_deg = $pmleast"
   else
-    echo no margin figure from this bench, since a level was not held
+    echo no margin figure from this bench because a level was not held
   end
 end
 .endc

@@ -74,7 +74,7 @@ if $bad = 0
   let errmv = $errmax*1000
   echo "level_err_mv = $&errmv"
   if $servo_off = 1
-    echo no offset figure from this bench, since tri_i was not held at mid-rail
+    echo no offset figure from this bench because tri_i was not held at mid-rail
   else
     echo "vos_mv = $vosworst"
     echo "vos_opamp_mv = $opworst"
