@@ -3,9 +3,13 @@
 
 module derlo_qual_reset_tb;
 
-  logic rst_n;
-  logic en;
-  logic clk_drive;
+  // Hold rst_n and EN low and clk_in still from time zero, or leave them unknown until reset is
+  // asserted at 1 ns. Declaration values raise no event at time zero, as at power-up.
+  parameter bit RESET_AT_ZERO = 1'b0;
+
+  logic rst_n = RESET_AT_ZERO ? 1'b0 : 1'bx;
+  logic en = RESET_AT_ZERO ? 1'b0 : 1'bx;
+  logic clk_drive = RESET_AT_ZERO ? 1'b0 : 1'bx;
   logic use_model = 1'b0;
   wire osc_clk;
   wire clk_in;
@@ -28,7 +32,7 @@ module derlo_qual_reset_tb;
 
   int unknowns = 0;
   int samples = 0;
-  bit watching = 1'b0;
+  bit watching = RESET_AT_ZERO;
   bit saw_ready = 1'b0;
 
   task automatic check_known;
@@ -54,28 +58,41 @@ module derlo_qual_reset_tb;
   always @(posedge ready) if (watching) saw_ready = 1'b1;
 
   initial begin
-    // assert reset with every other input unknown
-    #1;
-    rst_n = 1'b0;
-    #1;
-    watching = 1'b1;
-    $display("qual_reset_tb: reset asserted, en and clk_in unknown");
+    if (RESET_AT_ZERO) begin
+      // check the outputs just after time zero
+      $display("qual_reset_tb: reset held from time zero, en low and clk_in still");
+      #1;
+      check_known();
+      #1;
+    end else begin
+      // assert reset with every other input unknown
+      #1;
+      rst_n = 1'b0;
+      #1;
+      watching = 1'b1;
+      $display("qual_reset_tb: reset asserted, en and clk_in unknown");
+    end
     #200;
 
-    // move the inputs through known and unknown levels in reset
-    clk_drive = 1'b1;
-    #200;
-    clk_drive = 1'bx;
-    en = 1'b1;
-    #200;
-    clk_drive = 1'b0;
-    #200;
-    clk_drive = 1'b1;
-    en = 1'bx;
-    #200;
-    clk_drive = 1'b0;
-    en = 1'b0;
-    #200;
+    if (RESET_AT_ZERO) begin
+      // keep EN low and clk_in still through reset
+      #1000;
+    end else begin
+      // move the inputs through known and unknown levels in reset
+      clk_drive = 1'b1;
+      #200;
+      clk_drive = 1'bx;
+      en = 1'b1;
+      #200;
+      clk_drive = 1'b0;
+      #200;
+      clk_drive = 1'b1;
+      en = 1'bx;
+      #200;
+      clk_drive = 1'b0;
+      en = 1'b0;
+      #200;
+    end
 
     // hand clk_in to the model, then release reset
     use_model = 1'b1;

@@ -28,16 +28,21 @@ cd "$work"
 # compile
 echo "qual_bench: compiling $bench with the model $model"
 iverilog -g2012 -o "$bench.vvp" "$model" "$root/rtl/derlo_qual.sv" "$root/tb/$bench.sv"
+if [ "$test" = reset ]; then
+  echo "qual_bench: compiling $bench with reset held from time zero"
+  iverilog -g2012 -P "$bench.RESET_AT_ZERO=1" -o "${bench}_zero.vvp" "$model" \
+    "$root/rtl/derlo_qual.sv" "$root/tb/$bench.sv"
+fi
 
-# Run the testbench at one period. The model's own output stays in the log.
+# Run a testbench at one period. The model's own output stays in the log.
 run() {
-  local name=$1 r_ohm=$2 c_f=$3
+  local name=$1 r_ohm=$2 c_f=$3 binary=${4:-$bench}
   printf 'r_ohm = %s\nc_f = %s\n' "$r_ohm" "$c_f" > "params_$name.txt"
-  if ! vvp -n "$bench.vvp" "+derlo_params=params_$name.txt" > "$bench.$name.log" 2>&1; then
-    tail -20 "$bench.$name.log" >&2
-    fail "$bench stopped at $name (log $work/$bench.$name.log)"
+  if ! vvp -n "$binary.vvp" "+derlo_params=params_$name.txt" > "$binary.$name.log" 2>&1; then
+    tail -20 "$binary.$name.log" >&2
+    fail "$binary stopped at $name (log $work/$binary.$name.log)"
   fi
-  grep '^qual' "$bench.$name.log" || true
+  grep '^qual' "$binary.$name.log" || true
 }
 
 # Read the two counts of a run's result line, or stop.
@@ -66,12 +71,21 @@ if [ "$test" = qual ]; then
   echo "qual_checks = $checks"
 fi
 
-# run the reset test at the typical period
+# Run the reset test at the typical period, with reset asserted from unknown and with reset held
+# from time zero. The second run must say so, because a parameter that iverilog did not find
+# would leave it a copy of the first.
 if [ "$test" = reset ]; then
-  run typical 500e3 10e-12
-  found=$(counts "$bench.typical.log" \
-    '^qual_reset_tb: result: ([0-9]+) unknown outputs in ([0-9]+) samples and every change$')
-  read -r unknown samples <<< "$found"
-  [ "$samples" -gt 0 ] || fail "no samples taken"
-  echo "qual_reset_x = $unknown"
+  unknown_total=0
+  for binary in "$bench" "${bench}_zero"; do
+    echo "qual_bench: reset test $binary"
+    run typical 500e3 10e-12 "$binary"
+    found=$(counts "$binary.typical.log" \
+      '^qual_reset_tb: result: ([0-9]+) unknown outputs in ([0-9]+) samples and every change$')
+    read -r unknown samples <<< "$found"
+    [ "$samples" -gt 0 ] || fail "no samples taken in $binary"
+    unknown_total=$((unknown_total + unknown))
+  done
+  grep -q '^qual_reset_tb: reset held from time zero' "${bench}_zero.typical.log" ||
+    fail "${bench}_zero did not hold reset from time zero"
+  echo "qual_reset_x = $unknown_total"
 fi
