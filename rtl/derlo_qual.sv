@@ -14,7 +14,10 @@ module derlo_qual (
 
   // Clear while disabled or in reset. EN rises only while the oscillator holds its clock low, so
   // the release never races a clock edge.
-  assign clear_n = rst_n & en;
+  // always_comb runs once at time zero after the flip-flops wait on their clear, so a clear held
+  // low from time zero still reaches them in simulation. A continuous assignment can settle
+  // before they wait, and READY then stays unknown until the second clock rise.
+  always_comb clear_n = rst_n & en;
 
   // count the first full period
   always_ff @(posedge clk_in or negedge clear_n)
