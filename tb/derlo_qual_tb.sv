@@ -193,7 +193,7 @@ module derlo_qual_tb;
   real phases[6] = '{0.02, 0.25, 0.48, 0.52, 0.75, 0.98};
   real lags[2] = '{0.0, 50.0};
 
-  // Drive reset and EN after time zero, so that the flip-flops see the edge of their clear.
+  // Drive reset and EN from unknown at 1 ns. The reset test also holds them low from time zero.
   initial begin
     #1;
     en = 1'b0;
