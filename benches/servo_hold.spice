@@ -1,8 +1,10 @@
-* Derlo bench servo: hold a node at its level
+* Derlo bench servo
+
+* take the point from the bench
 * The bench makes the vectors servo_target and servo_level (the level source's first value) while
-* the const plot is current, because a vector made in an analysis plot is lost at the next op. It
-* names the node in servo_node and the point in servo_where, and sets servo_early to stop as soon
-* as the node is within 5 mV. This file sets bad, servo_off, errmax, servo_err and servo_errv.
+* the const plot is current, because a vector made in an analysis plot is lost at the next op.
+* servo_node names the held node and servo_where the point, and servo_early stops the moves once
+* the node is within 5 mV. The servo instance must be Xsv and the sentinel's node sen.
 
 * solve, then move the level source by the residual, up to three operating points
 * Every op must make a new plot: a failed analysis leaves the last plot current, whose stale
@@ -34,6 +36,7 @@ foreach servo_pass 1 2 3
 end
 
 * check the level
+* The bench reads servo_errv, errmax and servo_off, and bad from the step above.
 set servo_errv = "$&servo_err"
 if servo_err > $errmax
   set errmax = "$&servo_err"
