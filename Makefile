@@ -34,7 +34,8 @@ signoff: setup layout
 	signoff run signoff/opamp.toml
 	signoff run signoff/derlo.toml
 
-# run each block's shortest bench at the crossings of the ranges (outside CI)
+# run each block's shortest bench at the crossings of the ranges, and the start on a 1 ms supply
+# ramp (outside CI)
 # The runs are recorded in the design notes; like make sim, a missed row is printed and only a
 # row left without a value fails the target.
 CROSS_OUT = build/signoff/crossings
@@ -42,6 +43,9 @@ crossings: setup layout
 	-signoff sim tests/cases/crossings.toml gain loop comp vos fbb start osc ls drive \
 	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
 	@$(call every_row_has_a_value,$(CROSS_OUT))
+	-signoff sim tests/cases/crossings.toml start --corner ss_cold,ff_cold,ss_cold_lowrc,ff_hot_highrc \
+	  --at tslow=1m --at tslowmax=20n --samples 0 -j 4 --out $(CROSS_OUT)_ramp
+	@$(call every_row_has_a_value,$(CROSS_OUT)_ramp)
 
 # run the clock qualifier's testbenches, then its flow to routing
 .PHONY: qual qual-flow

@@ -9,7 +9,7 @@ Derlo start-up: the first full period in four starts
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u iref=4u tslow=20u
+.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u iref=4u tslow=20u tslowmax=5n
 
 * supply and pins
 * Start from all zero with VDD ramping, as the osc bench does.
@@ -32,6 +32,7 @@ Vs3 s3 0 {vdd/2}
 Vt3 t3 0 pwl(0 {vdd/4} 0.4u {vdd/4} 0.9u {0.75*vdd})
 .csparam vddv={vdd}
 .csparam tslowv={tslow}
+.csparam tslowmaxv={tslowmax}
 
 .control
 * measure T = 2RC before any start
@@ -58,6 +59,7 @@ set tend3 = "$&tend_pulse"
 set tminv = "$&tmin"
 set tend4 = "$&tend_slow"
 set tslows = "$&tslowv"
+set tslowmaxs = "$&tslowmaxv"
 set tperv = "$&tper"
 destroy all
 
@@ -99,6 +101,8 @@ set fpc = "$&first_period_en_pulse_us"
 destroy all
 
 * EN tied to VDD, both ramped over tslow
+* The step limit is 5 ns, where 10 ns stopped at ff_cold with 'timestep too small' at the IBIAS pin
+* while VDD passed 2 V; make crossings sets a longer one for its 1 ms ramp.
 * A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
 * slope both scale with VDD; the one in which the ramp ends is short. The figure ends at the
 * first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.
@@ -108,7 +112,7 @@ alterparam ena = 1p
 alterparam enb = $tslows
 reset
 save v(clk)
-tran 2n $tend4 0 5n uic
+tran 2n $tend4 0 $tslowmaxs uic
 meas tran tr1 when v(clk)=0.5*vddv rise=1
 meas tran tr2 when v(clk)=0.5*vddv rise=2
 meas tran tr3 when v(clk)=0.5*vddv rise=1 td=$tminv
