@@ -373,9 +373,9 @@ corner. No crossing is kept as a row, because none misses one.
     Fix: the 5 ns limit of the osc bench.
 53. **A transient fallback passed the operating-point check.** The gain, loop, vos, fbb and
     jitter benches checked that each op made a new plot, which ngspice's fallback to a transient
-    operating point also does (found with the drive bench, item 44). Fix: a sentinel in each,
-    1 V through 1 GOhm into 1 nF, which a true operating point leaves at 1 V and a transient one
-    near 0; a reading under 0.99 V voids the run.
+    operating point also does (found with the drive bench, item 44). Fix: a sentinel, 1 V through
+    1 GOhm into 1 nF, which a true operating point leaves at 1 V and a transient one near 0; a
+    reading under 0.99 V voids the run. It is now one shared include with the servo (item 64).
 
 ## CI time
 
@@ -415,9 +415,9 @@ corner. No crossing is kept as a row, because none misses one.
     gate that drives a port, so flow/qual/report.tcl adds the setup and hold checks at the gate by
     hand, and the four slack rows include them (`make qual-flow`).
 58. **READY stayed unknown in the first testbench until EN first rose.** Flip-flops whose clear is
-    already low at time zero never see its edge in Icarus, so their state stayed X. The gates are
-    not at fault. Fix: the testbenches drive EN and rst_n from X to their first levels 1 ns after
-    time zero (`make qual`).
+    already low at time zero never see its edge in Icarus, so their state stayed X. Fix at first:
+    the testbenches drive EN and rst_n from X to their first levels 1 ns after time zero
+    (`make qual`). That hid a fault of the RTL, which item 63 fixes.
 59. **A gate without its latch passed the first testbench.** In zero-delay RTL the oscillator's
     EN and the qualifier's en fall in the same instant, so an unlatched gate and the latched one
     gave the same clk_out. Fix: the testbench also runs every disable with the oscillator's EN
@@ -428,3 +428,66 @@ corner. No crossing is kept as a row, because none misses one.
     near the end of CLK's fall, which delays the falling edge. Fix: a long, narrow input NMOS
     (0.3u/2u instead of 0.5u/0.45u) delays the rising edge alike; the shift is +0.011 to
     +0.021% over the corners (`signoff sim signoff/derlo.toml ls --corner C`).
+
+## Interface range, start and honest benches
+
+61. **A slow supply ramp released the integrator where it could not work.** With EN tied to VDD
+    and VDD ramped over 20 us, the settling timer expired near 1.7 V at ss_cold. The op-amp then
+    held sum near 0 instead of VDD/2, the comparator took its first decision from that state, and
+    the first full period came out 16% short at tt, 19% at ss_cold and 29% at ff_cold (start bench
+    with its slow_ramp case, `signoff sim signoff/derlo.toml start --corner C` at b9abbf1). The
+    oscillator itself works at a steady 2.0 V at tt, ss_cold and ff_cold (period error +0.05 to
+    +0.20%, osc with `--at vdd=2.0,2.3,2.6`), so the fault was the release during the ramp. Fix:
+    a supply check in derlo_ctl. A PMOS diode, an NMOS diode and a detector NMOS in a stack whose
+    load is a chain of long NMOS gated by EN, with the detector's pull-up mirrored from the stack,
+    so that vok rises once VDD carries |Vtp| + 2 Vtn. That tracks the headroom of the op-amp and
+    the comparator. From a DC sweep of the control block alone it trips at 2.28 V at tt, 2.72 V at
+    ss_cold, 1.94 V at ss_hot, 2.34 V at ff_cold and 1.50 V at ff and 125 C, and draws about
+    0.9 uA at 3.3 V. With it the first full period on the 20 us ramp is -0.48% from 2RC at tt,
+    +0.06% at ss_cold and -0.96% at ff_cold (start at b7d10ab), and on a 1 ms ramp at ss_cold
+    +0.05% (`signoff sim signoff/derlo.toml start --corner ss_cold --at tslow=1m --at
+    tslowmax=20n`).
+62. **The first supply check drew 41 uA with EN low.** Its first cut clamped vb to VSS while
+    disabled, which put the PMOS and NMOS diodes straight across the supply, and then its
+    detector pull-up, with its source on the switched stack top, fed that top backwards from the
+    clamped output. Both were found by an operating point of the control block with EN low.
+    Fix: the stack's top is switched by enb, and the pull-up's source is on VDD. The block then
+    draws 4 pA with EN low.
+63. **READY was unknown with reset held from time zero.** clear_n was a continuous assignment. With
+    rst_n and EN at 0 from their declarations and no event, it settled at time zero before the
+    flip-flops waited on its falling edge, so they never cleared, and READY stayed unknown through
+    reset until the second clock rise (170 unknowns in the reset test's run from time zero). Fix:
+    clear_n comes from always_comb, which runs once at time zero after every process has started.
+    The synthesised netlist and the slack are the same (`make qual qual-flow`).
+64. **A shared servo could not be sourced.** ngspice's `source` and scripts called by name load
+    the file as a new circuit, which replaces the bench's own, and the model bench runs gain.sp
+    from a folder where no search path reaches the project. Fix: the servo's netlist part is
+    benches/servo.spice and its control part benches/servo_hold.spice, included by `.include`
+    inside `.control`, which ngspice 45 and the sign-off both expand in place. The jitter bench
+    had carried its held level as a six-digit string, because a vector made in an analysis plot is
+    lost at the next operating point; it now keeps it in the const plot. Every figure of gain,
+    loop, vos, fbb and jitter is unchanged to its printed digits at the five corners.
+65. **The slow ramp stopped at ff_cold with a 10 ns step limit.** 'Timestep too small' at the
+    IBIAS node while VDD passed 2 V (start at ff_cold). Fix: the slow ramp runs with a 5 ns limit.
+    The 1 ms ramp of make crossings runs with 20 ns, which finished at ss_cold.
+66. **R's own mismatch did not fit the period's 3-sigma budget.** With a mismatch-free ideal, R's
+    unit mismatch enters the period one for one. Four 1u x 84.45u rhigh units give 0.27% sigma,
+    and with the tap span (0.39% at 3 sigma) and the comparator's offset difference (8 mV, 0.53%)
+    the root sum square was 1.04%, which with the 0.5% systematic margin came to 1.54% against
+    the specification's 1.5%. Fix: R's area, not the comparator's offset difference, because the
+    comparator's pairs set the loop delay, which sits at 0.94% of its 1.0% at ss_hot_lowrc. R's
+    units are 1.4u x 121.2u, twice the area at the same 125 kOhm, so R's share is 0.19% sigma and
+    the sum 1.37%. The larger R's distributed capacitance adds about 3 ns a half period, and the
+    period error moved by +0.10 to +0.14% at the five corners (-0.23 to +0.17%, osc at b9abbf1).
+    Over 30 samples at ss_hot_lowrc on the mismatch-free reference the period error spans -0.33
+    to +0.64%, mean +0.14% and sigma 0.25% (`signoff sim signoff/derlo.toml osc --corner
+    ss_hot_lowrc --samples 30`). The bench's ideal R and C are now one set of subcircuits with
+    mm_ok=0 in benches/reference.spice, shared by osc, start, supply and the model's release run.
+67. **The loop delay is timed in the running oscillator.** The loop_delay bench drove tri_i from a
+    ramp source through 200 Ohm. The osc bench now times both turns of its settled period itself,
+    from tri_i meeting the active tap to drv at mid-swing, and the loop_delay and
+    comparator_delay rows and the model read that measurement. The figures agree with the ramp
+    bench's within 0.01% of T (0.45% at tt, 0.94% at ss_hot_lowrc). At ss_cold the lower turn
+    reads under 1 ns, as the ramp bench's did (item 8): there the comparator's input pulls tap25
+    onto the slow triangle before the decision, so the crossing and the decision nearly coincide.
+    t_loop takes the worse turn, 18.6 ns there.
