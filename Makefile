@@ -49,13 +49,17 @@ crossings: setup layout
 
 # run the oscillator and its starts with the reference 20% low and high (outside CI)
 # The rows that scale with the bias are judged at 4 uA; here the period, duty and start rows
-# must hold as well. Like make sim, a missed row is printed and only a row left without a value
-# fails the target.
+# must hold as well. Like make sim, a missed row is printed and only a run without a value fails
+# the target. A run that stops leaves no line in values.csv, so the printed table is searched for
+# rows that were not measured as well.
 IBIAS_OUT = build/signoff/ibias
 ibias: setup layout
+	@mkdir -p build/signoff
 	-signoff sim signoff/derlo.toml osc start --corner tt,ss_hot,ss_hot_lowrc,ss_cold,ff_cold \
-	  --at iref=3.2u,4.8u --samples 0 -j 2 --out $(IBIAS_OUT)
+	  --at iref=3.2u,4.8u --samples 0 -j 2 --out $(IBIAS_OUT) | tee $(IBIAS_OUT).log
 	@$(call every_row_has_a_value,$(IBIAS_OUT))
+	@if grep -q '^row .*not measured' $(IBIAS_OUT).log; then \
+	  echo "a run gave no value, so a simulation failed"; exit 1; fi
 
 # run the clock qualifier's testbenches, then its flow to routing
 .PHONY: qual qual-flow
