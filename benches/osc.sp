@@ -67,25 +67,39 @@ save v(xosc.tri_i) v(xosc.xlad.tap75) v(xosc.xlad.tap25) v(xosc.cmp) v(xosc.drv)
 tran 2n $tstopv 0 10n uic
 
 * time both turns of the settled period, at the second CLK rise and the fall after it
-* t_loop runs from tri_i meeting the active tap to drv at mid-swing, so it holds the comparator's
-* hysteresis and its offset at that threshold (DR-2, DR-10); t_comp ends at cmp's mid-swing.
+* t_loop runs from the straight ramp of tri_i meeting the active tap to drv at mid-swing, so it
+* holds the comparator's hysteresis, its kickback into the tap and its offset at that threshold
+* (DR-2, DR-10); t_comp ends at cmp's mid-swing. The crossing is extrapolated from the ramp 400
+* and 200 ns before the CLK edge, against the tap at 200 ns, because a comparator offset of either
+* sign can turn tri_i before it meets the tap or long after it.
+let tper = 2*$rv*$cv
 meas tran tclk2 when v(clk)=0.5*vddv rise=2
 meas tran tclkf when v(clk)=0.5*vddv fall=1 td=tclk2
-let tupw = tclk2 - 100n
-let tdnw = tclkf - 100n
-set tupv = "$&tupw"
-set tdnv = "$&tdnw"
-meas tran tcu when v(xosc.tri_i)=v(xosc.xlad.tap75) rise=1 td=$tupv
-meas tran tcd when v(xosc.tri_i)=v(xosc.xlad.tap25) fall=1 td=$tdnv
-meas tran tmu when v(xosc.cmp)=0.5*vddv rise=1 td=$tupv
-meas tran tmd when v(xosc.cmp)=0.5*vddv fall=1 td=$tdnv
-meas tran tdu when v(xosc.drv)=0.5*vddv rise=1 td=$tupv
-meas tran tdd when v(xosc.drv)=0.5*vddv fall=1 td=$tdnv
+let tua = tclk2 - 400n
+let tub = tclk2 - 200n
+let tda = tclkf - 400n
+let tdb = tclkf - 200n
+set tuav = "$&tua"
+set tubv = "$&tub"
+set tdav = "$&tda"
+set tdbv = "$&tdb"
+meas tran vua find v(xosc.tri_i) at=$tuav
+meas tran vub find v(xosc.tri_i) at=$tubv
+meas tran tapu find v(xosc.xlad.tap75) at=$tubv
+meas tran vda find v(xosc.tri_i) at=$tdav
+meas tran vdb find v(xosc.tri_i) at=$tdbv
+meas tran tapd find v(xosc.xlad.tap25) at=$tdbv
+let tcu = tub + (tapu - vub)*(tub - tua)/(vub - vua)
+let tcd = tdb + (tapd - vdb)*(tdb - tda)/(vdb - vda)
+meas tran tmu when v(xosc.cmp)=0.5*vddv rise=1 td=$tubv
+meas tran tmd when v(xosc.cmp)=0.5*vddv fall=1 td=$tdbv
+meas tran tdu when v(xosc.drv)=0.5*vddv rise=1 td=$tubv
+meas tran tdd when v(xosc.drv)=0.5*vddv fall=1 td=$tdbv
 let t_up_ns = 1e9*(tdu - tcu)
 let t_down_ns = 1e9*(tdd - tcd)
 let t_comp_ns = 1e9*max(tmu - tcu, tmd - tcd)
 let t_loop_ns = max(t_up_ns, t_down_ns)
-let t_loop_share_pct = 100*4*t_loop_ns*1e-9/(2*$rv*$cv)
+let t_loop_share_pct = 100*4*t_loop_ns*1e-9/tper
 print t_up_ns t_down_ns t_comp_ns t_loop_ns t_loop_share_pct
 
 let idd = -i(vdd)
