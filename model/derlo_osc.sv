@@ -7,101 +7,139 @@ module derlo_osc (
 );
 
   // supply and the integrator's R and C
-  real vdd = 3.3;
-  real r_ohm = 500.0e3;
-  real c_f = 10.0e-12;
+  real vdd, r_ohm, c_f;
 
   // ladder taps as shares of VDD
-  real tap_hi = 0.75;
-  real tap_vg = 0.5;
-  real tap_lo = 0.25;
+  real tap_hi, tap_vg, tap_lo;
 
   // drive switches and delay compensation
-  real rsw_p_ohm = 100.0;
-  real rsw_n_ohm = 100.0;
-  real rz_ohm = 1.5e3;
+  real rsw_p_ohm, rsw_n_ohm, rz_ohm;
 
   // comparator: static offset at each threshold (trip less tap, in the direction the
   // triangle crosses it) and the loop delay from that trip to drv at mid-swing
-  real vos_cmp_hi_v = 0.0;
-  real vos_cmp_lo_v = 0.0;
-  real t_loop_hi_ns = 12.0;
-  real t_loop_lo_ns = 12.0;
+  real vos_cmp_hi_v, vos_cmp_lo_v, t_loop_hi_ns, t_loop_lo_ns;
 
   // op-amp: offset at its input, DC gain, and the input error while slewing with the
-  // feedforward on (either sign: the feedforward may overshoot); with eps_from_gbw = 1 the
-  // error is S/wt less the feedforward's share instead
-  real vos_op_v = 0.0;
-  real gain_db = 100.0;
-  real eps_v = 0.0;
-  real eps_from_gbw = 0.0;
-  real gbw_hz = 15.0e6;
-  real ff_share = 0.9;
+  // feedforward on (either sign: the feedforward may overshoot)
+  real vos_op_v, gain_db, eps_v;
 
   // op-amp settling at the upper and the lower turn, as a further step of the triangle against
   // the new ramp
-  real v_turn_hi_v = 0.0;
-  real v_turn_lo_v = 0.0;
+  real v_turn_hi_v, v_turn_lo_v;
 
   // start: EN to the release of the integrator's reset
-  real t_release_ns = 1500.0;
+  real t_release_ns;
 
   // derived
   real v_hi, v_lo, v_sum, i_up, i_dn, s_up, s_dn, eps;
   real d_up, d_dn, t_up_ns, t_dn_ns, t_first_ns;
-  real period_ns, duty, period_error_pct;
+  real period_ns, duty, period_error_pct, turn_share_pct;
+
+  // parameter file as read
+  string param_file;
+  string param_names[$];
+  real param_values[$];
+  int param_lines[$];
+  bit param_used[$];
+  bit param_missing;
+
+  // drop the line end for messages
+  function automatic string trimmed(input string text);
+    integer last;
+    begin
+      last = text.len() - 1;
+      while (last >= 0 && (text[last] == "\n" || text[last] == 8'd13 || text[last] == " "))
+        last = last - 1;
+      return text.substr(0, last);
+    end
+  endfunction
 
   // read key = value lines from +derlo_params=FILE
-  task automatic read_params;
-    reg [8*256-1:0] name;
-    reg [8*64-1:0] key;
-    reg [8*512-1:0] line;
-    integer fd, n;
+  // Every line that is not blank or a # comment must be exactly one key and one number, so a
+  // garbled file stops the run here instead of giving a plausible period.
+  task automatic read_param_file;
+    string line, name, rest;
+    integer fd, count, number, i;
     real value;
     begin
-      if ($value$plusargs("derlo_params=%s", name)) begin
-        fd = $fopen(name, "r");
-        if (fd == 0) begin
-          $display("derlo_osc: cannot open %0s", name);
-          $fatal(1);
-        end
-        while (!$feof(fd)) begin
-          line = 0;
-          n = $fgets(line, fd);
-          key = 0;
-          if (n > 0 && $sscanf(line, "%s = %f", key, value) == 2) begin
-            case (key)
-              "vdd":          vdd = value;
-              "r_ohm":        r_ohm = value;
-              "c_f":          c_f = value;
-              "tap_hi":       tap_hi = value;
-              "tap_vg":       tap_vg = value;
-              "tap_lo":       tap_lo = value;
-              "rsw_p_ohm":    rsw_p_ohm = value;
-              "rsw_n_ohm":    rsw_n_ohm = value;
-              "rz_ohm":       rz_ohm = value;
-              "vos_cmp_hi_v": vos_cmp_hi_v = value;
-              "vos_cmp_lo_v": vos_cmp_lo_v = value;
-              "t_loop_hi_ns": t_loop_hi_ns = value;
-              "t_loop_lo_ns": t_loop_lo_ns = value;
-              "vos_op_v":     vos_op_v = value;
-              "gain_db":      gain_db = value;
-              "eps_v":        eps_v = value;
-              "eps_from_gbw": eps_from_gbw = value;
-              "v_turn_hi_v":  v_turn_hi_v = value;
-              "v_turn_lo_v":  v_turn_lo_v = value;
-              "gbw_hz":       gbw_hz = value;
-              "ff_share":     ff_share = value;
-              "t_release_ns": t_release_ns = value;
-              default: begin
-                $display("derlo_osc: unknown parameter %0s", key);
-                $fatal(1);
-              end
-            endcase
-          end
-        end
-        $fclose(fd);
+      if (!$value$plusargs("derlo_params=%s", param_file))
+        $fatal(1, "derlo_osc: no parameter file; give +derlo_params=FILE");
+      fd = $fopen(param_file, "r");
+      if (fd == 0)
+        $fatal(1, "derlo_osc: cannot open %0s", param_file);
+      number = 0;
+      while ($fgets(line, fd) != 0) begin
+        number = number + 1;
+        name = "";
+        rest = "";
+        count = $sscanf(line, "%s = %f %s", name, value, rest);
+        if (count <= 0 || name.substr(0, 0) == "#")
+          continue;
+        if (count != 2)
+          $fatal(1, "derlo_osc: %0s line %0d is not 'key = number': %0s", param_file, number,
+                 trimmed(line));
+        for (i = 0; i < param_names.size(); i = i + 1)
+          if (param_names[i] == name)
+            $fatal(1, "derlo_osc: %0s line %0d gives %0s again (first on line %0d)", param_file,
+                   number, name, param_lines[i]);
+        param_names.push_back(name);
+        param_values.push_back(value);
+        param_lines.push_back(number);
+        param_used.push_back(1'b0);
       end
+      $fclose(fd);
+    end
+  endtask
+
+  // take one key from the file, or report it missing
+  function automatic real param(input string name);
+    integer i;
+    begin
+      param = 0.0;
+      for (i = 0; i < param_names.size(); i = i + 1)
+        if (param_names[i] == name) begin
+          param = param_values[i];
+          param_used[i] = 1'b1;
+          return param;
+        end
+      $display("derlo_osc: %0s has no key %0s", param_file, name);
+      param_missing = 1'b1;
+    end
+  endfunction
+
+  task automatic read_params;
+    integer i;
+    begin
+      param_missing = 1'b0;
+      read_param_file();
+
+      vdd = param("vdd");
+      r_ohm = param("r_ohm");
+      c_f = param("c_f");
+      tap_hi = param("tap_hi");
+      tap_vg = param("tap_vg");
+      tap_lo = param("tap_lo");
+      rsw_p_ohm = param("rsw_p_ohm");
+      rsw_n_ohm = param("rsw_n_ohm");
+      rz_ohm = param("rz_ohm");
+      vos_cmp_hi_v = param("vos_cmp_hi_v");
+      vos_cmp_lo_v = param("vos_cmp_lo_v");
+      t_loop_hi_ns = param("t_loop_hi_ns");
+      t_loop_lo_ns = param("t_loop_lo_ns");
+      vos_op_v = param("vos_op_v");
+      gain_db = param("gain_db");
+      eps_v = param("eps_v");
+      v_turn_hi_v = param("v_turn_hi_v");
+      v_turn_lo_v = param("v_turn_lo_v");
+      t_release_ns = param("t_release_ns");
+      if (param_missing)
+        $fatal(1, "derlo_osc: %0s lacks the keys above", param_file);
+
+      // refuse keys that the model does not take
+      for (i = 0; i < param_names.size(); i = i + 1)
+        if (!param_used[i])
+          $fatal(1, "derlo_osc: %0s line %0d has unknown key %0s", param_file, param_lines[i],
+                 param_names[i]);
     end
   endtask
 
@@ -122,10 +160,7 @@ module derlo_osc (
 
       // ramp error: sum sits eps past vg against the ramp, which costs current on each half
       // and steps the triangle 2*eps back at each turn
-      if (eps_from_gbw > 0.5)
-        eps = (1.0 - ff_share) * (vdd / (2.0 * rc_s)) / (2.0 * 3.14159265358979 * gbw_hz);
-      else
-        eps = eps_v;
+      eps = eps_v;
 
       // currents and slopes: drv low charges the triangle up, drv high down
       i_up = (v_sum - eps) / (r_ohm + rsw_n_ohm);
@@ -147,6 +182,9 @@ module derlo_osc (
       period_ns = t_up_ns + t_dn_ns;
       duty = t_dn_ns / period_ns;
       period_error_pct = 100.0 * (period_ns * 1.0e-9 / (2.0 * rc_s) - 1.0);
+
+      // share of the period that the op-amp's settling steps carry
+      turn_share_pct = 100.0 * 1.0e9 * (v_turn_lo_v / s_up + v_turn_hi_v / s_dn) / period_ns;
 
       // first rise: from vg after the release, with Rz's head start, to the upper trip
       t_first_ns = t_release_ns + 1.0e9 * (v_hi - v_sum - i_up * rz_ohm) / s_up + t_loop_hi_ns;

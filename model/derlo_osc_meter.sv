@@ -31,6 +31,7 @@ module derlo_osc_meter;
              100.0 * (period_ns * 1.0e-9 / (2.0 * dut.r_ohm * dut.c_f) - 1.0));
     $display("model_duty_pct = %.4f", 100.0 * high_ns / period_ns);
     $display("model_first_period_us = %.4f", (t_rise[1] - t_en) / 1000.0);
+    $display("model_turn_share_pct = %.4f", dut.turn_share_pct);
 
     // check that EN low stops CLK low
     en = 1'b0;

@@ -18,18 +18,40 @@ IDEAL = {
 
 
 @pytest.fixture(scope="module")
-def model(tmp_path_factory):
+def binary(tmp_path_factory):
     work = tmp_path_factory.mktemp("model")
-    binary = work / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "derlo_osc.sv"),
+    path = work / "model.vvp"
+    print("model tests: compiling the model in Icarus", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), str(ROOT / "model" / "derlo_osc.sv"),
                     str(ROOT / "model" / "derlo_osc_meter.sv")], check=True)
+    return path
+
+
+def param_text(**changes):
+    return "".join(f"{k} = {v!r}\n" for k, v in dict(IDEAL, **changes).items())
+
+
+def run_file(binary, path, text):
+    """Run the model on a parameter file holding text; return the finished process."""
+    path.write_text(text)
+    print(f"model tests: running the model on {path.name}", flush=True)
+    return subprocess.run(["vvp", "-n", str(binary), f"+derlo_params={path}"],
+                          capture_output=True, text=True)
+
+
+def stops(result, *words):
+    """True when the run failed and its message holds every word."""
+    message = result.stdout + result.stderr
+    return result.returncode != 0 and all(word in message for word in words)
+
+
+@pytest.fixture(scope="module")
+def model(binary, tmp_path_factory):
+    work = tmp_path_factory.mktemp("runs")
 
     def run(**changes):
-        params = dict(IDEAL, **changes)
-        path = work / "params.txt"
-        path.write_text("".join(f"{k} = {v!r}\n" for k, v in params.items()))
-        result = subprocess.run(["vvp", "-n", str(binary), f"+derlo_params={path}"],
-                                capture_output=True, text=True, check=True)
+        result = run_file(binary, work / "params.txt", param_text(**changes))
+        assert result.returncode == 0, result.stdout + result.stderr
         return {m.group(1): float(m.group(2))
                 for m in map(FIGURE.match, result.stdout.splitlines()) if m}
 
@@ -40,6 +62,7 @@ def test_ideal_period_is_2rc(model):
     found = model()
     assert found["model_period_us"] == pytest.approx(10.0, abs=1e-5)
     assert found["model_duty_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert found["model_turn_share_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_loop_delay_adds_four_times(model):
@@ -74,12 +97,63 @@ def test_first_rise_a_quarter_period_after_release(model):
     assert found["model_first_period_us"] == pytest.approx(1.0 + 2.5 + 10.0, abs=1e-5)
 
 
-def test_unknown_parameter_stops_the_model(tmp_path):
-    binary = tmp_path / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "derlo_osc.sv"),
-                    str(ROOT / "model" / "derlo_osc_meter.sv")], check=True)
-    path = tmp_path / "params.txt"
-    path.write_text("unknown_term = 1\n")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+derlo_params={path}"],
+def test_turn_steps_and_their_share(model):
+    # 16.5 mV at each turn against 0.33 V/us slopes is 50 ns a turn
+    found = model(v_turn_hi_v=16.5e-3, v_turn_lo_v=16.5e-3)
+    assert found["model_period_us"] == pytest.approx(10.1, abs=1e-5)
+    assert found["model_turn_share_pct"] == pytest.approx(100 * 0.1 / 10.1, abs=1e-4)
+
+    # the lower turn alone, with the sign kept
+    found = model(v_turn_lo_v=-16.5e-3)
+    assert found["model_period_us"] == pytest.approx(9.95, abs=1e-5)
+    assert found["model_turn_share_pct"] == pytest.approx(-100 * 0.05 / 9.95, abs=1e-4)
+
+
+def test_comments_and_blank_lines_are_read(binary, tmp_path):
+    result = run_file(binary, tmp_path / "params.txt", "# from the block runs\n\n" + param_text())
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_unknown_parameter_stops_the_model(binary, tmp_path):
+    result = run_file(binary, tmp_path / "params.txt", param_text() + "unknown_term = 1\n")
+    assert stops(result, "params.txt line 20", "unknown key unknown_term")
+
+
+def test_garbled_line_stops_the_model(binary, tmp_path):
+    text = param_text().replace("t_loop_hi_ns = 0.0", "t_loop_hi_ns = twelve")
+    result = run_file(binary, tmp_path / "params.txt", text)
+    assert stops(result, "params.txt line 12", "t_loop_hi_ns = twelve")
+
+
+def test_trailing_text_stops_the_model(binary, tmp_path):
+    result = run_file(binary, tmp_path / "params.txt", param_text().replace("vdd = 3.3", "vdd = 3.3 V"))
+    assert stops(result, "params.txt line 1", "vdd = 3.3 V")
+
+
+def test_missing_key_stops_the_model(binary, tmp_path):
+    text = param_text().replace("gain_db = 300.0\n", "")
+    result = run_file(binary, tmp_path / "params.txt", text)
+    assert stops(result, "params.txt has no key gain_db")
+
+
+def test_empty_file_stops_the_model(binary, tmp_path):
+    result = run_file(binary, tmp_path / "params.txt", "")
+    assert stops(result, "params.txt has no key vdd", "params.txt has no key t_release_ns")
+
+
+def test_repeated_key_stops_the_model(binary, tmp_path):
+    result = run_file(binary, tmp_path / "params.txt", param_text() + "vdd = 3.0\n")
+    assert stops(result, "params.txt line 20", "vdd again")
+
+
+def test_missing_file_stops_the_model(binary, tmp_path):
+    print("model tests: running the model on a file that is not there", flush=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+derlo_params={tmp_path / 'none.txt'}"],
                             capture_output=True, text=True)
-    assert result.returncode != 0
+    assert stops(result, "cannot open", "none.txt")
+
+
+def test_no_parameter_file_stops_the_model(binary):
+    print("model tests: running the model without +derlo_params", flush=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert stops(result, "+derlo_params")
