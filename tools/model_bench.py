@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+MATCH_CORNERS = ("tt", "ss_hot_lowrc")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -84,9 +85,11 @@ def run_model(directory, params):
     if result.returncode != 0:
         raise BenchError(f"the model run failed: {result.stdout.strip()} {result.stderr.strip()}")
     found = figures(result.stdout)
-    needs = ("model_period_us", "model_period_error_pct", "model_duty_pct", "model_first_period_us")
-    if any(key not in found for key in needs):
-        raise BenchError("the model printed no period")
+    needs = ("model_period_us", "model_period_error_pct", "model_duty_pct", "model_first_period_us",
+             "model_turn_share_pct")
+    missing = [key for key in needs if key not in found]
+    if missing:
+        raise BenchError(f"the model printed no {', '.join(missing)}")
     return found
 
 
@@ -175,8 +178,8 @@ def main():
     print(f"t_loop_hi_ns = {params['t_loop_hi_ns']:.4g}")
     print(f"t_loop_lo_ns = {params['t_loop_lo_ns']:.4g}")
 
-    # compare with the transistors on the period at typical, or where asked to
-    if corner == "tt" or os.environ.get("DERLO_MODEL_TRANSISTORS") == "1":
+    # compare with the transistors on the period at the matched corners, or where asked to
+    if corner in MATCH_CORNERS or os.environ.get("DERLO_MODEL_TRANSISTORS") == "1":
         transistors = transistor_period_us(directory)
         match = 100 * abs(model["model_period_us"] / transistors["period_us"] - 1)
         print(f"transistor_period_us = {transistors['period_us']:.6g}")
