@@ -53,15 +53,20 @@ qual-flow:
 
 # sweep the model over temperature and offset samples (outside CI); writes doc/sweep and the
 # datasheet's plots. Like make sim, a missed row is printed and a failed run is recorded.
+# The transistor samples give the model's offset spread a figure to be compared with.
 SWEEP_OUT = build/sweep
 SWEEP_TEMPS = -40,-25,-10,5,20,35,50,65,80,95,110,125
+SWEEP_JOBS = 2
 .PHONY: sweep plots
 sweep: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	-DERLO_MODEL_TRANSISTORS=1 signoff sim signoff/derlo.toml model --corner tt \
-	  --at temp=$(SWEEP_TEMPS) -j 5 --out $(SWEEP_OUT)/temperature
+	  --at temp=$(SWEEP_TEMPS) -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/temperature
 	-signoff sim signoff/derlo.toml model --corner tt --out $(SWEEP_OUT)/typical
-	-signoff sim signoff/derlo.toml vos comp --corner tt --samples 30 -j 5 --out $(SWEEP_OUT)/mismatch
+	-signoff sim signoff/derlo.toml vos comp model_rc --corner tt --samples 30 -j $(SWEEP_JOBS) \
+	  --out $(SWEEP_OUT)/mismatch
+	-signoff sim signoff/derlo.toml osc --corner tt --samples 30 -j $(SWEEP_JOBS) \
+	  --out $(SWEEP_OUT)/transistors
 	$(PYTHON) tools/model_sweep.py $(SWEEP_OUT)
 
 # the loop gain plot and the op-amp's layout plot for the datasheet

@@ -58,6 +58,45 @@ def temperature_table(run):
     return rows
 
 
+def sample_folders(run, bench):
+    """Sample folders of one bench at tt, in sample order."""
+    return sorted((run / "spec" / bench).glob("tt_sample_*"), key=lambda p: int(p.name.split("_")[-1]))
+
+
+def rc_deviations(run):
+    """Relative deviations of derlo_rc's R and C from their sample means."""
+    values = []
+    for folder in sample_folders(run, "model_rc"):
+        found = figures(folder / "run.log")
+        if "r_kohm" not in found or "c_pf" not in found:
+            print(f"model sweep: R and C sample {folder.name} has no figures, left out", flush=True)
+            continue
+        values.append([found["r_kohm"], found["c_pf"]])
+    if len(values) < 10:
+        raise SystemExit(f"model sweep: only {len(values)} R and C samples under {run}")
+    values = np.array(values)
+    return values / values.mean(axis=0) - 1
+
+
+def transistor_samples(run):
+    """Period error and duty of the whole oscillator per mismatch sample at tt."""
+    rows = []
+    for folder in sample_folders(run, "osc"):
+        found = {}
+        for log in sorted(folder.glob("*.log")):
+            found.update(figures(log))
+        number = int(folder.name.split("_")[-1])
+        if "period_error_pct" not in found or "duty_pct" not in found:
+            print(f"model sweep: transistor sample {number} has no period, counted as failed", flush=True)
+            rows.append({"sample": number, "period_error_pct": None, "duty_pct": None})
+            continue
+        rows.append({"sample": number, "period_error_pct": found["period_error_pct"],
+                     "duty_pct": found["duty_pct"]})
+    if not rows:
+        raise SystemExit(f"model sweep: no transistor samples under {run}")
+    return rows
+
+
 def mismatch_offsets(run):
     """Per-sample offsets of the op-amp, the ladder's taps and the comparator at tt."""
     samples = []
@@ -93,15 +132,24 @@ def run_model(params, directory, binary):
     return found
 
 
-def spread(base, offsets, work):
+def spread(base, offsets, rc, work):
     """Model runs with offsets drawn from the mismatch runs' covariance, about zero."""
     binary = work / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "derlo_osc.sv"),
                     str(ROOT / "model" / "derlo_osc_meter.sv")], check=True)
     covariance = np.cov(offsets, rowvar=False)
-    draws = np.random.default_rng(SEED).multivariate_normal(np.zeros(offsets.shape[1]), covariance, SAMPLES)
+    rng = np.random.default_rng(SEED)
+    draws = rng.multivariate_normal(np.zeros(offsets.shape[1]), covariance, SAMPLES)
+
+    # draw R and C apart from the offsets: their runs share no devices with the vos and comp runs
+    rc_covariance = np.cov(rc, rowvar=False)
+    rc_draws = rng.multivariate_normal(np.zeros(2), rc_covariance, SAMPLES)
+
+    # judge every sample against the nominal 2RC, as the transistor bench does, so that R's and
+    # C's own mismatch shows in the period error
+    ideal_us = 2e6 * base["r_ohm"] * base["c_f"]
     rows = []
-    for n, d in enumerate(draws):
+    for n, (d, (dr, dc)) in enumerate(zip(draws, rc_draws)):
         params = dict(base)
         params["vos_op_v"] += 1e-3 * d[0]
         params["tap_vg"] += 1e-3 * d[1] / params["vdd"]
@@ -109,15 +157,17 @@ def spread(base, offsets, work):
         params["tap_lo"] += d[3]
         params["vos_cmp_hi_v"] += 1e-3 * d[4]
         params["vos_cmp_lo_v"] += 1e-3 * d[5]
+        params["r_ohm"] *= 1 + dr
+        params["c_f"] *= 1 + dc
         found = run_model(params, work, binary)
         rows.append({"sample": n + 1, "vos_op_mv": d[0], "vos_ladder_mv": d[1],
                      "tap_hi_shift": d[2], "tap_lo_shift": d[3], "vos_cmp_hi_mv": d[4],
-                     "vos_cmp_lo_mv": d[5],
-                     "period_error_pct": found["model_period_error_pct"] if found else None,
+                     "vos_cmp_lo_mv": d[5], "r_shift_pct": 100 * dr, "c_shift_pct": 100 * dc,
+                     "period_error_pct": 100 * (found["model_period_us"] / ideal_us - 1) if found else None,
                      "duty_pct": found["model_duty_pct"] if found else None})
         if (n + 1) % 50 == 0:
             print(f"model sweep: {n + 1} of {SAMPLES} spread samples", flush=True)
-    return rows, covariance
+    return rows, covariance, rc_covariance
 
 
 def write_csv(path, rows):
@@ -129,7 +179,7 @@ def write_csv(path, rows):
                              for k, v in row.items()})
 
 
-def plot(temps, spread_rows, out):
+def plot(temps, spread_rows, transistors, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -152,15 +202,19 @@ def plot(temps, spread_rows, out):
     figure.savefig(out / "period_vs_temperature.png")
     plt.close(figure)
 
-    # period error and duty over the offset samples
+    # period error and duty over the offset samples, the transistor samples beside them
     good = [r for r in spread_rows if r["period_error_pct"] is not None]
+    measured = [r for r in transistors if r["period_error_pct"] is not None]
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=110)
-    left.hist([r["period_error_pct"] for r in good], bins=20, color="C0")
-    left.set_xlabel("period error (%)")
-    left.set_ylabel("samples")
-    right.hist([r["duty_pct"] for r in good], bins=20, color="C1")
-    right.set_xlabel("duty (%)")
-    figure.suptitle(f"Model, tt, {len(good)} offset samples", fontsize=10)
+    for axis, key, label in ((left, "period_error_pct", "period error (%)"), (right, "duty_pct", "duty (%)")):
+        axis.hist([r[key] for r in good], bins=20, density=True, color="C0", alpha=0.6,
+                  label=f"model, {len(good)}")
+        axis.hist([r[key] for r in measured], bins=10, density=True, histtype="step", color="C3",
+                  lw=1.5, label=f"transistors, {len(measured)}")
+        axis.set_xlabel(label)
+    left.set_ylabel("density")
+    left.legend(fontsize=7)
+    figure.suptitle("Mismatch spread at tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "offset_spread.png")
     plt.close(figure)
@@ -179,16 +233,27 @@ def main():
     base_folder = build / "typical" / "spec" / "model" / "tt"
     base = read_params(base_folder / "model_params.txt")
     offsets = mismatch_offsets(build / "mismatch")
-    spread_rows, covariance = spread(base, offsets, work)
+    rc = rc_deviations(build / "mismatch")
+    spread_rows, covariance, rc_covariance = spread(base, offsets, rc, work)
     write_csv(out / "spread.csv", spread_rows)
-    plot(temps, spread_rows, out)
+    transistors = transistor_samples(build / "transistors")
+    write_csv(out / "transistors.csv", transistors)
+    plot(temps, spread_rows, transistors, out)
 
-    # summary
+    # summary statistics
     good = np.array([[r["period_error_pct"], r["duty_pct"]] for r in spread_rows if r["period_error_pct"] is not None])
     failed = SAMPLES - len(good)
+    measured = np.array([[r["period_error_pct"], r["duty_pct"]] for r in transistors
+                         if r["period_error_pct"] is not None])
+    transistor_failed = len(transistors) - len(measured)
+    if len(good) < 2 or len(measured) < 2:
+        raise SystemExit("model sweep: too few good samples for a spread")
     sigma = np.sqrt(np.diag(covariance))
+    rc_sigma = 100 * np.sqrt(np.diag(rc_covariance))
     commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
+
+    # results page
     lines = [
         "# Model sweeps",
         "",
@@ -198,8 +263,9 @@ def main():
         "",
         "## Period error against temperature",
         "",
-        "tt process, 3.3 V. Each temperature has its own block runs (`signoff sim signoff/derlo.toml",
-        "model --corner tt --at temp=...`, with the transistor oscillator at every temperature).",
+        "The process is tt and VDD is 3.3 V. Each temperature has its own block runs and its own run",
+        "of the whole oscillator on transistors (`signoff sim signoff/derlo.toml model --corner tt",
+        "--at temp=...`).",
         "",
         "| temp (C) | model period error (%) | transistor period error (%) | model match (%) | model duty (%) | status |",
         "|---|---|---|---|---|---|",
@@ -213,9 +279,14 @@ def main():
         "",
         "## Offset spread",
         "",
-        f"{SAMPLES} model runs at tt (seed {SEED}). Offsets are drawn about zero from the covariance of",
-        f"{len(offsets)} mismatch samples of the vos and comp benches at tt (`signoff sim signoff/derlo.toml",
-        "vos comp --corner tt --samples 30`) and added to the typical block-run parameters.",
+        f"The model runs {SAMPLES} times at tt (seed {SEED}) with its typical block-run parameters",
+        "and a random offset of each term drawn about zero. The offsets of the op-amp, the ladder",
+        f"and the comparator come from the covariance of {len(offsets)} mismatch samples of the vos",
+        f"and comp benches. R and C come from {len(rc)} mismatch samples of derlo_rc's own R and C",
+        "(the model_rc bench), are drawn apart from the offsets and scale the model's R and C.",
+        "Every sample's period error is taken against the nominal 2RC of the typical run, so R's",
+        "and C's own mismatch counts in it. The mismatch runs are `signoff sim signoff/derlo.toml",
+        "vos comp model_rc --corner tt --samples 30`.",
         "",
         "| offset | sigma |",
         "|---|---|",
@@ -225,13 +296,25 @@ def main():
         f"| lower tap share | {sigma[3]:.2e} |",
         f"| comparator, upper threshold (mV) | {sigma[4]:.3f} |",
         f"| comparator, lower threshold (mV) | {sigma[5]:.3f} |",
+        f"| R (%) | {rc_sigma[0]:.3f} |",
+        f"| C (%) | {rc_sigma[1]:.4f} |",
         "",
-        "| figure | mean | sigma | min | max |",
-        "|---|---|---|---|---|",
-        f"| period error (%) | {good[:, 0].mean():.3f} | {good[:, 0].std(ddof=1):.3f} | {good[:, 0].min():.3f} | {good[:, 0].max():.3f} |",
-        f"| duty (%) | {good[:, 1].mean():.3f} | {good[:, 1].std(ddof=1):.3f} | {good[:, 1].min():.3f} | {good[:, 1].max():.3f} |",
+        "The table below puts the model's spread beside that of the whole oscillator on",
+        f"transistors over {len(transistors)} mismatch samples at tt (`signoff sim signoff/derlo.toml",
+        "osc --corner tt --samples 30`). Note that a sigma from 30 samples is itself uncertain by",
+        "about 13% (one sigma).",
         "",
-        f"Failed model runs: {failed} of {SAMPLES}.",
+        "| figure | model mean | model sigma | model min to max | transistor mean | transistor sigma | transistor min to max |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for column, name in ((0, "period error (%)"), (1, "duty (%)")):
+        m, t = good[:, column], measured[:, column]
+        lines.append(f"| {name} | {m.mean():.3f} | {m.std(ddof=1):.3f} | {m.min():.3f} to {m.max():.3f} | "
+                     f"{t.mean():.3f} | {t.std(ddof=1):.3f} | {t.min():.3f} to {t.max():.3f} |")
+    lines += [
+        "",
+        f"Failed runs: {failed} of {SAMPLES} model runs and {transistor_failed} of {len(transistors)}"
+        " transistor samples.",
     ]
     (out / "results.md").write_text("\n".join(lines) + "\n")
     print(f"model sweep: wrote {out.relative_to(ROOT)}", flush=True)
