@@ -60,7 +60,7 @@ SWEEP_JOBS = 2
 .PHONY: sweep plots
 sweep: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
-	-DERLO_MODEL_TRANSISTORS=1 signoff sim signoff/derlo.toml model --corner tt \
+	-signoff sim signoff/derlo.toml model --corner tt \
 	  --at temp=$(SWEEP_TEMPS) -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/temperature
 	-signoff sim signoff/derlo.toml model --corner tt --out $(SWEEP_OUT)/typical
 	-signoff sim signoff/derlo.toml vos comp model_rc --corner tt --samples 30 -j $(SWEEP_JOBS) \

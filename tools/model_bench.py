@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MATCH_CORNERS = ("tt", "ss_hot_lowrc")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -93,8 +92,8 @@ def run_model(directory, params):
     return found
 
 
-def model_params(directory):
-    """Block runs at this corner, and the model's parameters from them."""
+def model_params(directory, loop):
+    """Block runs at this corner, and the model's parameters from them and the loop delay."""
     release = run_deck(directory, "release", "benches/model/release.sp",
                        needs=("r_ohm", "c_pf", "rz_ohm", "t_release_ns"))
     r_ohm = release["r_ohm"]
@@ -112,13 +111,12 @@ def model_params(directory):
     comparator = run_deck(directory, "comp", "benches/comp.sp", needs=("vos_hi_mv", "vos_lo_mv"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     slope = vdd / (2 * half_period)
-    loop = run_deck(directory, "loop_delay", "benches/loop_delay.sp", needs=("t_up_ns", "t_down_ns"))
 
     # the DC gain where the triangle's mean sits, mid-rail
     gain = run_deck(directory, "gain", "benches/gain.sp", needs=("gain_min_db",),
                     replace={"foreach fr 0.2 0.35 0.5 0.65 0.8": "foreach fr 0.5"})
 
-    # the loop delay bench times each turn from the tap's crossing, so its figure holds the
+    # the oscillator times each turn from the tap's crossing, so its loop delay holds the
     # comparator's static offset as a time; take that part out, the model adds it as a voltage
     slope_v_per_ns = slope * 1e-9
     # the op-amp's settling at each turn: the step that the integrator run saw, less the 2 eps
@@ -153,13 +151,14 @@ def model_params(directory):
     }
 
 
-def transistor_period_us(directory):
-    """The whole oscillator on transistors, as the osc bench runs it."""
-    run_deck(directory, "osc", "benches/osc.sp", needs=("r_kohm", "c_pf"))
+def transistor_oscillator(directory):
+    """The whole oscillator on transistors, as the osc bench runs it: period and loop delay."""
+    found = run_deck(directory, "osc", "benches/osc.sp",
+                     needs=("r_kohm", "c_pf", "t_up_ns", "t_down_ns", "t_loop_share_pct"))
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "osc_extract.py"), "osc", str(directory)],
                             capture_output=True, text=True)
     (directory / "osc_extract.log").write_text(result.stdout + result.stderr)
-    found = figures(result.stdout)
+    found.update(figures(result.stdout))
     if result.returncode != 0 or "period_us" not in found:
         raise BenchError("the transistor oscillator gave no period: " + result.stderr.strip())
     return found
@@ -167,9 +166,11 @@ def transistor_period_us(directory):
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
     write_spiceinit(directory)
-    params = model_params(directory)
+
+    # the transistors first: their run gives the loop delay at each turn
+    transistors = transistor_oscillator(directory)
+    params = model_params(directory, transistors)
     for key, value in params.items():
         print(f"model bench: {key} = {value:.6g}", flush=True)
     model = run_model(directory, params)
@@ -178,13 +179,12 @@ def main():
     print(f"t_loop_hi_ns = {params['t_loop_hi_ns']:.4g}")
     print(f"t_loop_lo_ns = {params['t_loop_lo_ns']:.4g}")
 
-    # compare with the transistors on the period at the matched corners, or where asked to
-    if corner in MATCH_CORNERS or os.environ.get("DERLO_MODEL_TRANSISTORS") == "1":
-        transistors = transistor_period_us(directory)
-        match = 100 * abs(model["model_period_us"] / transistors["period_us"] - 1)
-        print(f"transistor_period_us = {transistors['period_us']:.6g}")
-        print(f"transistor_period_error_pct = {transistors['period_error_pct']:.4g}")
-        print(f"model_match_pct = {match:.4g}")
+    # compare with the transistors on the period
+    match = 100 * abs(model["model_period_us"] / transistors["period_us"] - 1)
+    print(f"transistor_period_us = {transistors['period_us']:.6g}")
+    print(f"transistor_period_error_pct = {transistors['period_error_pct']:.4g}")
+    print(f"transistor_loop_share_pct = {transistors['t_loop_share_pct']:.4g}")
+    print(f"model_match_pct = {match:.4g}")
 
 
 if __name__ == "__main__":
