@@ -222,6 +222,10 @@ def plot(temps, spread_rows, transistors, out):
 
 def main():
     build = (Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "sweep").resolve()
+
+    # name the commit before this script rewrites doc/sweep, which would mark the tree dirty
+    commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     out = ROOT / "doc" / "sweep"
     out.mkdir(parents=True, exist_ok=True)
     work = build / "spread"
@@ -250,8 +254,6 @@ def main():
         raise SystemExit("model sweep: too few good samples for a spread")
     sigma = np.sqrt(np.diag(covariance))
     rc_sigma = 100 * np.sqrt(np.diag(rc_covariance))
-    commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
 
     # results page
     lines = [
