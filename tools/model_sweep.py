@@ -302,9 +302,9 @@ def main():
         f"| C (%) | {rc_sigma[1]:.4f} |",
         "",
         "The table below puts the model's spread beside that of the whole oscillator on",
-        f"transistors over {len(transistors)} mismatch samples at tt (`signoff sim signoff/derlo.toml",
-        "osc --corner tt --samples 30`). Note that a sigma from 30 samples is itself uncertain by",
-        "about 13% (one sigma).",
+        f"transistors over the {len(measured)} of {len(transistors)} mismatch samples at tt that gave a",
+        "period (`signoff sim signoff/derlo.toml osc --corner tt --samples 30`). Note that a sigma",
+        "from 30 samples is itself uncertain by about 13% (one sigma).",
         "",
         "| figure | model mean | model sigma | model min to max | transistor mean | transistor sigma | transistor min to max |",
         "|---|---|---|---|---|---|---|",
@@ -318,6 +318,13 @@ def main():
         f"Failed runs: {failed} of {SAMPLES} model runs and {transistor_failed} of {len(transistors)}"
         " transistor samples.",
     ]
+    if transistor_failed:
+        missed = ", ".join(str(r["sample"]) for r in transistors if r["period_error_pct"] is None)
+        lines += [
+            "",
+            f"The transistor samples that gave no period ({missed}) are left out of the statistics",
+            "above. Their logs are under build/sweep/transistors/spec/osc.",
+        ]
     (out / "results.md").write_text("\n".join(lines) + "\n")
     print(f"model sweep: wrote {out.relative_to(ROOT)}", flush=True)
 
