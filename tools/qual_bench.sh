@@ -37,7 +37,15 @@ fi
 # Run a testbench at one period. The model's own output stays in the log.
 run() {
   local name=$1 r_ohm=$2 c_f=$3 binary=${4:-$bench}
-  printf 'r_ohm = %s\nc_f = %s\n' "$r_ohm" "$c_f" > "params_$name.txt"
+  # write every key that the model takes; the testbench moves only R and C, so the other terms are
+  # round figures near typical
+  {
+    printf 'vdd = 3.3\nr_ohm = %s\nc_f = %s\n' "$r_ohm" "$c_f"
+    printf '%s\n' 'tap_hi = 0.75' 'tap_vg = 0.5' 'tap_lo = 0.25' 'rsw_p_ohm = 100' 'rsw_n_ohm = 100' \
+      'rz_ohm = 1500' 'vos_cmp_hi_v = 0' 'vos_cmp_lo_v = 0' 't_loop_hi_ns = 12' 't_loop_lo_ns = 12' \
+      'vos_op_v = 0' 'gain_db = 100' 'eps_v = 0' 'v_turn_hi_v = 0' 'v_turn_lo_v = 0' \
+      't_release_ns = 1500'
+  } > "params_$name.txt"
   if ! vvp -n "$binary.vvp" "+derlo_params=params_$name.txt" > "$binary.$name.log" 2>&1; then
     tail -20 "$binary.$name.log" >&2
     fail "$binary stopped at $name (log $work/$binary.$name.log)"
