@@ -52,12 +52,14 @@ let tend_late = 6u + 1.75*tper
 let tend_pulse = tp + 0.1u + 1.75*tper
 let tmin = tslowv*3.0/vddv
 let tend_slow = tmin + 1.75*tper
+let tpulse_slow = tend_slow + 1u
 set tpv = "$&tp"
 set tend1 = "$&tend_powerup"
 set tend2 = "$&tend_late"
 set tend3 = "$&tend_pulse"
 set tminv = "$&tmin"
 set tend4 = "$&tend_slow"
+set tps4 = "$&tpulse_slow"
 set tslows = "$&tslowv"
 set tslowmaxs = "$&tslowmaxv"
 set tperv = "$&tper"
@@ -106,7 +108,9 @@ destroy all
 * A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
 * slope both scale with VDD; the one in which the ramp ends is short. The figure ends at the
 * first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.
+* Move the pulse's corners past the run: EN's PWL must keep its times in order after enb.
 alterparam pulse = 0
+alterparam tpulse = $tps4
 alterparam tramp = $tslows
 alterparam ena = 1p
 alterparam enb = $tslows

@@ -8,9 +8,10 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * ---- supply check: vok rises once VDD carries a PMOS and two NMOS thresholds
 * On a slow ramp the op-amp and the comparator do not work below about 2 V at ss_cold, and a
 * start released there decides its first turn from a wrong state (first full period 19% short
-* at ss_cold, 29% at ff_cold on a 20 us ramp). The stack needs |Vtp| + 2 Vtn, which tracks the
-* headroom of those blocks over process and temperature. The load on vb is twelve 10 um NMOS gated by
-* en and the stack's top is switched by enb, so the check draws nothing while disabled.
+* at ss_cold, 29% at ff_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
+* process and temperature: the trip is 2.3 V at tt, 2.8 V at ss_cold and 2.0 V at ss_hot. The
+* load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
+* draws about 0.7 uA at 3.0 V and nothing while disabled.
 Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xvp va va vs vs sg13_hv_pmos w=0.5u l=2u
 Xvn va va vb vss sg13_hv_nmos w=0.5u l=2u
@@ -28,7 +29,8 @@ Xvl11 vl10 en vl11 vss sg13_hv_nmos w=0.3u l=10u
 Xvl12 vl11 en vss vss sg13_hv_nmos w=0.3u l=10u
 * detector: its pull-up mirrors a quarter of the stack's own current, so it trips where vb
 * reaches about one NMOS threshold, whatever that current is
-Xvd lowv vb vss vss sg13_hv_nmos w=1u l=1u
+* Md 2 um long: below about 1.2 V its leakage at vb would beat the mirrored current and raise vok
+Xvd lowv vb vss vss sg13_hv_nmos w=1u l=2u
 Xvu lowv va vdd vdd sg13_hv_pmos w=0.3u l=5u
 * EN low holds lowv at vdd and vb at vss: no floating node and no current
 Xvc lowv en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
