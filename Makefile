@@ -3,9 +3,12 @@ PYTHON ?= python3
 SIM_OUT = build/signoff/derlo.sim.osc
 
 # fail when a row of signoff sim's table in $(1) has no value (a run that failed)
+# A run that stops leaves no line in values.csv, so the table's status is read as well.
 every_row_has_a_value = awk -F, 'NR > 1 && $$3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { bad = 1 } \
   END { if (NR < 2 || bad) { print "a row has no value, so a simulation failed"; exit 1 } }' \
-  $(1)/spec/values.csv
+  $(1)/spec/values.csv && \
+  if grep -q 'not measured' $(1)/spec/table.md; then \
+    echo "a run gave no value, so a simulation failed"; exit 1; fi
 
 .PHONY: setup sim test pytest layout signoff crossings ibias
 
@@ -40,7 +43,7 @@ signoff: setup layout
 # row left without a value fails the target.
 CROSS_OUT = build/signoff/crossings
 crossings: setup layout
-	-signoff sim tests/cases/crossings.toml gain loop comp vos fbb start osc ls drive \
+	-signoff sim tests/cases/crossings.toml gain loop comp vos fbb start osc ls drive bias nobias \
 	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
 	@$(call every_row_has_a_value,$(CROSS_OUT))
 	-signoff sim tests/cases/crossings.toml start --corner ss_cold,ff_cold,ss_cold_lowrc,ff_hot_highrc \
@@ -54,12 +57,9 @@ crossings: setup layout
 # rows that were not measured as well.
 IBIAS_OUT = build/signoff/ibias
 ibias: setup layout
-	@mkdir -p build/signoff
 	-signoff sim signoff/derlo.toml osc start --corner tt,ss_hot,ss_hot_lowrc,ss_cold,ff_cold \
-	  --at iref=3.2u,4.8u --samples 0 -j 2 --out $(IBIAS_OUT) | tee $(IBIAS_OUT).log
+	  --at iref=3.2u,4.8u --samples 0 -j 2 --out $(IBIAS_OUT)
 	@$(call every_row_has_a_value,$(IBIAS_OUT))
-	@if grep -q '^row .*not measured' $(IBIAS_OUT).log; then \
-	  echo "a run gave no value, so a simulation failed"; exit 1; fi
 
 # run the clock qualifier's testbenches, then its flow to routing
 .PHONY: qual qual-flow
