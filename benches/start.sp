@@ -103,8 +103,7 @@ set fpc = "$&first_period_en_pulse_us"
 destroy all
 
 * EN tied to VDD, both ramped over tslow
-* The step limit is 5 ns, where 10 ns stopped at ff_cold with 'timestep too small' at the IBIAS pin
-* while VDD passed 2 V; make crossings sets a longer one for its 1 ms ramp.
+* The step limit is 5 ns (design notes, item 65); make crossings sets 20 ns for its 1 ms ramp.
 * A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
 * slope both scale with VDD; the one in which the ramp ends is short. The figure ends at the
 * first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.

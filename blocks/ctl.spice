@@ -8,7 +8,7 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * ---- supply check: vok rises once VDD carries a PMOS and two NMOS thresholds
 * On a slow ramp the op-amp and the comparator do not work below about 2 V at ss_cold, and a
 * start released there decides its first turn from a wrong state (first full period 19% short
-* at ss_cold, 29% at ff_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
+* at ss_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
 * process and temperature: the trip is 2.3 V at tt, 2.8 V at ss_cold and 2.0 V at ss_hot. The
 * load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
 * draws about 0.7 uA at 3.0 V and nothing while disabled.

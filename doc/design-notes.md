@@ -432,21 +432,22 @@ corner. No crossing is kept as a row, because none misses one.
 ## Interface range, start and honest benches
 
 61. **A slow supply ramp released the integrator where it could not work.** With EN tied to VDD
-    and VDD ramped over 20 us, the settling timer expired near 1.7 V at ss_cold. The op-amp then
+    and VDD ramped over 20 us at ss_cold, the settling timer expired near 1.7 V. The op-amp then
     held sum near 0 instead of VDD/2, the comparator took its first decision from that state, and
-    the first full period came out 16% short at tt, 19% at ss_cold and 29% at ff_cold (start bench
-    with its slow_ramp case, `signoff sim signoff/derlo.toml start --corner C` at b9abbf1). The
-    oscillator itself works at a steady 2.0 V at tt, ss_cold and ff_cold (period error +0.05 to
-    +0.20%, osc with `--at vdd=2.0,2.3,2.6`), so the fault was the release during the ramp. Fix:
-    a supply check in derlo_ctl. A PMOS diode, an NMOS diode and a detector NMOS in a stack whose
-    load is a chain of long NMOS gated by EN, with the detector's pull-up mirrored from the stack,
-    so that vok rises once VDD carries |Vtp| + 2 Vtn. That tracks the headroom of the op-amp and
-    the comparator. From a DC sweep of the control block alone it trips at 2.28 V at tt, 2.72 V at
-    ss_cold, 1.94 V at ss_hot, 2.34 V at ff_cold and 1.50 V at ff and 125 C, and draws about
-    0.9 uA at 3.3 V. With it the first full period on the 20 us ramp is -0.48% from 2RC at tt,
-    +0.06% at ss_cold and -0.96% at ff_cold (start at b7d10ab), and on a 1 ms ramp at ss_cold
-    +0.05% (`signoff sim signoff/derlo.toml start --corner ss_cold --at tslow=1m --at
-    tslowmax=20n`).
+    the first full period came out 19% short (start bench with its slow_ramp case, `signoff sim
+    signoff/derlo.toml start --corner ss_cold` at b9abbf1; that run's figures at the other corners
+    are void, item 68). The oscillator itself works at a steady 2.0 V at tt, ss_cold and ff_cold
+    (period error +0.05 to +0.20%, osc with `--at vdd=2.0,2.3,2.6`), so the fault was the release
+    during the ramp. Fix: a supply check in derlo_ctl. A PMOS diode, an NMOS diode and a detector
+    NMOS in a stack whose load is a chain of long NMOS gated by EN, with the detector's pull-up
+    mirrored from the stack, so that vok rises once VDD carries |Vtp| + 2 Vtn. That tracks the
+    headroom of the op-amp and the comparator. From a DC sweep of the control block alone it trips
+    at 2.32 V at tt, 2.77 V at ss_cold, 1.96 V at ss_hot, 2.40 V at ff_cold and 1.53 V at ff and
+    125 C, and draws about 0.7 uA at 3.0 V. With it the first full period on the 20 us ramp is
+    -0.97% from 2RC at tt, -1.47% at ss_hot, -0.78% at ss_hot_lowrc, +0.06% at ss_cold and -0.75%
+    at ff_cold (`signoff sim signoff/derlo.toml start` at aa1c9a1). What is left is the ramp's own
+    share: the release comes while VDD still rises, and the half period in which the ramp ends is
+    short.
 62. **The first supply check drew 41 uA with EN low.** Its first cut clamped vb to VSS while
     disabled, which put the PMOS and NMOS diodes straight across the supply, and then its
     detector pull-up, with its source on the switched stack top, fed that top backwards from the
@@ -468,8 +469,10 @@ corner. No crossing is kept as a row, because none misses one.
     lost at the next operating point; it now keeps it in the const plot. Every figure of gain,
     loop, vos, fbb and jitter is unchanged to its printed digits at the five corners.
 65. **The slow ramp stopped at ff_cold with a 10 ns step limit.** 'Timestep too small' at the
-    IBIAS node while VDD passed 2 V (start at ff_cold). Fix: the slow ramp runs with a 5 ns limit.
-    The 1 ms ramp of make crossings runs with 20 ns, which finished at ss_cold.
+    IBIAS node at 10.93 us, while VDD passed 2 V (start at ff_cold). A 5 ns limit ran through, so
+    the slow ramp took it. The stop came 30 ns after a corner of EN's out-of-order PWL (item 68),
+    which is the likelier cause; the 10 ns limit was not tried again after that fix. The 1 ms ramp
+    of make crossings runs with 20 ns.
 66. **R's own mismatch did not fit the period's 3-sigma budget.** With a mismatch-free ideal, R's
     unit mismatch enters the period one for one. Four 1u x 84.45u rhigh units give 0.27% sigma,
     and with the tap span (0.39% at 3 sigma) and the comparator's offset difference (8 mV, 0.53%)
@@ -491,3 +494,46 @@ corner. No crossing is kept as a row, because none misses one.
     reads under 1 ns, as the ramp bench's did (item 8): there the comparator's input pulls tap25
     onto the slow triangle before the decision, so the crossing and the decision nearly coincide.
     t_loop takes the worse turn, 18.6 ns there.
+68. **The slow ramp's EN went back in time.** The start bench's slow-ramp case reused the EN-pulse
+    corners of the case before it, placed 1.25 T after EN, which fall before the 20 us ramp ends at
+    every corner but ss_cold. EN's PWL then listed a time earlier than the one before it, and at
+    ss_hot_lowrc the run stopped with 'timestep too small' at 7.82 us (found by the ibias runs).
+    Fix: the slow case moves the pulse's corners past the end of its run. Figures of that case
+    before aa1c9a1 hold only at ss_cold.
+69. **The supply check raised vok below 1.2 V.** With a 1 um detector, at a supply under about
+    1.15 V its leakage at vb beat the current mirrored from the stack, so vok read high until the
+    stack conducted (a transient at ss_hot_lowrc). bias_ok is low there, so no start followed, but
+    the output was wrong. Fix: the detector is 2 um long; a DC sweep from 0.2 V holds vok low at
+    1.0 V at every corner, and the trips rose by 30 to 60 mV.
+70. **The first bias_ok resistor was off centre.** With Rd at 1.64 MOhm the rising trips spanned
+    0.92 to 1.89 uA, and ss_hot_lowrc at 3.6 V sat near the 2.0 uA limit, because rhigh's low
+    sheet at 125 C sets most of the spread. Fix: six units, 2.46 MOhm, put the corners at 0.56 to
+    1.10 uA, near the middle of the 0.4 to 2.0 uA window on a log scale (bias bench).
+71. **The trip bench read the ramp's lag.** On a 20 us IBIAS ramp the rise read 13% high and the
+    fall 41% low at ss_cold against a 300 us ramp, because the gate line charges slowly at
+    sub-uA currents and the detector's load current is small. Fix: 100 us ramps with a 200 ns step
+    limit read 1.6% high and 6.5% low.
+72. **The comparator floated with EN high and no IBIAS.** Without bias both stage-3 devices were
+    off: z sat at 124 mV with no DC path, and a 10 nA push raised it by 3.57 V, which took cmp to
+    3.19 V against the control's keeper (nobias bench at tt). A clamp device on z cost 70 ps of
+    loop delay at ss_hot_lowrc. A follower from a full-rail node drew 4.5 uA into u2, and a
+    diode-fed u2 still let z move 2.7 to 3.7 V. Fix: a copy of the nb current holds node q low while
+    the comparator is biased; without bias two long diodes lift q and a 0.3u/10u follower drives
+    u2, so Xno holds z low (9 ps of loop delay). z moves under 0.01 V under the push at every
+    corner (row nobias_state).
+73. **The missing-bias sense ran while disabled.** With EN low, nb is clamped, so the sense read
+    no bias and the follower drew current: the disabled current rose to 0.99 uA. Fix: a PMOS on
+    enb opens the follower's drain; the off bench reads 0.00027 uA at tt again.
+74. **The model ran on built-in values.** A line that did not parse was skipped, and a missing key
+    or a missing +derlo_params fell back to round numbers. Fix: each of these, an unknown or a
+    repeated key and an unreadable file stop the model with the file and the line or key, and a
+    pytest case covers each. The qualifier's testbench had written only R and C, so it now writes
+    every key.
+75. **The loop delay's search window missed a crossing.** The first cut of the osc bench's turn
+    timing searched for the tap crossing from 100 ns before the CLK edge. In one mismatch sample at
+    tt the comparator tripped with tri_i 32 mV past tap25, about 100 ns after the crossing, so the
+    search found none and the sample gave no figure. Fix: the crossing is taken from the straight
+    ramp 400 and 200 ns before the edge, extrapolated to the tap, which gives a time for an offset
+    of either sign. Against the tap at the instant of crossing, this moves t_loop by at most
+    0.4 ns (loop_delay 0.973% against 0.944% at ss_hot_lowrc).
+
