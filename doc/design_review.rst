@@ -2,7 +2,10 @@ Derlo design review
 ===================
 
 The plan was reviewed before any circuit existed (DR-1 to DR-12), and its period-error section
-again after the first cut (DR-13 to DR-15). A second review of the plan raised two cases. Each
+again after the first cut (DR-13 to DR-15). A second review of the plan raised two cases. The
+landed design, with the op-amp drawn, the model, the logic and the datasheet, was reviewed once
+more (DR-16 to DR-24), and so was the plan for drawing the comparator, the ladder and the whole
+oscillator (DR-25, DR-26). Each
 finding is listed below with the failing case, its severity, what the design does about it and the
 run that shows where it stands. The runs are ``signoff sim signoff/derlo.toml BENCH --corner C``
 or the sign-off run (``signoff run signoff/derlo.toml``), and their figures are in the README's
@@ -29,13 +32,13 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - High
      - Drive by a plain inverter chain, break-before-make only on the tap switches, t_loop from
        the tap crossing to drv, 4*t_loop/T at most 1.0%.
-     - loop_delay at every corner, row loop_delay
+     - osc at every corner, row loop_delay (timed in the running oscillator)
    * - DR-3
      - Comparator kickback into a 250 kOhm tap stalls the decision.
      - Medium
      - 2 pF on the outer taps, ref on the comparator's low-swing side, ref driven through the
        tap's own resistance and capacitance in the bench.
-     - loop_delay at every corner
+     - osc at every corner, rows loop_delay and comparator_delay
    * - DR-4
      - Switching ref between taps dumps charge into vg (+0.25% of period).
      - Medium
@@ -76,7 +79,7 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - Low
      - No internal hysteresis beyond the cross-coupled loads, the tap steering is the
        hysteresis, t_loop timed from the tap crossing.
-     - comp at every corner, row comp_hysteresis; loop_delay
+     - comp at every corner, row comp_hysteresis; osc, row loop_delay
    * - DR-11
      - The model lacked the terms that set the period.
      - Medium
@@ -84,7 +87,7 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
        meets them, the drive switches, Rz, the op-amp's offset, gain, input error while slewing
        and settling at each turn, and the comparator's offset and loop delay at each threshold,
        each from a block run at the corner.
-     - model at every corner, rows model_match (tt), model_period_error and
+     - model at every corner, rows model_match (tt and ss_hot_lowrc), model_period_error and
        model_period_error_margin (ss_hot_lowrc); planted fault comp_tail_narrow
    * - DR-12
      - The duty budget's ladder share was too small.
@@ -111,7 +114,7 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - Larger input pairs and loads at a higher stage-1 current within the supply budget, Rz
        centring the systematic part, the dummy matched again.
      - comp over 30 samples at ss_hot_lowrc, row comp_offset_difference; period_error_mismatch;
-       loop_delay
+       osc, row loop_delay
    * - Second review, case 1
      - The period-error budget left out the tap span and the comparator's offset difference,
        which change the swing one for one.
@@ -125,6 +128,80 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - 2 pF on vg, ratioed with the tap capacitors, and the loop bench drives the op-amp's
        input from the real ladder.
      - loop at every corner, row phase_margin
+   * - DR-16
+     - bias_ok's pull-up followed VDD and the PMOS corner, so it tripped at 3.83 uA at ff_cold and
+       3.6 V, and the oscillator did not start at an IBIAS 5% low.
+     - High
+     - bias_ok compares a copy of IBIAS/2 across a 2.46 MOhm rhigh with a PMOS detector on VDD,
+       so the trip is about |Vgs|/(Rd·IBIAS/2) and does not follow VDD; a switched copy gives
+       about 50% hysteresis. With EN high and no IBIAS, the comparator holds z low through a
+       missing-bias sense, so nothing fights the control's keeper.
+     - bias at every corner at 3.0 and 3.6 V and over 30 samples, rows bias_trip,
+       bias_trip_high_supply, bias_trip_mismatch and bias_hysteresis; nobias, row nobias_state;
+       make ibias (osc and start at 3.2 and 4.8 uA, every corner)
+   * - DR-17
+     - On a slow supply ramp with EN tied to VDD, the integrator was released near 1.7 V, where
+       the op-amp does not work, and the first full period came out 16 to 29% short.
+     - Medium
+     - A supply check in the control holds the start until VDD carries a PMOS and two NMOS
+       thresholds (2.3 V at tt, 2.7 V at ss_cold). The half period in which the ramp ends is
+       still shortened by the ramp itself, which the datasheet states.
+     - start at every corner with a 20 us ramp, row startup_slow_ramp; a 1 ms ramp in make
+       crossings (design notes, items 61 and 65)
+   * - DR-18
+     - The mismatch run's ideal R drew a mismatch of its own, unrelated to the IP's R.
+     - Medium
+     - The ideal R, C and Rz are one set of bench subcircuits with mm_ok=0, so they keep the
+       kit's sampled mean and no random part. R's own mismatch now counts, and R's units have
+       twice the area to keep the 3 sigma sum within 1.5%.
+     - osc over 30 samples at ss_hot_lowrc, row period_error_mismatch (design notes, item 66)
+   * - DR-19
+     - The loop-delay bench drove tri_i from an ideal ramp.
+     - Medium
+     - t_loop is timed in the running oscillator at both turns of a settled period, and the
+       comparator_delay row and the model take the same measurement.
+     - osc at every corner, rows loop_delay and comparator_delay; model
+   * - DR-20
+     - The drawn op-amp's ICT mirror is not common-centroid, and the layout script checks no
+       placement.
+     - Medium
+     - Not fixed yet: the op-amp's redraw with the comparator's and the ladder's layouts.
+     - open, listed under whole_layout in the pending list
+   * - DR-21
+     - The model ran on a garbled or missing parameter file with built-in values.
+     - Medium
+     - A line that does not parse, a missing or unknown key and a missing file each stop the
+       model with the file and line; the built-in values are gone.
+     - the model's pytest cases
+   * - DR-22
+     - READY was unknown while reset was held from time zero.
+     - Medium
+     - clear_n from always_comb, and the reset test runs a second start with reset low from time
+       zero.
+     - qual_reset (170 unknowns on the RTL before the fix), qual, qual_flow
+   * - DR-23
+     - The datasheet claimed more than the runs showed.
+     - Low
+     - The opening gives the mismatch range beside the corner range, clk_out's cut pulses are
+       stated, and every figure names its run.
+     - read against the sign-off run of the README
+   * - DR-24
+     - The model was matched at one corner only.
+     - Medium
+     - The model bench prints the turn steps' share of the period and matches the transistors at
+       ss_hot_lowrc as well.
+     - model, row model_match at tt and ss_hot_lowrc
+   * - DR-25
+     - Drawing the comparator spends the loop delay's margin (0.3 ns a fF on y1 and y2).
+     - Medium
+     - Not fixed yet: a wiring budget and a trial placement come with the comparator's layout.
+     - open, listed under whole_layout in the pending list
+   * - DR-26
+     - Extracting the whole oscillator at every corner would push CI past its time.
+     - Low
+     - Not fixed yet: the whole oscillator's extraction runs at ss_hot_lowrc in CI and at the
+       other corners as a make target, when it is built.
+     - open, listed under whole_layout in the pending list
 
 Case 1 in detail
 ----------------
