@@ -43,7 +43,7 @@ signoff: setup layout
 # row left without a value fails the target.
 CROSS_OUT = build/signoff/crossings
 crossings: setup layout
-	-signoff sim tests/cases/crossings.toml gain loop comp vos fbb start osc ls drive bias nobias \
+	-signoff sim tests/cases/crossings.toml gain loop comp vos fbb start osc ls drive bias nobias supply_check \
 	  --corner ss_cold_lowrc,ff_hot_highrc --samples 0 --out $(CROSS_OUT)
 	@$(call every_row_has_a_value,$(CROSS_OUT))
 	-signoff sim tests/cases/crossings.toml start --corner ss_cold,ff_cold,ss_cold_lowrc,ff_hot_highrc \
