@@ -431,6 +431,19 @@ corner. No crossing is kept as a row, because none misses one.
 
 ## Interface range, start and honest benches
 
+The IBIAS range and the crossings were run once, outside CI, on the tree of 6acc449 (the
+sign-off's commit) with only documents changed. `make ibias` ran the osc and start benches at every
+corner with the bench reference at 3.2 and 4.8 uA: period error -0.26 to +0.20%, duty 49.865 to
+49.920%, first full period after EN 7.8 to 23.0 us, and the start rows 1.3 to 28.4 us (late IBIAS at
+ss_cold and 3.2 uA the longest), all within their limits. The rows that scale with the bias are
+judged at 4 uA only, and at these levels read 50.8 to 81.6 uA of supply current and up to 1.09%
+of loop delay (ss_hot_lowrc at 3.2 uA). `make crossings` ran every bench with a row, bias, nobias
+and supply_check included, at ss_cold_lowrc and ff_hot_highrc: every row was met (period error
++0.24 and -0.25%, duty 49.91 and 49.88%, loop delay 0.73 and 0.56%, bias_ok's rise 0.92 and
+0.55 uA at 3.0 V, supply check 2.77 and 1.53 V, slow-ramp start 10.1 and 6.6 us). Its 1 ms ramp
+of the start bench at ss_cold, ff_cold and both crossings gave a first full period 11.6, 1.8, 6.9
+and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
+
 61. **A slow supply ramp released the integrator where it could not work.** With EN tied to VDD
     and VDD ramped over 20 us at ss_cold, the settling timer expired near 1.7 V. The op-amp then
     held sum near 0 instead of VDD/2, the comparator took its first decision from that state, and
