@@ -3,9 +3,11 @@
 Derlo is a 100 kHz integrating RC relaxation oscillator for IHP SG13G2, built of sg13_hv devices
 only. It gives the watchdog and the sensor sequencer of a microcontroller a timebase that is set
 by one rhigh resistor and one MIM capacitor: the period is 4·k·R·C = 2RC (k = 0.5, R = 500 kOhm,
-C = 10 pF, so 10 us at typical), and the circuit around them adds less than ±0.5% to it from
--40 to 125 C. It runs from one supply of 3.0 to 3.6 V, takes a 4 uA bias current and an enable,
-and gives a full-swing clock. A level shifter and a clock qualifier bring the clock to the core's
+C = 10 pF, so 10 us at typical). The circuit around them adds @PE_RANGE@ to it at the five
+corners from -40 to 125 C, and @PEMM_RANGE@ over 30 mismatch samples at the corner with the
+shortest period and the slowest loop, where R's own mismatch counts too. It runs from one supply of
+3.0 to 3.6 V, takes a 4 uA bias current (3.2 to 4.8 uA) and an enable, and gives a full-swing
+clock. A level shifter and a clock qualifier bring the clock to the core's
 1.2 V supply.
 
 ## How it works
@@ -33,7 +35,7 @@ draws under a nanoampere at typical, holds CLK low and releases its IBIAS pin.
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog and drive supply |
 | VSS | supply | 0 V | ground, the substrate's tie |
-| IBIAS | input | VDD | 4 uA bias current into the pin, from a current source to VDD; the pin sits at 1.1 to 1.3 V while EN is high (design notes, item 45) |
+| IBIAS | input | VDD | 4 uA bias current into the pin (3.2 to 4.8 uA), from a current source to VDD; the pin sits at 1.1 to 1.3 V while EN is high (design notes, item 45) |
 | EN | input | VDD | enable, active high, full-swing at VDD |
 | CLK | output | VDD | clock, full swing, low while EN is low; 1 pF load |
 | TRI | output | VDD | the triangle behind 20 kOhm, for test only; at most 3 pF |
@@ -49,7 +51,7 @@ The core-side cells, placed in the core next to the SoC's logic:
 | derlo_qual | rst_n | input | VDDC | core reset, active low, asynchronous; clears READY and closes the gate at once |
 | derlo_qual | en | input | VDDC | the EN that the SoC gives the oscillator, at core levels; low clears READY |
 | derlo_qual | ready | output | VDDC | rises with the clk_in rise that ends the first full period after EN (or after reset) |
-| derlo_qual | clk_out | output | VDDC | clk_in while READY is high, low otherwise, without runt pulses |
+| derlo_qual | clk_out | output | VDDC | clk_in while READY is high, low otherwise; opens without a runt pulse, and EN low or reset cuts a pulse under way |
 
 ## Operating conditions
 
@@ -58,7 +60,7 @@ The core-side cells, placed in the core next to the SoC's logic:
 | VDD | 3.0 | 3.3 | 3.6 | V |
 | VDDC (derlo_ls, derlo_qual) | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | -40 | 27 | 125 | C |
-| IBIAS | | 4 | | uA |
+| IBIAS | 3.2 | 4 | 4.8 | uA |
 | CLK load | | 1 | | pF |
 | TRI load | | 3 | 3 | pF |
 
@@ -70,12 +72,29 @@ ff_cold.
 
 ## Using Derlo
 
-Give IBIAS before or with EN. When EN rises, the bias bank and the ladder settle for a fixed time
-set by an on-chip RC (2.3 us at typical, the model bench's release run), then the integrator's
-reset opens and the triangle starts from VDD/2. CLK rises for the first time a quarter period
-later, and the first full period ends one period after that, within 30 us of EN at every corner.
-A start is decided by levels only, so a short EN-low pulse, or IBIAS arriving after EN, gives a
-full new start.
+Give IBIAS before or with EN. A start waits for three levels: EN high, bias_ok (IBIAS above its
+trip point) and the supply check (VDD above about |Vtp| + 2 Vtn, where the op-amp and the
+comparator work). Then the bias bank and the ladder settle for a fixed time set by an on-chip RC
+(@TREL@ us at typical, the model bench's release run), the integrator's reset opens and the
+triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the first
+full period ends one period after that, within 30 us of EN at every corner. A start is decided by
+levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
+check's level gives a full new start.
+
+bias_ok rises at @TRIP_RANGE@ uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
+at about half that (bench bias), so any reference from 3.2 to 4.8 uA starts the oscillator and a
+missing one holds it. With EN high and no IBIAS, CLK stays low, the comparator's output is held low
+and the IP draws @NOBIAS_RANGE@ uA (bench nobias).
+
+The supply check lets a start through at @VOK_RANGE@ V (bench supply_check), which is below the
+3.0 V minimum at every corner. With EN tied to VDD and VDD ramped from 0, the oscillator therefore
+starts while VDD is still rising. Because its thresholds and its slope both scale with VDD, a half
+period that lies wholly inside a linear ramp is still RC, but the half period in which the ramp
+ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a into it. On a 20 us
+ramp that is the first full period, @RAMP20@ from 2RC over the corners (start bench); on a 1 ms
+ramp the first full period lies inside the ramp and is @RAMP1MS@ from 2RC (make crossings). The
+first full period ends @SLOWRAMP_RANGE@ us after VDD reaches 3.0 V on the 20 us ramp. Where
+a period's length matters, let the supply settle before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
 edge that ends the first full period, and from that edge clk_out carries the clock; before it,
@@ -102,10 +121,12 @@ CLK. It computes the period and duty from the terms that move them (R and C, the
 switches, Rz, the op-amp's offset, gain, input error while slewing and settling at each turn, the
 comparator's offset at each threshold and the loop delay) and starts and stops as the transistors
 do. Its parameters are plain `key = value` lines in a file that you name with the plusarg
-`+derlo_params=FILE`; without it the model runs with typical values. The model bench writes the
-file for each corner from block simulations (build/signoff/derlo/spec/model/CORNER/model_params.txt
-after a sign-off run). The model matches the transistors' period within 0.03% at typical (row
-model_match) and within 0.04% from -40 to 125 C (doc/sweep/results.md).
+`+derlo_params=FILE`. Every key is required: a missing file, a line that does not parse, and a
+missing, unknown or repeated key each stop the simulation with the file and the line or key. The
+model bench writes the file for each corner from block simulations
+(build/signoff/derlo/spec/model/CORNER/model_params.txt after a sign-off run). The model matches
+the transistors' period within @MATCH_TT@% at typical and @MATCH_LOWRC@% at ss_hot_lowrc (row
+model_match), and within @SWEEP_MATCH@% from -40 to 125 C (doc/sweep/results.md).
 
 ## Electrical characteristics
 
@@ -210,7 +231,7 @@ and the integrator ask for.
 | reference paper | Derlo | why |
 |---|---|---|
 | bulk-driven rail-to-rail input pair | gate-driven PMOS pair, its n-well on the common source | the inputs sit at VDD/2, and a gate-driven pair gives several times the gm for the same current, which the loop's bandwidth needs |
-| units of 2.0/0.5 um for a 1.8 V class | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
+| thick-oxide, high-VT I/O devices of a 130 nm process at 3.0 V, in units of 2.0/0.5 um (abstract, section 5, tables 2 and 3) | PMOS unit 4u/1u, NMOS unit 2u/1u | sg13_hv devices at 3.3 V; the PMOS is about four times weaker, and 1 um keeps the self-cascode halves out of short-channel roll-off |
 | forward body bias on the PMOS arrays through an augmented-DTMOS device | the same, on the drain-side halves of the ICT mirror and of the output PMOS only, each in its own n-well; NMOS bulks at VSS | forward bias is allowed only on the PMOS arrays; the well current stays far under 1% of each branch at 125 C (fbb) |
 | compact class AB output | the same: a floating PMOS/NMOS control pair between the two output gates, biased by two diode stacks | |
 | cascoded Miller compensation into 10 pF | two 0.22 pF cap_cmim, from the output to the NMOS and the PMOS middle nodes | the integrator's loop keeps 63.8 to 68.3 degrees of margin over the corners |
@@ -222,3 +243,5 @@ and the integrator ask for.
   schematics with estimated wire loads, and the whole oscillator is not extracted.
 - The jitter is an estimate from .noise, not a transient measurement.
 - The qualifier's flow is timed with a 1 us clock, five times the fastest oscillator clock.
+- The op-amp's ICT mirror is not yet drawn common-centroid: its drain-side halves sit in wells
+  at the two ends of one row. The redraw comes with the comparator's and the ladder's layouts.

@@ -431,8 +431,9 @@ corner. No crossing is kept as a row, because none misses one.
 
 ## Interface range, start and honest benches
 
-The IBIAS range and the crossings were run once, outside CI, on the tree of 6acc449 (the
-sign-off's commit) with only documents changed. `make ibias` ran the osc and start benches at every
+The IBIAS range and the crossings were run once, outside CI: `make ibias` at 6f0fcd6 and `make
+crossings` at 6acc449 (the sign-off's commit), whose circuits and benches differ only in comments
+and the supply_check bench. `make ibias` ran the osc and start benches at every
 corner with the bench reference at 3.2 and 4.8 uA: period error -0.26 to +0.20%, duty 49.865 to
 49.920%, first full period after EN 7.8 to 23.0 us, and the start rows 1.3 to 28.4 us (late IBIAS at
 ss_cold and 3.2 uA the longest), all within their limits. The rows that scale with the bias are
