@@ -517,8 +517,10 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
 69. **The supply check raised vok below 1.2 V.** With a 1 um detector, at a supply under about
     1.15 V its leakage at vb beat the current mirrored from the stack, so vok read high until the
     stack conducted (a transient at ss_hot_lowrc). bias_ok is low there, so no start followed, but
-    the output was wrong. Fix: the detector is 2 um long; a DC sweep from 0.2 V holds vok low at
-    1.0 V at every corner, and the trips rose by 30 to 60 mV.
+    the output was wrong. Fix: the detector is 2 um long. In the supply_check bench's ramp from 0 V
+    vok is low from 1.5 V up to the trip at every corner. Below about 1.2 V at -40 C, where no gate
+    of the control switches, it still follows VDD; the start bench's slow ramp shows no early
+    release at ss_cold or ff_cold.
 70. **The first bias_ok resistor was off centre.** With Rd at 1.64 MOhm the rising trips spanned
     0.92 to 1.89 uA, and ss_hot_lowrc at 3.6 V sat near the 2.0 uA limit, because rhigh's low
     sheet at 125 C sets most of the spread. Fix: six units, 2.46 MOhm, put the corners at 0.56 to
@@ -550,4 +552,8 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     ramp 400 and 200 ns before the edge, extrapolated to the tap, which gives a time for an offset
     of either sign. Against the tap at the instant of crossing, this moves t_loop by at most
     0.4 ns (loop_delay 0.973% against 0.944% at ss_hot_lowrc).
-
+76. **The supply check's first bench fell back to a transient operating point.** It swept VDD from
+    0.2 V by DC, and at ss_cold and ff_cold the first point converged only by ngspice's transient
+    fallback, which the sign-off reported in a note (sign-off run at 6acc449). The trips agreed
+    with a ramp within 10 mV, but the state at the first point was not a true one. Fix: the bench
+    ramps VDD from an all-zero start at 10 mV/us, as the oscillator benches do.
