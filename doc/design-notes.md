@@ -455,9 +455,9 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     during the ramp. Fix: a supply check in derlo_ctl. A PMOS diode, an NMOS diode and a detector
     NMOS in a stack whose load is a chain of long NMOS gated by EN, with the detector's pull-up
     mirrored from the stack, so that vok rises once VDD carries |Vtp| + 2 Vtn. That tracks the
-    headroom of the op-amp and the comparator. From a DC sweep of the control block alone it trips
-    at 2.32 V at tt, 2.77 V at ss_cold, 1.96 V at ss_hot, 2.40 V at ff_cold and 1.53 V at ff and
-    125 C, and draws about 0.7 uA at 3.0 V. With it the first full period on the 20 us ramp is
+    headroom of the op-amp and the comparator. In the supply_check bench (the control block alone,
+    VDD ramped slowly, at 144b57e) it trips at 2.32 V at tt, 2.78 V at ss_cold, 1.97 V at ss_hot
+    and 2.40 V at ff_cold, and the control draws 0.46 to 1.6 uA at the corner's supply. With it the first full period on the 20 us ramp is
     -0.97% from 2RC at tt, -1.47% at ss_hot, -0.78% at ss_hot_lowrc, +0.06% at ss_cold and -0.75%
     at ff_cold (`signoff sim signoff/derlo.toml start` at aa1c9a1). What is left is the ramp's own
     share: the release comes while VDD still rises, and the half period in which the ramp ends is
