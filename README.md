@@ -35,7 +35,7 @@ prints.
                                       ref ──► - derlo_comp + ◄──┘
                                                   │ cmp
                                                   ▼
-  EN, bias_ok ──► derlo_ctl ──► ph, phb, rst             ph ──► derlo_buf ──► CLK
+  EN, bias_ok, VDD check ──► derlo_ctl ──► ph, phb, rst  ph ──► derlo_buf ──► CLK
   IBIAS ──► derlo_bias (EN) ──► ib_opa, ib_cmp, bias_ok
 ```
 
@@ -51,11 +51,11 @@ crossing.
 |---|---|---|
 | derlo_osc | blocks/osc.spice | the top; it only wires the leaves |
 | derlo_opamp | blocks/opamp.spice, layout/opamp.py | integrator op-amp: gate-driven PMOS pair, NMOS self-cascode sinks, PMOS ICT mirror, compact class AB output, cascoded Miller; drawn |
-| derlo_comp | blocks/comp.spice | continuous-time two-stage comparator, complementary input pairs |
+| derlo_comp | blocks/comp.spice | continuous-time two-stage comparator, complementary input pairs; its output held low while it has no bias |
 | derlo_ladder | blocks/ladder.spice | threshold ladder, tap switches with antiphase dummy, drive inverters |
 | derlo_rc | blocks/rc.spice | R, C, delay compensation Rz, reset switch, 20 kOhm to TRI |
-| derlo_bias | blocks/bias.spice | enable switch at the IBIAS pin, cascode ICT mirror bank, bias_ok |
-| derlo_ctl | blocks/ctl.spice | level-sensitive enable and start control, settling timer |
+| derlo_bias | blocks/bias.spice | enable switch at the IBIAS pin, cascode ICT mirror bank, bias_ok from an IBIAS copy across an rhigh drop into a PMOS detector, with hysteresis |
+| derlo_ctl | blocks/ctl.spice | level-sensitive enable and start control, supply check, settling timer |
 | derlo_buf | blocks/buf.spice | clock buffer |
 | derlo_ls | blocks/ls.spice | level shifter of CLK from VDD to the core supply VDDC |
 | derlo_qual | rtl/derlo_qual.sv, flow/qual | clock qualifier at VDDC: READY after the first full period, glitch-free gate |
@@ -95,7 +95,8 @@ writes no check of its own for what the sign-off checks. So no script of the pro
     make sim        # the oscillator at typical: period error, duty, first full period, current
     make test       # the extractor's tests, the op-amp's layout, then both sign-off runs
     make layout     # draw the op-amp: build/layout/derlo_opamp.gds
-    make crossings  # each block's bench at the crossings of the ranges (outside CI)
+    make crossings  # each block's bench at the crossings of the ranges, and a 1 ms supply ramp (outside CI)
+    make ibias      # the oscillator and its starts with IBIAS at 3.2 and 4.8 uA (outside CI)
     make qual       # the qualifier's testbench and reset test around the model
     make qual-flow  # the qualifier's flow to routing, with its slack and violations
     make sweep      # the model over temperature and 200 offset samples (outside CI): doc/sweep
@@ -109,52 +110,59 @@ is not on the pending list fails. `.ci/run` installs what it uses and runs `make
 ## Results
 
 The figures below are from the sign-off runs that `.ci/run` made on a clean clone of this tree
-(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`), commit 5adc071. The
-op-amp is simulated from its extracted netlist (C only) in every bench that holds it; every other
-block is a schematic with estimated wire loads, so a row that holds the whole oscillator is judged
-on a mixed netlist (the sign-off calls it "met on the schematic"). Rows on the op-amp alone
-(opamp_gain, opamp_level) are extracted, the model rows come from the real-number model with its
-parameters from block runs, and the qualifier's rows from its RTL and its routed layout. Corners
-are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, high R and C),
-ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C, high R and C), ff_cold (3.6 V,
--40 C, low R and C). A dash is a corner where the row is not judged. Both runs end in SIGNOFF
-PASS: every row that they hold is met. The pending list still names the comparator's and the
-ladder's layouts and the whole oscillator's extraction, which the specification leaves to later
-work, so no release is cut.
+(`signoff run signoff/opamp.toml`, then `signoff run signoff/derlo.toml`), commit 6acc449, except
+supply_check_trip, whose bench was changed after that run (see below). The op-amp is simulated
+from its extracted netlist (C only) in every bench that holds it; every other block is a schematic
+with estimated wire loads, so a row that holds the whole oscillator is judged on a mixed netlist
+(the sign-off calls it "met on the schematic"). Rows on the op-amp alone (opamp_gain,
+opamp_level) are extracted, the model rows come from the real-number model with its parameters
+from block runs, and the qualifier's rows from its RTL and its routed layout. Corners are those of
+the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, high R and C), ss_hot_lowrc (3.0 V,
+125 C, low R and C), ss_cold (3.0 V, -40 C, high R and C), ff_cold (3.6 V, -40 C, low R and C).
+A dash is a corner where the row is not judged. Both runs end in SIGNOFF PASS: every row that they
+hold is met. The pending list still names the comparator's and the ladder's layouts, the whole
+oscillator's extraction and the op-amp's mirror placement, so no release is cut.
 
 | row | limit | tt | ss_hot | ss_hot_lowrc | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| period_error, % | ±1.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
-| period_error_margin (stretch, project), % | ±0.5 | -0.11 | -0.33 | -0.04 | -0.06 | +0.03 |
-| period_error_typical (stretch), % | ±0.5 | -0.11 | – | – | – | – |
-| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | -0.60 to +0.79 | – | – |
+| period_error, % | ±1.5 | +0.01 | -0.23 | +0.09 | +0.05 | +0.17 |
+| period_error_margin (stretch, project), % | ±0.5 | +0.01 | -0.23 | +0.09 | +0.05 | +0.17 |
+| period_error_typical (stretch), % | ±0.5 | +0.01 | – | – | – | – |
+| period_error_mismatch (project), 30 samples, % | ±1.5 | – | – | -0.39 to +0.97 | – | – |
 | duty, % | 49 to 51 | 49.89 | 49.90 | 49.89 | 49.92 | 49.87 |
-| duty_mismatch, 30 samples, % | 49 to 51 | 49.31 to 50.14 | – | – | – | – |
+| duty_mismatch, 30 samples, % | 49 to 51 | 49.51 to 50.15 | – | – | – | – |
 | supply_sensitivity, % | ≤ 0.5 | 0.044 | – | – | – | – |
-| startup, us | ≤ 30 | 14.32 | 15.65 | 7.81 | 22.94 | 11.25 |
-| supply_current, uA | ≤ 140 | 63.5 | – | – | – | – |
-| supply_budget (project), uA | ≤ 70 | 63.5 | – | – | – | – |
-| off_current (project), uA | ≤ 1 | 0.00028 | – | – | – | – |
-| opamp_gain (extracted), dB | ≥ 80 | 102.9 | 100.1 | 99.2 | 103.3 | 103.3 |
+| startup, us | ≤ 30 | 14.33 | 15.66 | 7.81 | 22.95 | 11.26 |
+| supply_current, uA | ≤ 140 | 66.3 | – | – | – | – |
+| supply_budget (project), uA | ≤ 70 | 66.3 | – | – | – | – |
+| off_current (project), uA | ≤ 1 | 0.00027 | – | – | – | – |
+| opamp_gain (extracted), dB | ≥ 80 | 102.9 | 100.2 | 99.2 | 103.3 | 103.3 |
 | opamp_gain_typical (stretch, extracted), dB | ≥ 100 | 102.9 | – | – | – | – |
-| phase_margin, deg | ≥ 55 | 66.2 | 68.3 | 65.0 | 67.3 | 63.8 |
-| ramp_error (project, DR-1), mV | ±1.2 | -0.60 | -0.52 | -0.01 | -0.43 | -0.69 |
-| loop_delay (project, DR-2), % of T | ≤ 1.0 | 0.45 | 0.51 | 0.94 | 0.46 | 0.52 |
-| comparator_delay (project), ns | ≤ 20 | – | 12.8 | 11.5 | – | – |
-| comp_offset_difference (project, DR-15), mean ± 3 sigma of 30 samples, mV | ±8 | – | – | -2.4 to +3.0 | -6.6 to +7.3 | – |
+| phase_margin, deg | ≥ 55 | 65.9 | 68.0 | 64.7 | 67.1 | 63.5 |
+| ramp_error (project, DR-1), mV | ±1.2 | -0.60 | -0.52 | -0.02 | -0.43 | -0.69 |
+| loop_delay (project, DR-2, DR-19), % of T | ≤ 1.0 | 0.46 | 0.53 | 0.97 | 0.48 | 0.54 |
+| comparator_delay (project), ns | ≤ 20 | – | 13.3 | 11.9 | – | – |
+| comp_offset_difference (project, DR-15), mean ± 3 sigma of 30 samples, mV | ±8 | – | – | -2.4 to +2.6 | -6.5 to +6.1 | – |
 | comp_hysteresis (project, DR-10), mV | ≤ 1 | 0.078 | 0.097 | 0.091 | 0.082 | 0.062 |
 | vg_offset_corners (project, DR-12), mV | ±30 | -7.9 | -7.8 | -11.5 | -4.7 | -9.3 |
 | vg_offset (project, DR-12), 30 samples, mV | ±30 | -15.2 to +10.3 | – | – | – | – |
 | fbb_diode (project, DR-8), % | ≤ 1 | – | 0.013 | 0.013 | – | – |
-| startup_powerup (project, DR-6), us | ≤ 30 | 14.83 | 16.15 | 8.34 | 23.47 | 11.77 |
-| startup_late_ibias (project, DR-6), us | ≤ 30 | 19.76 | 21.04 | 13.20 | 28.35 | 17.00 |
-| startup_en_pulse (project, DR-6), us | ≤ 30 | 14.40 | 15.69 | 7.84 | 22.99 | 11.72 |
+| startup_powerup (project, DR-6), us | ≤ 30 | 14.92 | 16.15 | 8.48 | 23.59 | 11.84 |
+| startup_late_ibias (project, DR-6), us | ≤ 30 | 19.66 | 20.98 | 13.16 | 28.29 | 16.58 |
+| startup_en_pulse (project, DR-6), us | ≤ 30 | 14.34 | 15.66 | 7.82 | 22.96 | 11.27 |
+| startup_slow_ramp (project, DR-17), us from VDD at 3.0 V | ≤ 30 | 10.71 | 9.39 | 1.30 | 21.63 | 8.30 |
+| supply_check_trip (project, DR-17), V | ≤ 2.9 | 2.32 | 1.97 | 1.97 | 2.78 | 2.40 |
+| bias_trip (project, DR-16), IBIAS at 3.0 V, uA | 0.4 to 2.0 | 0.70 | 0.63 | 1.05 | 0.56 | 0.83 |
+| bias_trip_high_supply (project, DR-16), IBIAS at 3.6 V, uA | 0.4 to 2.0 | 0.73 | 0.66 | 1.10 | 0.58 | 0.86 |
+| bias_trip_mismatch (project, DR-16), 30 samples at 3.6 V, uA | 0.4 to 2.0 | – | – | 1.055 to 1.128 | – | – |
+| bias_hysteresis (project, DR-16), 3.0 and 3.6 V, % | ≥ 10 | 54.7, 57.5 | 64.1, 67.0 | 56.6, 59.5 | 50.8, 53.5 | 50.0, 52.9 |
+| nobias_state (project, DR-6), faults with EN high and no IBIAS | 0 | 0 | 0 | 0 | 0 | 0 |
 | opamp_level, loop_level, vos_level, fbb_level (project, DR-7), mV | ≤ 5 | under 0.01 | under 0.01 | under 0.01 | under 0.01 | under 0.01 |
 | drive_switch (project), Ohm | < 2000 | 70 | 109 | 109 | 84 | 50 |
 | ls_duty_shift (project), % | ±0.2 | +0.015 | +0.021 | +0.021 | +0.021 | +0.011 |
-| model_match (project, model), % | ≤ 0.5 | 0.029 | – | – | – | – |
-| model_period_error (project, model), % | ±1.5 | -0.08 | -0.32 | +0.01 | -0.06 | +0.08 |
-| model_period_error_margin (project, model), % | ±0.5 | – | – | +0.01 | – | – |
+| model_match (project, model, DR-24), % | ≤ 0.5 | 0.048 | – | 0.085 | – | – |
+| model_period_error (project, model), % | ±1.5 | +0.06 | -0.20 | +0.17 | +0.07 | +0.25 |
+| model_period_error_margin (project, model), % | ±0.5 | – | – | +0.17 | – | – |
 | qual_bench, qual_reset (project, RTL), failed checks, unknown outputs | 0 | 0, 0 | – | – | – | – |
 | flow_drc_violations, flow_antenna_violations, flow_unrouted_nets (project, routed) | 0 | 0, 0, 0 | – | – | – | – |
 | setup_slack_slow, setup_slack_fast (project, routed, 1 us clock, 5% derate), ns | ≥ 0 | 499.5, 499.8 | – | – | – | – |
@@ -164,22 +172,33 @@ The op-amp alone (`signoff run signoff/opamp.toml`) passes DRC (the kit's KLayou
 the wide-line spacing rules included) and LVS, with an area of 18,214 um2; its gain row there reads
 the same figures as opamp_gain. The planted faults are caught: an input-pair drain wired to the
 other side (LVS), a ladder unit a tenth as long (vg_offset_corners), a comparator tail a tenth as
-wide (the model's period error at ss_hot_lowrc, model_period_error_margin), two servos off their
-levels (opamp_level, loop_level), and READY raised a period early in the qualifier (qual_bench).
-The qualifier's rows are judged once (its benches have no corner); the sign-off prints them at tt.
+wide (the model's period error at ss_hot_lowrc, model_period_error_margin), the shared DC servo
+off its level, held against both its rows (opamp_level, loop_level), and READY raised a period
+early in the qualifier (qual_bench). The qualifier's rows are judged once (its benches have no
+corner); the sign-off prints them at tt.
 
-`time bash .ci/run` on a clean clone of commit 5adc071 with an empty HOME, confined to two of this
-machine's cores as CI's machine has (`taskset -c 0,1`): 1 h 4 min 40 s of wall time and 126
-CPU-minutes of user time (the limits are 150 CPU-minutes and CI's 120 minutes of wall time). The
-clean-clone run before it (commit 835a59d, the same benches with 5 ns steps and runs to the fourth
-CLK rise) took 36 min 52 s and 234 CPU-minutes on all 8 cores; on this machine a run's CPU time
-grows with the number of runs in parallel (design notes, items 54 and 55). The commits after 5adc071
-change documents, the sweep script and the sweep's committed results, and the reset test's form (one
-task, same checks). The sign-off runs' logs are in build/signoff/opamp and build/signoff/derlo; the
-per-sample figures of the mismatch rows are in build/signoff/derlo/spec/values.csv.
+The sign-off run at 6acc449 noted that the supply_check bench's first point, then a DC sweep from
+0.2 V, had converged only by ngspice's transient fallback at ss_cold and ff_cold. The bench now
+ramps VDD from an all-zero start; the supply_check_trip row above is from `signoff sim
+signoff/derlo.toml supply_check` at 144b57e on that bench, within 10 mV of the sign-off's DC figures
+(design notes, item 76).
+
+Runs outside CI, recorded in the design notes: `make ibias` (the oscillator with IBIAS at 3.2 and
+4.8 uA at every corner: period error -0.26 to +0.20%, duty 49.865 to 49.920%, every start within
+28.4 us), `make crossings` (every row met at both crossings, and the start on a 1 ms supply ramp
+at four corners: first full period +0.05 to +0.37% from 2RC), and `make sweep` (doc/sweep).
+
+`time bash .ci/run` on a clean clone of commit 6acc449 with an empty HOME and CI=true, confined to
+two of this machine's cores as a 2-core CI machine would be (`taskset -c 0,1`): 51 min 39 s of wall
+time and 101 CPU-minutes of user time (the limits are 150 CPU-minutes and CI's 120 minutes of wall
+time). Other runs (`make ibias`, `make crossings`, `make sweep`) used cores 2 to 7 during it. The
+commits after 6acc449 change the supply_check bench (a ramp in place of a DC sweep, a few seconds
+of simulation), comments, documents and the sweep's committed results. The sign-off runs' logs are
+in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are in
+build/signoff/derlo/spec/values.csv.
 
 ## Design review
 
-The design review's findings DR-1 to DR-15 and the second review's two cases are in
+The design review's findings DR-1 to DR-26 and the second review's two cases are in
 doc/design_review.rst, one row each with the run that covers it. Each design failure met so far,
 with its cause and fix, is in doc/design-notes.md.
