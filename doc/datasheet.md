@@ -3,8 +3,8 @@
 Derlo is a 100 kHz integrating RC relaxation oscillator for IHP SG13G2, built of sg13_hv devices
 only. It gives the watchdog and the sensor sequencer of a microcontroller a timebase that is set
 by one rhigh resistor and one MIM capacitor: the period is 4·k·R·C = 2RC (k = 0.5, R = 500 kOhm,
-C = 10 pF, so 10 us at typical). The circuit around them adds @PE_RANGE@ to it at the five
-corners from -40 to 125 C, and @PEMM_RANGE@ over 30 mismatch samples at the corner with the
+C = 10 pF, so 10 us at typical). The circuit around them adds -0.23 to +0.17% to it at the five
+corners from -40 to 125 C, and -0.39 to +0.97% over 30 mismatch samples at the corner with the
 shortest period and the slowest loop, where R's own mismatch counts too. It runs from one supply of
 3.0 to 3.6 V, takes a 4 uA bias current (3.2 to 4.8 uA) and an enable, and gives a full-swing
 clock. A level shifter and a clock qualifier bring the clock to the core's
@@ -75,25 +75,25 @@ ff_cold.
 Give IBIAS before or with EN. A start waits for three levels: EN high, bias_ok (IBIAS above its
 trip point) and the supply check (VDD above about |Vtp| + 2 Vtn, where the op-amp and the
 comparator work). Then the bias bank and the ladder settle for a fixed time set by an on-chip RC
-(@TREL@ us at typical, the model bench's release run), the integrator's reset opens and the
+(1.84 us at typical, the model bench's release run), the integrator's reset opens and the
 triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the first
 full period ends one period after that, within 30 us of EN at every corner. A start is decided by
 levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
 check's level gives a full new start.
 
-bias_ok rises at @TRIP_RANGE@ uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
+bias_ok rises at 0.56 to 1.10 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
 at about half that (bench bias), so any reference from 3.2 to 4.8 uA starts the oscillator and a
 missing one holds it. With EN high and no IBIAS, CLK stays low, the comparator's output is held low
-and the IP draws @NOBIAS_RANGE@ uA (bench nobias).
+and the IP draws 1.7 to 5.4 uA (bench nobias).
 
-The supply check lets a start through at @VOK_RANGE@ V (bench supply_check), which is below the
+The supply check lets a start through at 1.97 to 2.78 V (bench supply_check), which is below the
 3.0 V minimum at every corner. With EN tied to VDD and VDD ramped from 0, the oscillator therefore
 starts while VDD is still rising. Because its thresholds and its slope both scale with VDD, a half
 period that lies wholly inside a linear ramp is still RC, but the half period in which the ramp
 ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a into it. On a 20 us
-ramp that is the first full period, @RAMP20@ from 2RC over the corners (start bench); on a 1 ms
-ramp the first full period lies inside the ramp and is @RAMP1MS@ from 2RC (make crossings). The
-first full period ends @SLOWRAMP_RANGE@ us after VDD reaches 3.0 V on the 20 us ramp. Where
+ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners (start bench); on a 1 ms
+ramp the first full period lies inside the ramp and is +0.05 to +0.37% from 2RC (make crossings). The
+first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the 20 us ramp. Where
 a period's length matters, let the supply settle before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
@@ -125,14 +125,14 @@ do. Its parameters are plain `key = value` lines in a file that you name with th
 missing, unknown or repeated key each stop the simulation with the file and the line or key. The
 model bench writes the file for each corner from block simulations
 (build/signoff/derlo/spec/model/CORNER/model_params.txt after a sign-off run). The model matches
-the transistors' period within @MATCH_TT@% at typical and @MATCH_LOWRC@% at ss_hot_lowrc (row
-model_match), and within @SWEEP_MATCH@% from -40 to 125 C (doc/sweep/results.md).
+the transistors' period within 0.048% at typical and 0.085% at ss_hot_lowrc (row
+model_match), and within 0.06% from -40 to 125 C (doc/sweep/results.md).
 
 ## Electrical characteristics
 
 Each figure is the least and the most over the five corners, and the value at tt, from the
 sign-off run `signoff run signoff/derlo.toml` that `.ci/run` made on a clean clone of commit
-5adc071, unless the run column says otherwise.
+6acc449, unless the run column says otherwise.
 The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
 wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
 (no op-amp in the bench), model (the real-number model with parameters from block runs), or
@@ -140,26 +140,35 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 
 | parameter | condition | min | typ | max | unit | source | run (bench) |
 |---|---|---|---|---|---|---|---|
-| period error against 2RC | every corner | -0.33 | -0.11 | +0.03 | % | extracted | osc |
-| period error, 30 mismatch samples | ss_hot_lowrc | -0.60 | | +0.79 | % | extracted | osc |
-| period error, model | every corner | -0.32 | -0.08 | +0.08 | % | model | model |
-| model against transistors | tt | | 0.029 | | % | model, extracted | model |
+| period error against 2RC | every corner | -0.23 | +0.01 | +0.17 | % | extracted | osc |
+| period error, 30 mismatch samples | ss_hot_lowrc | -0.39 | | +0.97 | % | extracted | osc |
+| period error, IBIAS 3.2 and 4.8 uA | every corner | -0.26 | | +0.20 | % | extracted | osc (make ibias at 6f0fcd6) |
+| period error, model | every corner | -0.20 | +0.06 | +0.25 | % | model | model |
+| model against transistors | tt, ss_hot_lowrc | | 0.048 | 0.085 | % | model, extracted | model |
 | duty cycle | every corner | 49.87 | 49.89 | 49.92 | % | extracted | osc |
-| duty cycle, 30 mismatch samples | tt | 49.31 | | 50.14 | % | extracted | osc |
+| duty cycle, 30 mismatch samples | tt | 49.51 | | 50.15 | % | extracted | osc |
 | period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
-| first full period after EN | every corner | 7.8 | 14.3 | 22.9 | us | extracted | osc |
-| first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.8 | 28.3 | us | extracted | start |
-| supply current, running | tt | | 63.5 | | uA | extracted | osc |
-| supply current, EN low | tt | | 0.00028 | | uA | extracted | off |
-| supply current, EN low | ss_hot | | 0.0051 | | uA | extracted | off (signoff sim at fa1f4e4) |
-| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim at fa1f4e4) |
+| first full period after EN | every corner | 7.8 | 14.3 | 23.0 | us | extracted | osc |
+| first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.7 | 28.3 | us | extracted | start |
+| first full period after VDD reaches 3.0 V, 20 us ramp with EN tied to VDD | every corner | 1.3 | 10.7 | 21.6 | us | extracted | start |
+| first full period against 2RC, 20 us ramp | every corner | -1.47 | -0.97 | +0.06 | % | extracted | start |
+| first full period against 2RC, 1 ms ramp | ss_cold, ff_cold, both crossings | +0.05 | | +0.37 | % | extracted | start (make crossings at 6acc449) |
+| IBIAS at which bias_ok rises, 3.0 and 3.6 V | every corner | 0.56 | 0.70 | 1.10 | uA | schematic | bias |
+| IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V | ss_hot_lowrc | 1.055 | | 1.128 | uA | schematic | bias |
+| bias_ok hysteresis, share of the rising trip | every corner, 3.0 and 3.6 V | 50.0 | 54.7 | 67.0 | % | schematic | bias |
+| supply level at which a start is let through | every corner | 1.97 | 2.32 | 2.78 | V | schematic | supply_check (signoff sim at 144b57e) |
+| supply current, running | tt | | 66.3 | | uA | extracted | osc |
+| supply current, EN high and no IBIAS | every corner | 1.7 | 3.3 | 5.4 | uA | extracted | nobias |
+| supply current, EN low | tt | | 0.00027 | | uA | extracted | off |
+| supply current, EN low | every corner | 0.000045 | | 0.0052 | uA | extracted | off (signoff sim at 6acc449) |
+| period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim at 6acc449) |
 | op-amp DC gain, outputs 0.2 to 0.8 VDD | every corner | 99.2 | 102.9 | 103.3 | dB | extracted | gain |
-| integrator loop phase margin | every corner | 63.8 | 66.2 | 68.3 | deg | extracted | loop |
-| op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.01 | mV | extracted | osc |
-| loop delay, share of the period (4·t_loop/T) | every corner | 0.45 | 0.45 | 0.94 | % | schematic | loop_delay |
-| comparator delay | ss_hot, ss_hot_lowrc | 11.5 | | 12.8 | ns | schematic | loop_delay |
+| integrator loop phase margin | every corner | 63.5 | 65.9 | 68.0 | deg | extracted | loop |
+| op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.02 | mV | extracted | osc |
+| loop delay, share of the period (4·t_loop/T) | every corner | 0.46 | 0.46 | 0.97 | % | extracted | osc |
+| comparator delay | ss_hot, ss_hot_lowrc | 11.9 | | 13.3 | ns | extracted | osc |
 | comparator hysteresis | every corner | 0.062 | 0.078 | 0.097 | mV | schematic | comp |
-| comparator offset difference between thresholds, mean ± 3 sigma of 30 samples | ss_hot_lowrc, ss_cold | -6.6 | | +7.3 | mV | schematic | comp |
+| comparator offset difference between thresholds, mean ± 3 sigma of 30 samples | ss_hot_lowrc, ss_cold | -6.5 | | +6.1 | mV | schematic | comp |
 | virtual-ground offset | every corner | -11.5 | -7.9 | -4.7 | mV | extracted | vos |
 | virtual-ground offset, 30 mismatch samples | tt | -15.2 | | +10.3 | mV | extracted | vos |
 | well-diode current against the 2 uA bias | 125 C | | 0.013 | | % | extracted | fbb |
@@ -170,32 +179,39 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | qualifier setup slack, 1 us clock, 5% derate | slow, fast Liberty | 499.5 | | | ns | routed | qual_flow |
 | qualifier hold slack, 5% derate | slow, fast Liberty | 0.129 | | | ns | routed | qual_flow |
 
+The loop delay and the comparator delay are timed in the running oscillator, at both turns of a
+settled period, from the straight ramp of the triangle meeting the active tap to the drive's (or
+the comparator's) mid-swing. Rows that scale with the bias current (the supply budget, the loop
+delay, the op-amp's input error) are given at 4 uA. At 3.2 uA the loop delay reaches 1.09% of the
+period at ss_hot_lowrc, and at 4.8 uA the running current reaches 81.6 uA at ff_cold (make ibias).
+
 The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in a transient run. The jitter bench holds the triangle at each threshold
 with a servo, takes the integrator's noise at the comparator's input and the comparator's own
 input noise from .noise, weights each by the comparator's response and by how a late crossing
 carries into the next half period, and divides by the ramp slope. The comparator and the op-amp
 set it about equally; R's own thermal noise adds 0.08 to 0.18 ns. The kit's rhigh, rsil and rppd
-were checked to make their 4kTR noise first (bench rnoise at every corner, at fa1f4e4: ratio 1.00
+were checked to make their 4kTR noise first (bench rnoise at every corner, at 6acc449: ratio 1.00
 to 1.01).
 
 ## Plots
 
 Period error against temperature at tt and 3.3 V, the model against the transistors
-(`make sweep` at commit 5adc071, every temperature with its own block runs; doc/sweep/results.md):
+(`make sweep` at commit 6acc449, every temperature with its own block runs; doc/sweep/results.md).
+The model is within 0.06% of the transistors from -40 to 125 C:
 
 ![period error against temperature](sweep/period_vs_temperature.png)
 
 Period error and duty of the model over 200 offset samples at tt, the offsets drawn from the
-spread that the mismatch runs of the vos and comp benches measure (the same `make sweep`). The
-model's duty sigma of 0.20% is near the transistors' 0.16% over the 30 samples of duty_mismatch
-in the sign-off run:
+spread that the mismatch runs of the vos and comp benches measure, and R and C from 30 samples of
+derlo_rc's own R and C (the same `make sweep`). The model's sigma is 0.23% on the period error and
+0.21% on the duty, against the transistors' 0.31% and 0.16% over 30 mismatch samples of the whole
+oscillator at tt. A sigma from 30 samples is itself uncertain by about 13%:
 
 ![period and duty spread](sweep/offset_spread.png)
 
-The integrator loop's gain and phase at tt, at each drive state and triangle level
-(`signoff sim signoff/derlo.toml loop --corner tt`, plotted by tools/plot_loop.py as `make plots`
-does):
+The integrator loop's gain and phase at tt, at each drive state and triangle level (`make plots`
+at 6acc449: `signoff sim signoff/derlo.toml loop --corner tt`, plotted by tools/plot_loop.py):
 
 ![loop gain](loop_gain.png)
 
@@ -208,20 +224,26 @@ The op-amp's layout (`make plots`, from layout/opamp.py):
 | block | area (um2) | how |
 |---|---|---|
 | derlo_opamp | 18,214 | drawn, 110.9 um x 164.2 um (`signoff run signoff/opamp.toml`) |
-| derlo_bias | 1,716 | estimated from 19 devices |
-| derlo_comp | 2,008 | estimated from 37 devices |
+| derlo_bias | 3,446 | estimated from 31 devices |
+| derlo_comp | 2,555 | estimated from 42 devices |
 | derlo_ladder | 14,539 | estimated from 59 devices |
-| derlo_rc | 9,879 | estimated from 14 devices |
-| derlo_ctl | 3,835 | estimated from 40 devices |
+| derlo_rc | 10,468 | estimated from 14 devices |
+| derlo_ctl | 5,981 | estimated from 63 devices |
 | derlo_buf | 336 | estimated from 8 devices |
+| whole oscillator | about 55,500 | the op-amp drawn, the rest estimated; routing between the blocks not counted |
+
+The core-side cells are placed in the SoC's core and are not part of the oscillator's total:
+
+| cell | area (um2) | how |
+|---|---|---|
 | derlo_ls | 195 | estimated from 4 devices |
-| whole oscillator | about 50,700 | the op-amp drawn, the rest estimated; routing between the blocks not counted |
+| derlo_qual | 152 | standard cells after synthesis (the qual_flow bench's synthesis report); the flow's own die of 140 um x 140 um is set by the platform's power ring, not by the logic |
 
 Only the op-amp is drawn. The other blocks' areas are estimates from their devices
-(`python3 tools/area_estimate.py`): each MOS takes its W·L with its diffusion ends and spacing,
-times the drawn op-amp's own ratio of layout area to MOS area (9.9), and each resistor or MIM
-array its devices' area with a fifth more. Most of the area is the ladder's and the integrator's
-rhigh and cap_cmim, whose size is set by matching and by the period.
+(`python3 tools/area_estimate.py` at 6acc449): each MOS takes its W·L with its diffusion ends and
+spacing, times the drawn op-amp's own ratio of layout area to MOS area (9.9), and each resistor or
+MIM array its devices' area with a fifth more. Most of the area is the ladder's and the
+integrator's rhigh and cap_cmim, whose size is set by matching and by the period.
 
 ## The op-amp against the reference paper
 
