@@ -211,7 +211,7 @@ oscillator at tt. A sigma from 30 samples is itself uncertain by about 13%:
 ![period and duty spread](sweep/offset_spread.png)
 
 The integrator loop's gain and phase at tt, at each drive state and triangle level (`make plots`
-at 6acc449: `signoff sim signoff/derlo.toml loop --corner tt`, plotted by tools/plot_loop.py):
+at 81b532c: `signoff sim signoff/derlo.toml loop --corner tt`, plotted by tools/plot_loop.py):
 
 ![loop gain](loop_gain.png)
 
@@ -240,7 +240,7 @@ The core-side cells are placed in the SoC's core and are not part of the oscilla
 | derlo_qual | 152 | standard cells after synthesis (the qual_flow bench's synthesis report); the flow's own die of 140 um x 140 um is set by the platform's power ring, not by the logic |
 
 Only the op-amp is drawn. The other blocks' areas are estimates from their devices
-(`python3 tools/area_estimate.py` at 6acc449): each MOS takes its W·L with its diffusion ends and
+(`python3 tools/area_estimate.py` at 81b532c): each MOS takes its W·L with its diffusion ends and
 spacing, times the drawn op-amp's own ratio of layout area to MOS area (9.9), and each resistor or
 MIM array its devices' area with a fifth more. Most of the area is the ladder's and the
 integrator's rhigh and cap_cmim, whose size is set by matching and by the period.
