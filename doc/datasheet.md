@@ -91,19 +91,20 @@ The supply check lets a start through at 1.97 to 2.78 V (bench supply_check), wh
 starts while VDD is still rising. Because its thresholds and its slope both scale with VDD, a half
 period that lies wholly inside a linear ramp is still RC, but the half period in which the ramp
 ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a into it. On a 20 us
-ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners (start bench); on a 1 ms
-ramp the first full period lies inside the ramp and is +0.05 to +0.37% from 2RC (make crossings). The
-first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the 20 us ramp. Where
-a period's length matters, let the supply settle before you use the clock.
+ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners (start bench). On
+a 1 ms ramp the first full period lies inside the ramp and is +0.05 to +0.37% from 2RC (make
+crossings). The first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the 20 us ramp.
+Where a period's length matters, let the supply settle before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
 edge that ends the first full period, and from that edge clk_out carries the clock; before it,
 clk_out is held low. Use READY to start the watchdog's or the sequencer's counting. The qualifier
-gates the clock with a latch that is open while the clock is low, so neither enable nor disable
-makes a runt pulse on clk_out.
+gates the clock with a latch that is open while the clock is low, so the gate opens without a runt
+pulse on clk_out. A disable is not clean in the same way, as the next paragraph says.
 
 When EN falls, the oscillator stops at once with CLK low, so a clock pulse under way is cut short,
-and clk_out's last pulse with it. Drop EN while CLK is low, or stop using clk_out first, if that
+and clk_out's last pulse with it; rst_n low in the middle of a high phase cuts clk_out's pulse the
+same way. Drop EN while CLK is low, or stop using clk_out first, if that
 last pulse matters. With EN low every node is held at a rail, VDD draws under a nanoampere at
 typical, and an internal switch releases the IBIAS pin, so the reference's current stops and its
 output goes to its own rail. The reference must tolerate that. When EN rises, the charge on the
