@@ -61,6 +61,9 @@ The core-side cells, placed in the core next to the SoC's logic:
 | VDDC (derlo_ls, derlo_qual) | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | -40 | 27 | 125 | C |
 | IBIAS | 3.2 | 4 | 4.8 | uA |
+| IBIAS at which a start is allowed (bias_ok rises), every corner, 3.0 and 3.6 V (bench bias) | 0.56 | 0.70 | 1.10 | uA |
+| IBIAS at which the oscillator is held again (bias_ok falls), same conditions (bench bias) | 0.22 | 0.32 | 0.46 | uA |
+| VDD at which a start is allowed (supply check), every corner (bench supply_check) | 1.97 | 2.32 | 2.78 | V |
 | CLK load | | 1 | | pF |
 | TRI load | | 3 | 3 | pF |
 
