@@ -181,7 +181,9 @@ The sign-off run at 6acc449 noted that the supply_check bench's first point, the
 0.2 V, had converged only by ngspice's transient fallback at ss_cold and ff_cold. The bench now
 ramps VDD from an all-zero start; the supply_check_trip row above is from `signoff sim
 signoff/derlo.toml supply_check` at 144b57e on that bench, within 10 mV of the sign-off's DC figures
-(design notes, item 76).
+(design notes, item 76). A second clean-clone run of `.ci/run`, at e2dd578 with that bench, also
+ends in SIGNOFF PASS on both configurations, with the same supply_check_trip figures and every
+other figure equal to the first run's.
 
 Runs outside CI, recorded in the design notes: `make ibias` (the oscillator with IBIAS at 3.2 and
 4.8 uA at every corner: period error -0.26 to +0.20%, duty 49.865 to 49.920%, every start within
@@ -192,8 +194,10 @@ at four corners: first full period +0.05 to +0.37% from 2RC), and `make sweep` (
 two of this machine's cores as a 2-core CI machine would be (`taskset -c 0,1`): 51 min 39 s of wall
 time and 101 CPU-minutes of user time (the limits are 150 CPU-minutes and CI's 120 minutes of wall
 time). Other runs (`make ibias`, `make crossings`, `make sweep`) used cores 2 to 7 during it. The
-commits after 6acc449 change the supply_check bench (a ramp in place of a DC sweep, a few seconds
-of simulation), comments, documents and the sweep's committed results. The sign-off runs' logs are
+second run, at e2dd578 on all 8 cores with nothing else running, took 17 min 56 s of wall time and
+113 CPU-minutes. The commits after 6acc449 change the supply_check bench (a ramp in place of a DC
+sweep, a few seconds of simulation), comments, documents and the sweep's committed results; those
+after e2dd578 change documents only. The sign-off runs' logs are
 in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are in
 build/signoff/derlo/spec/values.csv.
 
