@@ -11,8 +11,11 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * at ss_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
 * process and temperature: the trip is 2.3 V at tt, 2.8 V at ss_cold and 2.0 V at ss_hot. The
 * load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
-* draws about 0.7 uA at 3.0 V and nothing while disabled.
+* draws well under 1 uA while running and nothing while disabled.
+* top switch: 1u/0.4u drops a few mV at the stack's sub-uA current
 Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
+* diodes 0.5u/2u: narrow and long, so that each needs about a threshold plus 0.1 V at the load's
+* current and the trip sits near |Vtp| + 2 Vtn; 1 um2 of gate keeps their mismatch to a few mV
 Xvp va va vs vs sg13_hv_pmos w=0.5u l=2u
 Xvn va va vb vss sg13_hv_nmos w=0.5u l=2u
 Xvl1 vb en vl1 vss sg13_hv_nmos w=0.3u l=10u
@@ -32,9 +35,10 @@ Xvl12 vl11 en vss vss sg13_hv_nmos w=0.3u l=10u
 * Md 2 um long: below about 1.2 V its leakage at vb would beat the mirrored current and raise vok
 Xvd lowv vb vss vss sg13_hv_nmos w=1u l=2u
 Xvu lowv va vdd vdd sg13_hv_pmos w=0.3u l=5u
-* EN low holds lowv at vdd and vb at vss: no floating node and no current
+* EN low holds lowv at vdd and vb at vss: no floating node and no current (minimum clamps)
 Xvc lowv en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 Xvb vb enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+* output inverter: minimum, it drives one NAND input
 Xvip vok lowv vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 Xvin vok lowv vss vss sg13_hv_nmos w=0.3u l=0.45u
 
