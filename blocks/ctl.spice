@@ -11,7 +11,8 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * at ss_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
 * process and temperature: the trip is 2.3 V at tt, 2.8 V at ss_cold and 2.0 V at ss_hot. The
 * load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
-* draws well under 1 uA while running and nothing while disabled.
+* draws 0.5 to 1.6 uA over the corners while running (supply_check bench) and nothing while
+* disabled.
 * top switch: 1u/0.4u drops a few mV at the stack's sub-uA current
 Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
 * diodes 0.5u/2u: narrow and long, so that each needs about a threshold plus 0.1 V at the load's
