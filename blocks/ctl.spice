@@ -13,7 +13,7 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
 * draws 0.5 to 1.6 uA over the corners while running (supply_check bench) and nothing while
 * disabled.
-* top switch: 1u/0.4u drops a few mV at the stack's sub-uA current
+* top switch: 1u/0.4u drops a few mV at the stack's current of about 1 uA
 Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
 * diodes 0.5u/2u: narrow and long, so that each needs about a threshold plus 0.1 V at the load's
 * current and the trip sits near |Vtp| + 2 Vtn; 1 um2 of gate keeps their mismatch to a few mV
