@@ -53,8 +53,7 @@ crossings: setup layout
 # run the oscillator and its starts with the reference 20% low and high (outside CI)
 # The rows that scale with the bias are judged at 4 uA; here the period, duty and start rows
 # must hold as well. Like make sim, a missed row is printed and only a run without a value fails
-# the target. A run that stops leaves no line in values.csv, so the printed table is searched for
-# rows that were not measured as well.
+# the target.
 IBIAS_OUT = build/signoff/ibias
 ibias: setup layout
 	-signoff sim signoff/derlo.toml osc start --corner tt,ss_hot,ss_hot_lowrc,ss_cold,ff_cold \
