@@ -557,3 +557,12 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     fallback, which the sign-off reported in a note (sign-off run at 6acc449). The trips agreed
     with a ramp within 10 mV, but the state at the first point was not a true one. Fix: the bench
     ramps VDD from an all-zero start at 10 mV/us, as the oscillator benches do.
+77. **A stopped run passed make sim, crossings and ibias.** A run that stops leaves no line in
+    values.csv, so the value check, which read only that file, found nothing wrong, and `make
+    ibias` exited 0 with the ss_hot_lowrc start runs stopped (item 68). Fix: the check also fails
+    when signoff's table reads 'not measured'; shown on a copy of that stopped run's table.
+78. **The model's messages lost a trailing letter.** Icarus reads "\r" in a string as a plain r,
+    so the trimming of line ends removed any final r from the line quoted in an error. Fix: the
+    carriage return is compared as 8'd13.
+79. **The sweep's results always read '-dirty'.** The script named its commit after it had
+    rewritten doc/sweep. Fix: it names the commit first.
