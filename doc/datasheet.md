@@ -78,8 +78,8 @@ ff_cold.
 Give IBIAS before or with EN. A start waits for three levels: EN high, bias_ok (IBIAS above its
 trip point) and the supply check (VDD above about |Vtp| + 2 Vtn, where the op-amp and the
 comparator work). Then the bias bank and the ladder settle for a fixed time set by an on-chip RC
-(1.84 us at typical, the model bench's release run in the sign-off run of 6acc449), the integrator's reset opens and the
-triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the first
+(1.84 us at typical, the model bench's release run in the sign-off run of 6acc449), the
+integrator's reset opens and the triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the first
 full period ends one period after that, within 30 us of EN at every corner. A start is decided by
 levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
 check's level gives a full new start.
@@ -97,7 +97,8 @@ period that lies wholly inside a linear ramp is still RC, but the half period in
 ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a into it. On a 20 us
 ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners (start bench, sign-off run of 6acc449). On
 a 1 ms ramp the first full period lies inside the ramp and is +0.05 to +0.37% from 2RC (make
-crossings at 6acc449). The first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the 20 us ramp.
+crossings at 6acc449). The first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the
+20 us ramp.
 Where a period's length matters, let the supply settle before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
@@ -188,7 +189,7 @@ The loop delay and the comparator delay are timed in the running oscillator, at 
 settled period, from the straight ramp of the triangle meeting the active tap to the drive's (or
 the comparator's) mid-swing. Rows that scale with the bias current (the supply budget, the loop
 delay, the op-amp's input error) are given at 4 uA. At 3.2 uA the loop delay reaches 1.09% of the
-period at ss_hot_lowrc, and at 4.8 uA the running current reaches 81.6 uA at ff_cold (make ibias).
+period at ss_hot_lowrc, and at 4.8 uA the running current reaches 81.6 uA at ff_cold (make ibias at 6f0fcd6).
 
 The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in a transient run. The jitter bench holds the triangle at each threshold
