@@ -75,31 +75,30 @@ ff_cold.
 
 ## Using Derlo
 
-Give IBIAS before or with EN. A start waits for three levels: EN high, bias_ok (IBIAS above its
-trip point) and the supply check (VDD above about |Vtp| + 2 Vtn, where the op-amp and the
-comparator work). Then the bias bank and the ladder settle for a fixed time set by an on-chip RC
-(1.84 us at typical, the model bench's release run in the sign-off run of 6acc449), the
-integrator's reset opens and the triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the first
-full period ends one period after that, within 30 us of EN at every corner. A start is decided by
-levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
+Give IBIAS before or with EN. A start waits for three levels: EN high, bias_ok (IBIAS above its trip
+point) and the supply check (VDD above about |Vtp| + 2 Vtn, where the op-amp and the comparator
+work). Then the bias bank and the ladder settle for a fixed time set by an on-chip RC (1.84 us at
+typical, the model bench's release run in the sign-off run of 6acc449), the integrator's reset opens
+and the triangle starts from VDD/2. CLK rises for the first time a quarter period later, and the
+first full period ends one period after that, within 30 us of EN at every corner. A start is decided
+by levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
 check's level gives a full new start.
 
-bias_ok rises at 0.56 to 1.10 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
-at about half that (bench bias, sign-off run of 6acc449), so any reference from 3.2 to 4.8 uA starts the oscillator and a
-missing one holds it. With EN high and no IBIAS, CLK stays low, the comparator's output is held low
-and the IP draws 1.7 to 5.4 uA (bench nobias, the same run).
+bias_ok rises at 0.56 to 1.10 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again at
+about half that (bench bias, sign-off run of 6acc449), so any reference from 3.2 to 4.8 uA starts
+the oscillator and a missing one holds it. With EN high and no IBIAS, CLK stays low, the
+comparator's output is held low and the IP draws 1.7 to 5.4 uA (bench nobias, the same run).
 
 The supply check lets a start through at 1.97 to 2.78 V (bench supply_check, signoff sim at
-144b57e), which is below the
-3.0 V minimum at every corner. With EN tied to VDD and VDD ramped from 0, the oscillator therefore
-starts while VDD is still rising. Because its thresholds and its slope both scale with VDD, a half
-period that lies wholly inside a linear ramp is still RC, but the half period in which the ramp
-ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a into it. On a 20 us
-ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners (start bench, sign-off run of 6acc449). On
-a 1 ms ramp the first full period lies inside the ramp and is +0.05 to +0.37% from 2RC (make
-crossings at 6acc449). The first full period ends 1.3 to 21.6 us after VDD reaches 3.0 V on the
-20 us ramp.
-Where a period's length matters, let the supply settle before you use the clock.
+144b57e), which is below the 3.0 V minimum at every corner. With EN tied to VDD and VDD ramped from
+0, the oscillator therefore starts while VDD is still rising. Because its thresholds and its slope
+both scale with VDD, a half period that lies wholly inside a linear ramp is still RC, but the half
+period in which the ramp ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a
+into it. On a 20 us ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners
+(start bench, sign-off run of 6acc449). On a 1 ms ramp the first full period lies inside the ramp
+and is +0.05 to +0.37% from 2RC (make crossings at 6acc449). The first full period ends 1.3 to 21.6
+us after VDD reaches 3.0 V on the 20 us ramp. Where a period's length matters, let the supply settle
+before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
 edge that ends the first full period, and from that edge clk_out carries the clock; before it,
