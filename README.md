@@ -197,7 +197,8 @@ time). Other runs (`make ibias`, `make crossings`, `make sweep`) used cores 2 to
 second run, at e2dd578 on all 8 cores with nothing else running, took 17 min 56 s of wall time and
 113 CPU-minutes. The commits after 6acc449 change the supply_check bench (a ramp in place of a DC
 sweep, a few seconds of simulation), comments, documents and the sweep's committed results; those
-after e2dd578 change documents only. The sign-off runs' logs are
+after e2dd578 change documents, comments in the control block and the Makefile, and the text of
+two rows (loop_delay, comparator_delay), with no limit, circuit or bench changed. The sign-off runs' logs are
 in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are in
 build/signoff/derlo/spec/values.csv.
 
