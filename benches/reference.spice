@@ -36,3 +36,16 @@ XZb za zb bn rsil w=0.5u l=26u mm_ok=0
 XZc zb zc bn rsil w=0.5u l=26u mm_ok=0
 XZd zc b  bn rsil w=0.5u l=26u mm_ok=0
 .ends
+
+* EN as an SoC drives it
+* A gate on the IP's own supply drives the pin through a series resistance, as a pad or a core
+* gate would, so that EN has real edges and follows VDD while VDD ramps. The input takes the
+* bench's stimulus at EN's own sense. The output stage is an ordinary 2u/1u gate; rs stands for
+* the pad's or the route's resistance.
+.subckt en_driver in out supply vss params: rs=1k
+Xp1 inb in supply supply sg13_hv_pmos w=0.6u l=0.4u
+Xn1 inb in vss vss sg13_hv_nmos w=0.3u l=0.45u
+Xp2 drv inb supply supply sg13_hv_pmos w=2u l=0.4u
+Xn2 drv inb vss vss sg13_hv_nmos w=1u l=0.45u
+Rs drv out {rs}
+.ends
