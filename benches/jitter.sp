@@ -34,7 +34,8 @@ Xref ibias vdd vss ibias_reference
 * supplies and static control
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ven en 0 {vdd}
+* EN held high by a gate on VDD through 1 kOhm (DR-36)
+Xen vdd en vdd vss en_driver
 Venb enb 0 0
 Vrst rst 0 0
 Vph ph 0 0
@@ -61,17 +62,11 @@ Xlpb phn vdd vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xlna phn cno nm vss sg13_hv_nmos w=2u l=0.45u
 Xlnb nm vdd vss vss sg13_hv_nmos w=2u l=0.45u
 
-* the corner's R, from bare copies of derlo_rc's units with VDD/2 across them
+* the corner's R, from the shared reference of derlo_rc's units, with VDD/2 across it
 Vr1 r1 0 {vdd}
-XR1a r1  r1a vss rhigh w=1u l=84.45u
-XR1b r1a r1b vss rhigh w=1u l=84.45u
-XR1c r1b r1c vss rhigh w=1u l=84.45u
-XR1d r1c s1  vss rhigh w=1u l=84.45u
+XR1 r1 s1 vss ideal_r
 Vs1 s1 0 {vdd/2}
-XR2a 0   r2a vss rhigh w=1u l=84.45u
-XR2b r2a r2b vss rhigh w=1u l=84.45u
-XR2c r2b r2c vss rhigh w=1u l=84.45u
-XR2d r2c s2  vss rhigh w=1u l=84.45u
+XR2 0 s2 vss ideal_r
 Vs2 s2 0 {vdd/2}
 .csparam vddv={vdd}
 

@@ -11,8 +11,11 @@ Xosc vdd vss ibias en clk tri derlo_osc
 * supply and pins
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ren en enlow 1k
-Venlow enlow 0 0
+* EN held low by a gate on VDD through 1 kOhm (DR-36)
+* The gate has its own copy of the supply, so that its leakage stays out of the IP's current.
+Vdden vdden 0 pwl(0 0 200n {vdd})
+Venin enin 0 0
+Xen enin en vdden vss en_driver
 Cclk clk 0 1p
 Ctri tri 0 3p
 

@@ -15,7 +15,11 @@ Vss vss 0 0
 .param iref=4u
 Xref ibias vdd vss ibias_reference iref={iref}
 Cibias ibias 0 1p
-Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+* EN from a gate on VDD through 1 kOhm (DR-36)
+* The gate has its own copy of the supply, so that idd holds only the IP and IBIAS.
+Vdden vdden 0 pwl(0 0 200n {vdd})
+Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+Xen enin en vdden vss en_driver
 Cclk clk 0 1p
 Ctri tri 0 3p
 

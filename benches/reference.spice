@@ -1,10 +1,13 @@
 * Derlo bench references
 * The testbenches feed IBIAS through this PMOS mirror, because a real reference has finite
 * compliance. An ideal current source would drive the pin far above VDD while EN is low.
-.subckt ibias_reference ibias supply vss params: iref=4u delay=1n
+* tloss starts a loss of the current: it falls to zero in 1 us, stays there 5 us and returns in
+* 1 us. Its default lies beyond every run.
+.subckt ibias_reference ibias supply vss params: iref=4u delay=1n tloss=1
 * reference branch on its own copy of the supply
 Esup sup vss supply vss 1
-Iref rg vss dc {iref} pwl(0 0 {delay} 0 {delay + 10n} {iref})
+Iref rg vss dc {iref} pwl(0 0 {delay} 0 {delay + 10n} {iref} {tloss} {iref} {tloss + 1u} 0
++ {tloss + 6u} 0 {tloss + 7u} {iref})
 Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
 
 * output device, its source on the bench's supply

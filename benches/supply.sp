@@ -14,7 +14,9 @@ Vdd vdd 0 pwl(0 0 200n {vsup})
 Vss vss 0 0
 Xref ibias vdd vss ibias_reference
 Cibias ibias 0 1p
-Ven en 0 pwl(0 0 1u 0 1.01u {vsup})
+* EN from a gate on VDD through 1 kOhm (DR-36)
+Venin enin 0 pwl(0 0 1u 0 1.01u {vsup})
+Xen enin en vdd vss en_driver
 Cclk clk 0 1p
 Ctri tri 0 3p
 

@@ -28,7 +28,10 @@ Xi2n cmp sqb vss vss sg13_hv_nmos w=1u l=0.45u
 * supply, EN at 1 us
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+
+* EN from a gate on VDD through 1 kOhm (DR-36)
+Xen enin en vdd vss en_driver
 .csparam vddv={vdd}
 .csparam trv={trel}
 .csparam t1v={t1}

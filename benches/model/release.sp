@@ -15,7 +15,9 @@ Crst rst 0 40f
 * supply, EN at 1 us
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ben en 0 v = v(vdd)*min(max((time - 1u)/10n, 0), 1)
+* EN from a gate on VDD through 1 kOhm (DR-36)
+Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+Xen enin en vdd vss en_driver
 
 * the corner's R, VDD/2 across each half as in the oscillator
 Vr1 r1 0 {vdd}
