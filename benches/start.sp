@@ -1,26 +1,43 @@
-Derlo start-up: the first full period in four starts
-* One oscillator started four ways in turn (DR-6, DR-17), IBIAS 4 uA from a PMOS mirror on VDD,
-* CLK into 1 pF and TRI into 3 pF. powerup: EN rises with VDD, both from 0 in 1 us, timed from the
-* start of the ramp. late_ibias: EN rises at 1 us and the reference current 5 us later, timed from
-* EN. en_pulse: a 100 ns EN-low pulse while it runs, timed from EN's return. slow_ramp: EN tied to
-* VDD, both ramped from 0 over tslow (20 us), timed from VDD reaching 3.0 V, the bottom of the
-* supply range, to the end of the first full period that ends after it. Each figure runs to the
-* second CLK rise after its start.
+Derlo start-up: the first full period after each kind of start
+* One oscillator started ten ways in turn (DR-6, DR-17, DR-27, DR-35), IBIAS 4 uA from a PMOS
+* mirror on VDD, CLK into 1 pF, TRI into 3 pF, and EN from a gate on VDD through 1 kOhm (DR-36).
+* Each run ends at its first full period with room to spare. The cases:
+*   powerup     VDD from 0 in 1 us with EN tied to VDD, timed from the start of the ramp
+*   late_ibias  EN at 1 us, IBIAS 5 us later, timed from EN
+*   en_pulse    as powerup, then a 100 ns EN-low pulse that falls 10 ns before the triangle's
+*               turn at the end of the first full period, timed from EN's return
+*   ramps       VDD from 0 in 2, 4, 6 and 10 us, and in tslow (20 us), with EN tied to VDD,
+*               timed from VDD reaching 3.0 V to the end of the first full period after it
+*   dip         as powerup, then VDD down to 1.0 V in 1 us, 2 us there and back in 1 us,
+*               timed from VDD's return
+*   ibias_loss  as powerup, then IBIAS down to zero in 1 us, 5 us there and back in 1 us,
+*               timed from its return
+* Over every ramp, the dip and the loss the deck also reads VDD where rst opens and counts the
+* start faults: CLK or ph above half the instantaneous VDD before rst opens, and a dip or a loss
+* that does not close rst.
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
-.param tramp=200n ena=1u enb=1.01u tibias=1n pulse=0 tpulse=20u iref=4u tslow=20u tslowmax=5n
+.param tramp=1u tdip=1 vdip=1.0 tibias=1n tloss=1 entied=1 ena=1u enb=1.01u pulse=0 tpulse=1
+.param iref=4u tslow=20u tslowmax=10n
 
-* supply and pins
-* Start from all zero with VDD ramping, as the osc bench does.
-Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* supply, with a dip at tdip
+Vdd vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip + 1u} {vdip} {tdip + 3u} {vdip}
++ {tdip + 4u} {vdd})
 Vss vss 0 0
-Xref ibias vdd vss ibias_reference iref={iref} delay={tibias}
+
+* IBIAS from the bench reference, late by tibias, lost at tloss
+Xref ibias vdd vss ibias_reference iref={iref} delay={tibias} tloss={tloss}
 Cibias ibias 0 1p
-* EN rises from ena to enb and, with pulse = 1, falls for 100 ns at tpulse; a PWL source gives
-* the solver its corners, where a B-source's kinks stopped 10 ns steps
-Ven en 0 pwl(0 0 {ena} 0 {enb} {vdd} {tpulse} {vdd} {tpulse+10n} {vdd*(1-pulse)} {tpulse+100n}
-+ {vdd*(1-pulse)} {tpulse+110n} {vdd})
+
+* EN from a gate on VDD
+* With entied = 1 the gate's input is high from time zero, so EN follows VDD as a pin tied to
+* VDD would. Otherwise EN rises from ena to enb and, with pulse = 1, falls for 100 ns at tpulse.
+Venin enin 0 pwl(0 {vdd*entied} {ena} {vdd*entied} {enb} {vdd} {tpulse} {vdd} {tpulse + 1n}
++ {vdd*(1 - pulse)} {tpulse + 100n} {vdd*(1 - pulse)} {tpulse + 101n} {vdd})
+Xen enin en vdd vss en_driver
+
+* loads
 Cclk clk 0 1p
 Ctri tri 0 3p
 
@@ -40,99 +57,201 @@ save i(vs1) i(vs3)
 tran 2n 1u 0 5n uic
 meas tran i1 avg i(vs1) from=0.5u to=0.9u
 meas tran i3 avg i(vs3) from=0.5u to=0.85u
-let tper = 2*((vddv/2)/abs(i1))*(abs(i3)/(0.5*vddv/0.5u))
-
-* place the pulse and the ends
-* The pulse falls 1.25 T after EN, in the middle of a running period at every corner. Each run
-* ends 1.75 T after its start: the settling time (at most 0.2 T), the first full period (1.25 T)
-* and 0.3 T spare.
-let tp = 1u + 1.25*tper
-let tend_powerup = 1u + 1.75*tper
-let tend_late = 6u + 1.75*tper
-let tend_pulse = tp + 0.1u + 1.75*tper
-let tmin = tslowv*3.0/vddv
-let tend_slow = tmin + 1.75*tper
-let tpulse_slow = tend_slow + 1u
-set tpv = "$&tp"
-set tend1 = "$&tend_powerup"
-set tend2 = "$&tend_late"
-set tend3 = "$&tend_pulse"
-set tminv = "$&tmin"
-set tend4 = "$&tend_slow"
-set tps4 = "$&tpulse_slow"
-set tslows = "$&tslowv"
-set tslowmaxs = "$&tslowmaxv"
-set tperv = "$&tper"
+let tperm = 2*((vddv/2)/abs(i1))*(abs(i3)/(0.5*vddv/0.5u))
+set tperv = "$&tperm"
 destroy all
 
-* power-up with EN tied high
-alterparam tramp = 1u
-alterparam ena = 1p
-alterparam enb = 1u
+* keep T and the running figures in the const plot, which outlives each run's plot
+setplot const
+let tper = $tperv
+let t3v = 3.0/vddv
+set t3vs = "$&t3v"
+set tslows = "$&tslowv"
+let start_faults = 0
+let release_min = 10
+let first_period_ramps_us = 0
+let first_period_slow_ramp_us = 0
+let slow_ramp_first_period_pct = 0
+
+* powerup, then a VDD dip, then an IBIAS loss, in one run
+* The dip comes 1.75 T after the start and the loss 1.75 T after the dip: each first full period
+* takes the settling time (at most 0.2 T) and 1.25 T. A first period that is not over before the
+* next event fails the run.
+let tdip_a = 1u + 1.75*tper
+let tback_a = tdip_a + 4u
+let tloss_a = tback_a + 1.75*tper
+let tret_a = tloss_a + 7u
+let tend_a = tret_a + 2*tper
+set tdip_as = "$&tdip_a"
+set tback_as = "$&tback_a"
+set tloss_as = "$&tloss_a"
+set tret_as = "$&tret_a"
+set tend_as = "$&tend_a"
+alterparam tdip = $tdip_as
+alterparam tloss = $tloss_as
 reset
-save v(clk)
-tran 2n $tend1 0 10n uic
+save v(clk) v(vdd) v(xosc.ph) v(xosc.rst) v(xosc.drv)
+tran 2n $tend_as 0 10n uic
+
+* powerup: first full period, release and early edges
+* rst opens where it falls through half of VDD. The search starts where VDD passes 0.6 V, below
+* which no gate switches.
 meas tran tpa when v(clk)=0.5*vddv rise=2
+meas tran tturn when v(xosc.drv)=0.5*vddv rise=2
+if tpa > $tdip_as
+  echo powerup: the first full period is not over before the dip
+  let const.start_faults = const.start_faults + 1
+end
 let first_period_powerup_us = tpa*1e6
 set fpa = "$&first_period_powerup_us"
-destroy all
+let tpulse_c = tturn - 10n
+set tpulse_cs = "$&tpulse_c"
+meas tran t06 when v(vdd)=0.6 rise=1
+meas tran trel when v(xosc.rst)=0.5*v(vdd) fall=1 td=t06
+meas tran vrel find v(vdd) at=trel
+let xclk = v(clk) - 0.5*v(vdd)
+let xph = v(xosc.ph) - 0.5*v(vdd)
+meas tran xclkmax max xclk from=t06 to=trel
+meas tran xphmax max xph from=t06 to=trel
+echo powerup: rst opens at VDD = $&vrel V, CLK and ph at most $&xclkmax and $&xphmax V above VDD/2 before
+if (xclkmax > 0) | (xphmax > 0)
+  let const.start_faults = const.start_faults + 1
+end
+if vrel < const.release_min
+  let const.release_min = vrel
+end
 
-* IBIAS 5 us after EN
+* dip: it must close rst, and no edge may come before rst opens again
+meas tran tpe when v(clk)=0.5*vddv rise=2 td=$tback_as
+if tpe > $tloss_as
+  echo dip: the first full period is not over before the loss
+  let const.start_faults = const.start_faults + 1
+end
+let first_period_dip_us = (tpe - $tback_as)*1e6
+set fpe = "$&first_period_dip_us"
+meas tran tclose when v(xosc.rst)=0.5*v(vdd) rise=1 td=$tdip_as
+if tclose > $tback_as
+  echo dip: rst does not close during the dip
+  let const.start_faults = const.start_faults + 1
+end
+meas tran trel2 when v(xosc.rst)=0.5*v(vdd) fall=1 td=tclose
+meas tran vrel2 find v(vdd) at=trel2
+let tq = tclose + 50n
+meas tran xclkmax2 max xclk from=tq to=trel2
+meas tran xphmax2 max xph from=tq to=trel2
+echo dip: rst opens at VDD = $&vrel2 V, CLK and ph at most $&xclkmax2 and $&xphmax2 V above VDD/2 before
+if (xclkmax2 > 0) | (xphmax2 > 0)
+  let const.start_faults = const.start_faults + 1
+end
+if vrel2 < const.release_min
+  let const.release_min = vrel2
+end
+
+* IBIAS loss: it must close rst
+meas tran tpf when v(clk)=0.5*vddv rise=2 td=$tret_as
+let first_period_ibias_loss_us = (tpf - $tret_as)*1e6
+set fpf = "$&first_period_ibias_loss_us"
+meas tran rstmax max v(xosc.rst) from=$tloss_as to=$tret_as
+if rstmax < 0.5*vddv
+  echo ibias_loss: rst does not close during the loss
+  let const.start_faults = const.start_faults + 1
+end
+destroy all
+alterparam tdip = 1
+alterparam tloss = 1
+
+* late IBIAS: EN at 1 us, IBIAS 5 us later
+let tend_b = 6u + 1.75*tper
+set tend_bs = "$&tend_b"
 alterparam tramp = 200n
-alterparam ena = 1u
-alterparam enb = 1.01u
+alterparam entied = 0
 alterparam tibias = 6u
 reset
 save v(clk)
-tran 2n $tend2 0 10n uic
+tran 2n $tend_bs 0 10n uic
 meas tran tpb when v(clk)=0.5*vddv rise=2
 let first_period_late_ibias_us = (tpb - 1u)*1e6
 set fpb = "$&first_period_late_ibias_us"
 destroy all
 
-* EN-low pulse of 100 ns while running
+* EN-low pulse 10 ns before the turn that ends the powerup's first full period
+let tend_c = $tpulse_cs + 0.1u + 1.75*tper
+set tend_cs = "$&tend_c"
+alterparam tramp = 1u
+alterparam entied = 1
 alterparam tibias = 1n
 alterparam pulse = 1
-alterparam tpulse = $tpv
+alterparam tpulse = $tpulse_cs
 reset
 save v(clk)
-tran 2n $tend3 0 10n uic
-meas tran tpc when v(clk)=0.5*vddv rise=2 td=$tpv
-let first_period_en_pulse_us = (tpc - $tpv - 100n)*1e6
+tran 2n $tend_cs 0 10n uic
+meas tran tpc when v(clk)=0.5*vddv rise=2 td=$tpulse_cs
+let first_period_en_pulse_us = (tpc - $tpulse_cs - 100n)*1e6
 set fpc = "$&first_period_en_pulse_us"
 destroy all
-
-* EN tied to VDD, both ramped over tslow
-* The step limit is 5 ns (design notes, item 65); make crossings sets 20 ns for its 1 ms ramp.
-* A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
-* slope both scale with VDD; the one in which the ramp ends is short. The figure ends at the
-* first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.
-* Move the pulse's corners past the run: EN's PWL must keep its times in order after enb.
 alterparam pulse = 0
-alterparam tpulse = $tps4
-alterparam tramp = $tslows
-alterparam ena = 1p
-alterparam enb = $tslows
-reset
-save v(clk)
-tran 2n $tend4 0 $tslowmaxs uic
-meas tran tr1 when v(clk)=0.5*vddv rise=1
-meas tran tr2 when v(clk)=0.5*vddv rise=2
-meas tran tr3 when v(clk)=0.5*vddv rise=1 td=$tminv
-if tr1 ge $tminv
-  let tfirst = tr2
-else
-  let tfirst = tr3
-end
-let first_period_slow_ramp_us = (tfirst - $tminv)*1e6
-let slow_ramp_first_period_pct = 100*((tr2 - tr1)/$tperv - 1)
-set fpd = "$&first_period_slow_ramp_us"
-set fpe = "$&slow_ramp_first_period_pct"
+alterparam tpulse = 1
 
+* ramps with EN tied to VDD
+* A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
+* slope both scale with VDD, and the one in which the ramp ends is short. Each figure ends at the
+* first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.
+* The step limit is tslowmax, 10 ns; make crossings sets 20 ns for its 1 ms ramp.
+foreach tr 2u 4u 6u 10u $tslows
+  let tmin = $tr*$t3vs
+  let tend_d = tmin + 1.6*tper
+  set tmins = "$&tmin"
+  set tend_ds = "$&tend_d"
+  alterparam tramp = $tr
+  reset
+  save v(clk) v(vdd) v(xosc.ph) v(xosc.rst)
+  tran 2n $tend_ds 0 $&tslowmaxv uic
+  meas tran tr1 when v(clk)=0.5*vddv rise=1
+  meas tran tr2 when v(clk)=0.5*vddv rise=2
+  meas tran tr3 when v(clk)=0.5*vddv rise=1 td=$tmins
+  if tr1 ge $tmins
+    let tfirst = tr2
+  else
+    let tfirst = tr3
+  end
+  let fp = (tfirst - $tmins)*1e6
+  echo ramp $tr: first full period ends $&fp us after VDD reaches 3.0 V
+
+  * release and early edges
+  meas tran t06 when v(vdd)=0.6 rise=1
+  meas tran trel when v(xosc.rst)=0.5*v(vdd) fall=1 td=t06
+  meas tran vrel find v(vdd) at=trel
+  let xclk = v(clk) - 0.5*v(vdd)
+  let xph = v(xosc.ph) - 0.5*v(vdd)
+  meas tran xclkmax max xclk from=t06 to=trel
+  meas tran xphmax max xph from=t06 to=trel
+  echo ramp $tr: rst opens at VDD = $&vrel V, CLK and ph at most $&xclkmax and $&xphmax V above VDD/2 before
+  if (xclkmax > 0) | (xphmax > 0)
+    let const.start_faults = const.start_faults + 1
+  end
+  if vrel < const.release_min
+    let const.release_min = vrel
+  end
+
+  * the slow ramp gives its own figures; the others share the worst
+  if $tr = $tslows
+    let const.first_period_slow_ramp_us = fp
+    let const.slow_ramp_first_period_pct = 100*((tr2 - tr1)/$tperv - 1)
+  else
+    if fp > const.first_period_ramps_us
+      let const.first_period_ramps_us = fp
+    end
+  end
+  destroy all
+end
+
+let release_vdd_v = const.release_min
 echo "first_period_powerup_us = $fpa"
 echo "first_period_late_ibias_us = $fpb"
 echo "first_period_en_pulse_us = $fpc"
-echo "first_period_slow_ramp_us = $fpd"
-echo "slow_ramp_first_period_pct = $fpe"
+echo "first_period_dip_us = $fpe"
+echo "first_period_ibias_loss_us = $fpf"
+print first_period_ramps_us first_period_slow_ramp_us slow_ramp_first_period_pct
+print release_vdd_v start_faults
 .endc
 .end
