@@ -1,20 +1,4 @@
-Derlo start-up: the first full period after each kind of start
-* One oscillator started ten ways in turn (DR-6, DR-17, DR-27, DR-35), IBIAS 4 uA from a PMOS
-* mirror on VDD, CLK into 1 pF, TRI into 3 pF, and EN from a gate on VDD through 1 kOhm (DR-36).
-* Each run ends at its first full period with room to spare. The cases:
-*   powerup     VDD from 0 in 1 us with EN tied to VDD, timed from the start of the ramp
-*   late_ibias  EN at 1 us, IBIAS 5 us later, timed from EN
-*   en_pulse    as powerup, then a 100 ns EN-low pulse that falls 10 ns before the triangle's
-*               turn at the end of the first full period, timed from EN's return
-*   ramps       VDD from 0 in 2, 4, 6 and 10 us, and in tslow (20 us), with EN tied to VDD,
-*               timed from VDD reaching 3.0 V to the end of the first full period after it
-*   dip         as powerup, then VDD down to 1.0 V in 1 us, 2 us there and back in 1 us,
-*               timed from VDD's return
-*   ibias_loss  as powerup, then IBIAS down to zero in 1 us, 5 us there and back in 1 us,
-*               timed from its return
-* Over every ramp, the dip and the loss the deck also reads VDD where rst opens and counts the
-* start faults: CLK or ph above half the instantaneous VDD before rst opens, and a dip or a loss
-* that does not close rst.
+Derlo start-up
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
@@ -73,7 +57,9 @@ let first_period_ramps_us = 0
 let first_period_slow_ramp_us = 0
 let slow_ramp_first_period_pct = 0
 
-* powerup, then a VDD dip, then an IBIAS loss, in one run
+* run powerup, a VDD dip and an IBIAS loss in one run
+* VDD rises from 0 in 1 us with EN tied to it. The dip takes VDD to 1.0 V in 1 us, holds it 2 us
+* and brings it back in 1 us, and the loss takes IBIAS to zero in 1 us for 5 us and back.
 * The dip comes 1.75 T after the start and the loss 1.75 T after the dip: each first full period
 * takes the settling time (at most 0.2 T) and 1.25 T. A first period that is not over before the
 * next event fails the run.
@@ -93,7 +79,7 @@ reset
 save v(clk) v(vdd) v(xosc.ph) v(xosc.rst) v(xosc.drv)
 tran 2n $tend_as 0 10n uic
 
-* powerup: first full period, release and early edges
+* time powerup's first full period, release and early edges
 * rst opens where it falls through half of VDD. The search starts where VDD passes 0.6 V, below
 * which no gate switches.
 meas tran tpa when v(clk)=0.5*vddv rise=2
@@ -121,7 +107,8 @@ if vrel < const.release_min
   let const.release_min = vrel
 end
 
-* dip: it must close rst, and no edge may come before rst opens again
+* check the dip, timed from VDD's return
+* It must close rst, and no edge may come before rst opens again.
 meas tran tpe when v(clk)=0.5*vddv rise=2 td=$tback_as
 if tpe > $tloss_as
   echo dip: the first full period is not over before the loss
@@ -147,7 +134,7 @@ if vrel2 < const.release_min
   let const.release_min = vrel2
 end
 
-* IBIAS loss: it must close rst
+* check the IBIAS loss, timed from its return
 meas tran tpf when v(clk)=0.5*vddv rise=2 td=$tret_as
 let first_period_ibias_loss_us = (tpf - $tret_as)*1e6
 set fpf = "$&first_period_ibias_loss_us"
@@ -160,7 +147,8 @@ destroy all
 alterparam tdip = 1
 alterparam tloss = 1
 
-* late IBIAS: EN at 1 us, IBIAS 5 us later
+* run late IBIAS, timed from EN
+* EN rises at 1 us and IBIAS 5 us later.
 let tend_b = 6u + 1.75*tper
 set tend_bs = "$&tend_b"
 alterparam tramp = 200n
@@ -174,7 +162,9 @@ let first_period_late_ibias_us = (tpb - 1u)*1e6
 set fpb = "$&first_period_late_ibias_us"
 destroy all
 
-* EN-low pulse 10 ns before the turn that ends the powerup's first full period
+* run an EN-low pulse, timed from EN's return
+* The 100 ns pulse falls 10 ns before the turn that ends powerup's first full period, where C
+* holds the most charge.
 let tend_c = $tpulse_cs + 0.1u + 1.75*tper
 set tend_cs = "$&tend_c"
 alterparam tramp = 1u
@@ -192,7 +182,7 @@ destroy all
 alterparam pulse = 0
 alterparam tpulse = 1
 
-* ramps with EN tied to VDD
+* run supply ramps of 2 to 10 us and tslow with EN tied to VDD
 * A period that lies wholly inside a linear ramp is still 2RC, because the thresholds and the
 * slope both scale with VDD, and the one in which the ramp ends is short. Each figure ends at the
 * first CLK rise after VDD reaches 3.0 V, or at the second rise when the first comes after it.
@@ -217,7 +207,7 @@ foreach tr 2u 4u 6u 10u $tslows
   let fp = (tfirst - $tmins)*1e6
   echo ramp $tr: first full period ends $&fp us after VDD reaches 3.0 V
 
-  * release and early edges
+  * find the release and early edges
   meas tran t06 when v(vdd)=0.6 rise=1
   meas tran trel when v(xosc.rst)=0.5*v(vdd) fall=1 td=t06
   meas tran vrel find v(vdd) at=trel
