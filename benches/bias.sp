@@ -1,8 +1,9 @@
 Derlo bias_ok trip points
 * The bias bank, the control, the op-amp and the comparator, each bias output into its real
 * input. IBIAS comes from a PMOS mirror on its own supply and ramps from 0 to 2.5 uA over 100 us,
-* holds, then ramps back down, so a trip above 2.5 uA gives no figure at all.
-Xbias ibias en enb ib_opa ib_cmp bias_ok vdd vss derlo_bias
+* holds, steps to 4 uA and back, then ramps down, so a trip above 2.5 uA gives no figure at all.
+.include benches/reference.spice
+Xbias ibias en enb ib_opa ib_cmp bias_ok vddbias vss derlo_bias
 Xctl en bias_ok cmp enb ph phb rst vdd vss derlo_ctl
 Xopa mid out out ib_opa ph phb enb vdd vss derlo_opamp
 Xcmp low mid cmp ib_cmp enb vdd vss derlo_comp
@@ -13,7 +14,11 @@ Cout out 0 1p
 * finds, and a failed one would silently become a transient one.
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+* The bank's own VDD pin feeds only bias_ok's branches (its mirrors sink from the pin and the
+* outputs to vss), so Vbias reads bias_ok's own current.
+Vbias vdd vddbias 0
+Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+Xen enin en vdd vss en_driver
 
 * input levels: the follower at mid-rail, the comparator 0.1 VDD below its threshold
 Vmid mids 0 {vdd/2}
@@ -22,22 +27,23 @@ Vlow lows 0 {0.4*vdd}
 Rlow lows low 10k
 
 * IBIAS from a PMOS mirror like the bench reference's, on its own supply
-* Vib carries the pin's current alone. The ramps are slow because the gate line charges and the
-* detector's load current is small: at ss_cold a 20 us ramp read the rise 13% high and the fall
-* 41% low against a 300 us one, and this 100 us ramp reads them 1.6% high and 6.5% low.
+* Vib carries the pin's current alone. The ramps are slow because Rd's 11.5 MOhm line and the
+* gate line charge slowly: against a 400 us ramp this one reads the rise 7 to 12% high and the
+* fall 7 to 11% low (tt, ss_cold and ss_hot at 3.3 V). The 4 uA step sits between the ramps.
 Vib vib 0 pwl(0 0 200n {vdd})
 Esup sup 0 vib 0 1
-Iref rg 0 pwl(0 0 5u 0 {5u + ramp} {ipeak} {10u + ramp} {ipeak} {10u + 2*ramp} 0)
+Iref rg 0 pwl(0 0 5u 0 {5u + ramp} {ipeak} {10u + ramp} {ipeak} {11u + ramp} {inom}
++ {30u + ramp} {inom} {31u + ramp} {ipeak} {35u + ramp} {ipeak} {35u + 2*ramp} 0)
 Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
 Xro ibias rg vib vib sg13_hv_pmos w=2u l=4u
 Cibias ibias 0 1p
-.param ramp=100u ipeak=2.5u
+.param ramp=100u ipeak=2.5u inom=4u
 .csparam ramp={ramp}
 .csparam vddv={vdd}
 
 .control
-save v(bias_ok) i(vib) i(vdd)
-let tstop = 12u + 2*ramp
+save v(bias_ok) i(vib) i(vdd) i(vbias)
+let tstop = 37u + 2*ramp
 tran 50n $&tstop 0 200n uic
 
 * check the levels before the ramp and at its top
@@ -58,18 +64,33 @@ if ok_top < 0.9*vddv
   let levels_bad = 1
 end
 
+* read bias_ok's own current over the last 10 us at 4 uA
+let tnom_a = 20u + ramp
+let tnom_b = 30u + ramp
+meas tran ok_nom avg v(bias_ok) from=$&tnom_a to=$&tnom_b
+meas tran ibias_nom avg i(vib) from=$&tnom_a to=$&tnom_b
+meas tran iok avg i(vbias) from=$&tnom_a to=$&tnom_b
+let ibias_nom_ua = -1e6*ibias_nom
+print ibias_nom_ua
+if ok_nom < 0.9*vddv
+  echo bias_ok is not high at 4 uA
+  let levels_bad = 1
+end
+
 * read the pin current where bias_ok crosses mid-rail
 let half = vddv/2
+let tfall = 35u + ramp
 meas tran iup find i(vib) when v(bias_ok)=$&half rise=1 td=5u
-meas tran idown find i(vib) when v(bias_ok)=$&half fall=1 td=$&tdown
+meas tran idown find i(vib) when v(bias_ok)=$&half fall=1 td=$&tfall
 meas tran idd_top avg i(vdd) from=$&ttop to=$&tdown
 let idd_top_ua = -1e6*idd_top
 print idd_top_ua
 if levels_bad = 0
+  let ok_idd_ua = 1e6*iok
   let trip_rise_ua = -1e6*iup
   let trip_fall_ua = -1e6*idown
   let hysteresis_pct = 100*(1 - trip_fall_ua/trip_rise_ua)
-  print trip_rise_ua trip_fall_ua hysteresis_pct
+  print ok_idd_ua trip_rise_ua trip_fall_ua hysteresis_pct
 end
 .endc
 .end

@@ -1,7 +1,10 @@
-Derlo enabled without IBIAS
+Derlo enabled without IBIAS, and with IBIAS falling away
 * EN rises at 1 us while the reference gives 0 A, so bias_ok stays low and the comparator has no
 * bias. The levels and the VDD current are taken late in the run. Then 10 nA is pushed into z,
 * out and tri_i in turn, and a node that moves more than 0.1 V under it counts as floating.
+* A second run starts the oscillator at 4 uA and lets IBIAS fall slowly to zero. bias_ok must fall
+* well before the comparator's missing-bias sense starts to drive u2, or the sense can hold cmp low
+* while the integrator still runs.
 .include blocks/osc.spice
 .include benches/reference.spice
 Xosc vdd vss ibias en clk tri derlo_osc
@@ -11,14 +14,25 @@ Xosc vdd vss ibias en clk tri derlo_osc
 * finds.
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vss vss 0 0
-Ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+* EN from the bench's EN driver on its own copy of VDD, so that idd holds only the IP's current
+Vdden vdden 0 pwl(0 0 200n {vdd})
+Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+Xen enin en vdden vss en_driver
 Cclk clk 0 1p
 Ctri tri 0 3p
 
-* the reference on its own supply, at 0 A
+* IBIAS from a PMOS mirror like the bench reference's, on its own supply
+* Vib carries the pin's current alone. With fall = 0 it gives 0 A throughout. With fall = 1 it
+* gives 4 uA, holds until the oscillator has started, drops to 1.2 uA and then falls to zero at
+* 0.01 uA per us, through both trips.
 Vib vib 0 pwl(0 0 200n {vdd})
-Xref ibias vib vss ibias_reference iref=0
+Esup sup 0 vib 0 1
+Iref rg 0 pwl(0 0 200n 0 210n {4u*fall} {tslow} {4u*fall} {tslow + 5u} {1.2u*fall}
++ {tslow + 125u} 0)
+Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
+Xro ibias rg vib vib sg13_hv_pmos w=2u l=4u
 Cibias ibias 0 1p
+.param fall=0 tslow=30u
 
 * float probes, one after the other
 Ipz vdd xosc.xcmp.z pwl(0 0 {tprobe} 0 {tprobe + 10n} 10n {tprobe + 20u} 10n {tprobe + 20u + 10n} 0)
@@ -93,5 +107,35 @@ if abs(tri_move_mv) > 100
 end
 let nobias_faults = nbad
 print nobias_faults
+
+* falling IBIAS, probes off
+destroy all
+alterparam fall = 1
+alterparam tprobe = 1
+reset
+save i(vib) v(xosc.bias_ok) @n.xosc.xcmp.xcq.nsg13_hv_nmos[ids]
+tran 20n 160u 0 200n uic
+
+* read the pin current where bias_ok falls and where the sense's follower Xcq first passes 1 nA
+* The follower only conducts while u2 is low, so its first 1 nA marks where the sense starts to
+* act. A crossing that is never reached keeps its zero, and the order counts as wrong.
+let half = vddv/2
+let idown = 0
+let ion = 0
+meas tran idown find i(vib) when v(xosc.bias_ok)=$&half fall=1 td=30u
+meas tran tsense when @n.xosc.xcmp.xcq.nsg13_hv_nmos[ids]=1n rise=1 td=30u
+meas tran ion find i(vib) at=$&tsense
+let ok_fall_ua = -1e6*idown
+let sense_on_ua = -1e6*ion
+print ok_fall_ua sense_on_ua
+let bias_loss_order = 1
+let sense_share_pct = 100
+if (ok_fall_ua > 0) & (sense_on_ua > 0)
+  let sense_share_pct = 100*sense_on_ua/ok_fall_ua
+  if sense_on_ua < ok_fall_ua
+    let bias_loss_order = 0
+  end
+end
+print bias_loss_order sense_share_pct
 .endc
 .end

@@ -18,42 +18,63 @@ Xoa2 ib_cmp ig mo2 vss sg13_hv_nmos w=1u l=1u
 Xob2 mo2 ig vss vss sg13_hv_nmos w=1u l=8u
 * enable clamp: EN low pulls the gate line to vss
 Xcl ig enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-* bias_ok: a copy of IBIAS/2 pulls node d down through Rd, and a PMOS detector with its gate on d
-* turns on once the drop across Rd passes its own threshold. The trip, |Vgs|/(Rd*IBIAS/2), does
-* not follow VDD, and rhigh falls with temperature as the PMOS threshold does. Above the trip d
-* sinks to vss and the branch takes VDD/Rd, 1.3 uA at 3.3 V.
-* copy: one input unit, so IBIAS/2
-Xda d ig md vss sg13_hv_nmos w=1u l=1u
-Xdb md ig vss vss sg13_hv_nmos w=1u l=8u
-* Rd: 2.46 MOhm, six rhigh units of 0.5u/125.5u. Its +-25% sheet spread is most of the trip's
-* spread, so it is sized to put the corners' trips in the middle of the window, on a log scale.
-XRd1 vdd ra vss rhigh w=0.5u l=125.5u
-XRd2 ra rb vss rhigh w=0.5u l=125.5u
-XRd3 rb rc vss rhigh w=0.5u l=125.5u
-XRd4 rc re vss rhigh w=0.5u l=125.5u
-XRd5 re rf vss rhigh w=0.5u l=125.5u
-XRd6 rf d vss rhigh w=0.5u l=125.5u
-* hysteresis: 0.3 of the copy, switched in by bias_ok
-Xha d ig mh vss sg13_hv_nmos w=0.3u l=1u
-Xhb mh ig hs vss sg13_hv_nmos w=0.3u l=8u
-Xhs hs bias_ok vss vss sg13_hv_nmos w=0.3u l=0.45u
-* detector: wide, so that it reaches its load current close to its threshold, and 4 um2 of gate
-* to hold its threshold mismatch to a few mV
+* bias_ok: a copy of IBIAS/12 pulls node d down through Rd, and a PMOS detector with its gate on
+* d turns on once the drop across Rd passes its own threshold. The trip, |Vgs|/(Rd*IBIAS/12), does
+* not follow VDD, and rhigh falls with temperature as the PMOS threshold does. Above the trip the
+* branch takes the copy's current or VDD/Rd, whichever is less: 0.17 to 0.38 uA at 4 uA.
+* copy: a unit at 0.3 of its width and 1.8 times its length, so IBIAS/12
+Xda d ig md vss sg13_hv_nmos w=0.3u l=1.8u
+Xdb1 md ig mdb vss sg13_hv_nmos w=0.3u l=7.2u
+Xdb2 mdb ig vss vss sg13_hv_nmos w=0.3u l=7.2u
+* Rd: 11.5 MOhm, 28 rhigh units of 0.5u/125.5u over an n-well on VDD
+* The body on VDD makes the line's own capacitance follow VDD, so that d rises with the supply on
+* a fast ramp. On the substrate d lagged, the detector saw the lag as a drop and bias_ok powered up
+* high. Rd's +-25% sheet spread is most of the trip's spread.
+XRd1 vdd r1 vdd rhigh w=0.5u l=125.5u
+XRd2 r1 r2 vdd rhigh w=0.5u l=125.5u
+XRd3 r2 r3 vdd rhigh w=0.5u l=125.5u
+XRd4 r3 r4 vdd rhigh w=0.5u l=125.5u
+XRd5 r4 r5 vdd rhigh w=0.5u l=125.5u
+XRd6 r5 r6 vdd rhigh w=0.5u l=125.5u
+XRd7 r6 r7 vdd rhigh w=0.5u l=125.5u
+XRd8 r7 r8 vdd rhigh w=0.5u l=125.5u
+XRd9 r8 r9 vdd rhigh w=0.5u l=125.5u
+XRd10 r9 r10 vdd rhigh w=0.5u l=125.5u
+XRd11 r10 r11 vdd rhigh w=0.5u l=125.5u
+XRd12 r11 r12 vdd rhigh w=0.5u l=125.5u
+XRd13 r12 r13 vdd rhigh w=0.5u l=125.5u
+XRd14 r13 r14 vdd rhigh w=0.5u l=125.5u
+XRd15 r14 r15 vdd rhigh w=0.5u l=125.5u
+XRd16 r15 r16 vdd rhigh w=0.5u l=125.5u
+XRd17 r16 r17 vdd rhigh w=0.5u l=125.5u
+XRd18 r17 r18 vdd rhigh w=0.5u l=125.5u
+XRd19 r18 r19 vdd rhigh w=0.5u l=125.5u
+XRd20 r19 r20 vdd rhigh w=0.5u l=125.5u
+XRd21 r20 r21 vdd rhigh w=0.5u l=125.5u
+XRd22 r21 r22 vdd rhigh w=0.5u l=125.5u
+XRd23 r22 r23 vdd rhigh w=0.5u l=125.5u
+XRd24 r23 r24 vdd rhigh w=0.5u l=125.5u
+XRd25 r24 r25 vdd rhigh w=0.5u l=125.5u
+XRd26 r25 r26 vdd rhigh w=0.5u l=125.5u
+XRd27 r26 r27 vdd rhigh w=0.5u l=125.5u
+XRd28 r27 d vdd rhigh w=0.5u l=125.5u
+* hysteresis: the top four units are shorted while bias_ok is low, so the fall needs 4/28 less
+* drop per uA than the rise
+Xhs vdd bias_ok r4 vdd sg13_hv_pmos w=0.3u l=0.4u
+* detector: wide, so that it stays in weak inversion at its load, and 4 um2 of gate to hold its
+* threshold mismatch to a few mV
 Xdp det d vdd vdd sg13_hv_pmos w=4u l=1u
-* detector load: 0.15 of IBIAS, so it pulls det down as the current falls
-Xla det ig ml vss sg13_hv_nmos w=0.3u l=1u
-Xlb ml ig vss vss sg13_hv_nmos w=0.3u l=8u
-* keeper: holds det low while bias_ok is low, because with no IBIAS the load is off too. The
-* detector must overcome it, so the rise needs 0.3 to 0.4 V more on Rd than the fall, which puts
-* the fall at about half the rise. It is long, so its current moves the trip only 3 to 5% over
-* 3.0 to 3.6 V.
-Xdk1 det detb dk vss sg13_hv_nmos w=0.3u l=10u
-Xdk2 dk detb vss vss sg13_hv_nmos w=0.3u l=10u
+* detector load: gated by d through two threshold drops, so it holds det low without IBIAS and
+* near the trip, and turns off above the trip, where d is pulled down towards vss
+Xpd1 det d pd1 vss sg13_hv_nmos w=0.3u l=10u
+Xpd2 pd1 d pd2 vss sg13_hv_nmos w=0.3u l=10u
+Xpd3 pd2 pd2 vss vss sg13_hv_nmos w=0.3u l=10u
 * EN low pulls det to vss
 Xde det enb vss vss sg13_hv_nmos w=0.3u l=0.45u
-* first inverter long, to bound its current while det passes slowly
-Xi1n detb det vss vss sg13_hv_nmos w=0.3u l=2u
-Xi1p detb det vdd vdd sg13_hv_pmos w=0.3u l=2u
+* first inverter: threshold near 1 V, so that det, which floats halfway while VDD is below about
+* 1.5 V, reads low and bias_ok stays low on a fast supply ramp
+Xi1n detb det vss vss sg13_hv_nmos w=0.3u l=4u
+Xi1p detb det vdd vdd sg13_hv_pmos w=1u l=0.4u
 * output inverter
 Xbn bias_ok detb vss vss sg13_hv_nmos w=0.5u l=0.45u
 Xbp bias_ok detb vdd vdd sg13_hv_pmos w=1u l=0.4u
@@ -72,17 +93,38 @@ Cw_ma2 ma2 vss 1f
 Cw_mo1 mo1 vss 1f
 Cw_mo2 mo2 vss 1f
 Cw_md md vss 1f
-Cw_mh mh vss 1f
-Cw_hs hs vss 1f
-Cw_ml ml vss 1f
+Cw_mdb mdb vss 1f
+Cw_pd1 pd1 vss 1f
+Cw_pd2 pd2 vss 1f
 Cw_det det vss 1f
-Cw_dk dk vss 1f
 Cw_detb detb vss 1f
-* Rd: links between units 5 um each, d 20 um to the copies and the detector
-Cw_ra ra vss 1f
-Cw_rb rb vss 1f
-Cw_rc rc vss 1f
-Cw_re re vss 1f
-Cw_rf rf vss 1f
+* Rd: links between units 5 um each, d 20 um to the copy, the detector and its load
+Cw_r1 r1 vss 1f
+Cw_r2 r2 vss 1f
+Cw_r3 r3 vss 1f
+Cw_r4 r4 vss 1f
+Cw_r5 r5 vss 1f
+Cw_r6 r6 vss 1f
+Cw_r7 r7 vss 1f
+Cw_r8 r8 vss 1f
+Cw_r9 r9 vss 1f
+Cw_r10 r10 vss 1f
+Cw_r11 r11 vss 1f
+Cw_r12 r12 vss 1f
+Cw_r13 r13 vss 1f
+Cw_r14 r14 vss 1f
+Cw_r15 r15 vss 1f
+Cw_r16 r16 vss 1f
+Cw_r17 r17 vss 1f
+Cw_r18 r18 vss 1f
+Cw_r19 r19 vss 1f
+Cw_r20 r20 vss 1f
+Cw_r21 r21 vss 1f
+Cw_r22 r22 vss 1f
+Cw_r23 r23 vss 1f
+Cw_r24 r24 vss 1f
+Cw_r25 r25 vss 1f
+Cw_r26 r26 vss 1f
+Cw_r27 r27 vss 1f
 Cw_d d vss 2f
 .ends

@@ -23,7 +23,10 @@ Xnb nb nb vss vss sg13_hv_nmos w=1u l=2u
 * biased. Without bias the two long diodes lift q towards vdd, and the follower Xcq then drives
 * u2, so that Xno holds z low. The follower feeds u2, a diode node, because a clamp's drain on z
 * cost 70 ps of loop delay at ss_hot_lowrc.
-Xqn q nb vss vss sg13_hv_nmos w=2u l=2u
+* Xqn sinks four times the nb current, so that the follower starts to conduct only below about a
+* third of bias_ok's falling trip. At 2u it started above that trip at ff_cold and 3.6 V, where it
+* could hold cmp low while the control still let the integrator run.
+Xqn q nb vss vss sg13_hv_nmos w=4u l=2u
 Xqp1 q q qp vdd sg13_hv_pmos w=0.3u l=10u
 Xqp2 qp qp vdd vdd sg13_hv_pmos w=0.3u l=10u
 * EN low opens the follower's drain: the sense sees no bias then as well

@@ -566,3 +566,33 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     carriage return is compared as 8'd13.
 79. **The sweep's results always read '-dirty'.** The script named its commit after it had
     rewritten doc/sweep. Fix: it names the commit first.
+80. **bias_ok drew 1.9 to 2.9 uA of its own.** Above the trip the IBIAS/2 copy pulled d to vss,
+    so Rd took VDD/Rd, and the detector load took 0.15 IBIAS on top (sizing runs of derlo_bias
+    alone at 4 uA). Fix: an IBIAS/12 copy into 11.5 MOhm, so the branch takes the copy's current
+    or VDD/Rd, whichever is less, and no IBIAS load on the detector. With 4 uA in, bias_ok's own
+    current is 0.25 and 0.29 uA at tt, 3.0 and 3.6 V (`signoff sim signoff/derlo.toml bias --corner
+    tt --at vdd=3.0,3.6`, run bias-bias-tt). Three problems came with the large Rd:
+    - Its line, on the substrate, lagged VDD by up to 0.3 V on a 1 us ramp, the detector read
+      the lag as a drop, and bias_ok powered up high. Rd now sits over an n-well on VDD, so that
+      its own capacitance follows the supply. Note that the first cut also powered up high, and
+      stayed high, with EN tied to VDD and no IBIAS: with no IBIAS its detector load was off as well,
+      and nothing pulled det down (sizing run, 1 and 10 us ramps, every corner).
+    - The keeper that held det low while bias_ok was low took microamps from the detector at the
+      rise, which put the fall at half the rise or below. The detector's load is now two NMOS
+      gated by d over a diode: it holds det low while d is near VDD, with or without IBIAS, and is
+      off above the trip. The hysteresis comes from a PMOS that shorts 4 of Rd's 28 units while
+      bias_ok is low (static 19 to 21%, 30 to 37% on the bench's 100 us ramp).
+    - Below about 1.5 V of VDD det floats halfway, and the first inverter read it high. Its
+      threshold is now near 1 V (PMOS 1u/0.4u, NMOS 0.3u/4u), so bias_ok stays low on 1 us to
+      100 us ramps at every corner with no IBIAS (sizing runs).
+    After a sudden loss of IBIAS bias_ok falls in 3.3 to 4.9 us, against 2.6 to 6.0 us before
+    (sizing runs at 3.3 V, tt, ss_cold, ss_hot and ff_cold), because d now charges through the
+    larger Rd.
+81. **The comparator's missing-bias sense acted above bias_ok's fall.** Its follower Xcq starts to
+    drive u2 (first 1 nA while u2 is low) at IBIAS 0.52 uA at ff_cold and 3.6 V with Xqn at 2u
+    (sizing run of the comparator alone), above the 0.42 uA at which the first cut's bias_ok fell
+    (nobias at ff_cold, 3.6 V, run bias-nobias-ff_cold-attempt). Its onset follows VDD and the
+    NMOS corner, and bias_ok's fall does not. Fix: Xqn at 4u, which halves the onset, and bias_ok's
+    smaller hysteresis, which raises its fall. The nobias bench now lets IBIAS fall slowly with the
+    oscillator running and reads both crossings: at tt the sense starts at 8.6 and 26.8% of
+    bias_ok's fall at 3.0 and 3.6 V (run bias-nobias-tt).
