@@ -114,7 +114,9 @@ alterparam fall = 1
 alterparam tprobe = 1
 reset
 save i(vib) v(xosc.bias_ok) @n.xosc.xcmp.xcq.nsg13_hv_nmos[ids]
-tran 20n 160u 0 200n uic
+* Hold the step to 10 ns, as the osc bench does: at 200 ns the run stopped at ff_cold and 3.0 V
+* with 'timestep too small' on the IBIAS node, 1.2 us after EN.
+tran 20n 160u 0 10n uic
 
 * read the pin current where bias_ok falls and where the sense's follower Xcq first passes 1 nA
 * The follower only conducts while u2 is low, so its first 1 nA marks where the sense starts to

@@ -596,3 +596,7 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     smaller hysteresis, which raises its fall. The nobias bench now lets IBIAS fall slowly with the
     oscillator running and reads both crossings: at tt the sense starts at 8.6 and 26.8% of
     bias_ok's fall at 3.0 and 3.6 V (run bias-nobias-tt).
+82. **The falling-IBIAS run stopped at ff_cold.** With a 200 ns step ceiling the nobias bench's
+    second run stopped at 3.0 V with 'timestep too small' on the IBIAS node, 1.2 us after EN
+    (run bias-nobias-ff_cold), the stop of item 7. Fix: the 10 ns ceiling of the osc bench, which
+    runs through (about 2.7 minutes for that run).
