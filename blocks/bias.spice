@@ -19,7 +19,7 @@ Xob2 mo2 ig vss vss sg13_hv_nmos w=1u l=8u
 * enable clamp: EN low pulls the gate line to vss
 Xcl ig enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * bias_ok: a copy of IBIAS/12 pulls node d down through Rd, and a PMOS detector with its gate on
-* d turns on once the drop across Rd passes its own threshold. The trip, |Vgs|/(Rd*IBIAS/12), does
+* d turns on once the drop across Rd passes its own threshold. The trip, IBIAS = 12*|Vgs|/Rd, does
 * not follow VDD, and rhigh falls with temperature as the PMOS threshold does. Above the trip the
 * branch takes the copy's current or VDD/Rd, whichever is less: 0.17 to 0.38 uA at 4 uA.
 * copy: a unit at 0.3 of its width and 1.8 times its length, so IBIAS/12
@@ -58,8 +58,8 @@ XRd25 r24 r25 vdd rhigh w=0.5u l=125.5u
 XRd26 r25 r26 vdd rhigh w=0.5u l=125.5u
 XRd27 r26 r27 vdd rhigh w=0.5u l=125.5u
 XRd28 r27 d vdd rhigh w=0.5u l=125.5u
-* hysteresis: the top four units are shorted while bias_ok is low, so the fall needs 4/28 less
-* drop per uA than the rise
+* hysteresis: the top four units are shorted while bias_ok is low, so the rise needs 28/24 of
+* the fall's current
 Xhs vdd bias_ok r4 vdd sg13_hv_pmos w=0.3u l=0.4u
 * detector: wide, so that it stays in weak inversion at its load, and 4 um2 of gate to hold its
 * threshold mismatch to a few mV
