@@ -12,12 +12,12 @@ Cout out 0 1p
 * supply and EN
 * Start from all zero with VDD ramping: the disabled blocks have no operating point that ngspice
 * finds, and a failed one would silently become a transient one.
-Vdd vdd 0 pwl(0 0 200n {vdd})
+Vdd vdd 0 pwl(0 0 {tvdd} {vdd})
 Vss vss 0 0
 * The bank's own VDD pin feeds only bias_ok's branches (its mirrors sink from the pin and the
 * outputs to vss), so Vbias reads bias_ok's own current.
 Vbias vdd vddbias 0
-Venin enin 0 pwl(0 0 1u 0 1.01u {vdd})
+Venin enin 0 pwl(0 {vdd*entied} 1u {vdd*entied} 1.01u {vdd})
 Xen enin en vdd vss en_driver
 
 * input levels: the follower at mid-rail, the comparator 0.1 VDD below its threshold
@@ -30,14 +30,14 @@ Rlow lows low 10k
 * Vib carries the pin's current alone. The ramps are slow because Rd's 11.5 MOhm line and the
 * gate line charge slowly: against a 400 us ramp this one reads the rise 7 to 12% high and the
 * fall 7 to 11% low (tt, ss_cold and ss_hot at 3.3 V). The 4 uA step sits between the ramps.
-Vib vib 0 pwl(0 0 200n {vdd})
+Vib vib 0 pwl(0 0 {tvdd} {vdd})
 Esup sup 0 vib 0 1
-Iref rg 0 pwl(0 0 5u 0 {5u + ramp} {ipeak} {10u + ramp} {ipeak} {11u + ramp} {inom}
-+ {30u + ramp} {inom} {31u + ramp} {ipeak} {35u + ramp} {ipeak} {35u + 2*ramp} 0)
+Iref rg 0 pwl(0 0 5u 0 {5u + ramp} {ipeak*ion} {10u + ramp} {ipeak*ion} {11u + ramp} {inom*ion}
++ {30u + ramp} {inom*ion} {31u + ramp} {ipeak*ion} {35u + ramp} {ipeak*ion} {35u + 2*ramp} 0)
 Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
 Xro ibias rg vib vib sg13_hv_pmos w=2u l=4u
 Cibias ibias 0 1p
-.param ramp=100u ipeak=2.5u inom=4u
+.param ramp=100u ipeak=2.5u inom=4u tvdd=200n ion=1 entied=0
 .csparam ramp={ramp}
 .csparam vddv={vdd}
 
@@ -92,5 +92,30 @@ if levels_bad = 0
   let hysteresis_pct = 100*(1 - trip_fall_ua/trip_rise_ua)
   print ok_idd_ua trip_rise_ua trip_fall_ua hysteresis_pct
 end
+destroy all
+
+* power up with EN tied to VDD and no IBIAS
+* bias_ok must read low from the first volt of VDD, on a fast ramp as on a slow one. Any time it
+* spends above half the instantaneous VDD counts as a fault.
+alterparam entied = 1
+alterparam ion = 0
+setplot const
+let bias_ok_powerup_faults = 0
+foreach tr 1u 100u
+  alterparam tvdd = $tr
+  reset
+  save v(bias_ok) v(vdd)
+  let tend_p = $tr + 20u
+  tran 20n $&tend_p 0 20n uic
+  meas tran t06 when v(vdd)=0.6 rise=1
+  let xok = v(bias_ok) - 0.5*v(vdd)
+  meas tran xokmax max xok from=t06 to=$&tend_p
+  echo ramp $tr: bias_ok at most $&xokmax V above VDD/2
+  if xokmax > 0
+    let const.bias_ok_powerup_faults = const.bias_ok_powerup_faults + 1
+  end
+  destroy all
+end
+print bias_ok_powerup_faults
 .endc
 .end
