@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed (DR-1 to DR-12), and its period
 again after the first cut (DR-13 to DR-15). A second review of the plan raised two cases. The
 landed design, with the op-amp drawn, the model, the logic and the datasheet, was reviewed once
 more (DR-16 to DR-24), and so was the plan for drawing the comparator, the ladder and the whole
-oscillator (DR-25, DR-26). Each
+oscillator (DR-25, DR-26). A review of the bias, start and bench repairs raised DR-27 to DR-36,
+of which DR-27 to DR-29, DR-35 and DR-36 are closed here, and DR-30 to DR-34, on the model and the
+documents, are still open with the model's issue. Each
 finding is listed below with the failing case, its severity, what the design does about it and the
 run that shows where it stands. The runs are ``signoff sim signoff/derlo.toml BENCH --corner C``
 or the sign-off run (``signoff run signoff/derlo.toml``), and their figures are in the README's
@@ -202,6 +204,70 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - Not fixed yet: the whole oscillator's extraction runs at ss_hot_lowrc in CI and at the
        other corners as a make target, when it is built.
      - open, listed under whole_layout in the pending list
+   * - DR-27
+     - The supply check powered up reading "supply good", and on 4 and 6 us supply ramps at
+       ss_hot_lowrc CLK pulsed near 1.1 V of VDD.
+     - High
+     - The check powers up reading "supply low" (SUPPLYFIX), with hysteresis. bias_ok powers up
+       low as well, from a bias line that follows VDD.
+     - start at every corner (supply ramps of 1, 2, 4, 6, 10 and 20 us, a VDD dip, an IBIAS loss),
+       rows release_vdd, start_faults, startup_ramps, startup_dip and startup_ibias_loss;
+       supply_check, row supply_check_fast; bias, row bias_ok_powerup
+   * - DR-28
+     - bias_ok's own branches drew 1.9 to 2.9 uA and the supply check 0.46 to 1.6 uA.
+     - Medium
+     - An IBIAS/12 copy into an 11.5 MOhm Rd, with a detector load gated by d, leaves bias_ok 0.17
+       to 0.38 uA. CHECKCURRENT
+     - bias and supply_check at every corner at 3.0 and 3.6 V, rows bias_ok_current and
+       supply_check_current; osc at tt, row supply_budget
+   * - DR-29
+     - At ff_cold and 3.6 V the comparator's missing-bias sense acted above bias_ok's fall.
+     - Medium
+     - The sense's NMOS is twice as wide, and bias_ok's fall is higher. The sense now starts at 1
+       to 29% of bias_ok's fall.
+     - nobias at every corner at 3.0 and 3.6 V (IBIAS falling slowly with the oscillator
+       running), rows bias_loss_order and bias_loss_margin
+   * - DR-30
+     - The model never clocks with EN tied high from time zero.
+     - High
+     - Not fixed yet.
+     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+   * - DR-31
+     - The model accepts a parameter of '.' as 0, and values outside their physical range.
+     - Medium
+     - Not fixed yet.
+     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+   * - DR-32
+     - The model's loop delay comes from the oscillator run that model_match compares it with.
+     - Medium
+     - Not fixed yet.
+     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+   * - DR-33
+     - The model has two of the IP's six pins and does not stop on a bias or supply loss.
+     - Medium
+     - Not fixed yet.
+     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+   * - DR-34
+     - Some ranges in the datasheet and the README do not cover every run made on the tree.
+     - Low
+     - Not fixed yet.
+     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+   * - DR-35
+     - No row judged the first period after a slow ramp, and the supply check's trip had no lower
+       bound.
+     - Medium
+     - A row on the slow ramp's first period, and a floor at each corner on the check's rising and
+       falling levels, the lowest supply at which that corner's op-amp and comparator work. A
+       planted fault shorts one device of the check's stack.
+     - start at every corner, row slow_ramp_first_period; supply_check at every corner and over
+       30 samples, rows FLOORROWS; the planted fault, caught by FAULTROW
+   * - DR-36
+     - EN came from an ideal source in every bench, and the jitter bench kept its own R.
+     - Low
+     - EN reaches the IP through a bench inverter on VDD and a 1 kOhm resistor in every bench.
+       The start bench's EN-low pulse falls 10 ns before a turn. The jitter bench uses the shared
+       reference's R.
+     - every bench that drives EN; start, row startup_en_pulse
 
 Case 1 in detail
 ----------------

@@ -600,3 +600,10 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     second run stopped at 3.0 V with 'timestep too small' on the IBIAS node, 1.2 us after EN
     (run bias-nobias-ff_cold), the stop of item 7. Fix: the 10 ns ceiling of the osc bench, which
     runs through (about 2.7 minutes for that run).
+83. **The start was released near 1 V of VDD on fast ramps.** The start bench's first cut, on the
+    control of the first cut, read rst opening at VDD = 1.03 V on the 1 us power-up and 0.97 V on
+    the 2 us ramp at tt, with CLK and ph still low (`signoff sim signoff/derlo.toml start --corner
+    tt` at 7fc2aa6). This is the design review's DR-27: the supply check's detector node starts
+    at 0 V and reads "supply good" until its small current catches up. A count of CLK edges at
+    half the final VDD would not see it, so the bench reads VDD at the moment rst opens and
+    compares CLK and ph with half the instantaneous VDD. Fix: see item 84.
