@@ -1,30 +1,63 @@
 Derlo supply check trip
-* derlo_ctl with EN and bias_ok tied to VDD, as in a power-up with EN high, and cmp at VSS. VDD
-* ramps from 0 at 10 mV/us, slowly against every node of the check; vok_trip_v is the
-* supply where vok crosses half of it on the way up, and vok_at_1v5 its level at 1.5 V. The search
-* starts at 1.3 V: below about 1.2 V at -40 C no gate of the control switches, and vok follows
-* VDD there.
+* derlo_ctl with EN and bias_ok tied to VDD, as in a power-up with EN high, and cmp at VSS.
+* Two copies run side by side. Xctl sees VDD rise from 0 at 10 mV/us, slowly against every node
+* of the check, hold for 20 us and fall at the same rate to 1.0 V. Xfast sees VDD rise from 0 in
+* 1 us and stay. The search on the slow rise starts at 1.3 V: below about 1.2 V at -40 C no gate
+* of the control switches.
 Xctl vdd vdd vss enb ph phb rst vdd vss derlo_ctl
-Vdd vdd 0 pwl(0 0 {vdd*100u} {vdd} {vdd*100u + 10u} {vdd})
-.csparam tend={vdd*100u + 10u}
+Xfast vddf vddf vss enbf phf phbf rstf vddf vss derlo_ctl
+.param trise={vdd*100u} ttop={vdd*100u + 20u} tlow={vdd*100u + 20u + (vdd - 1)*100u}
+Vdd vdd 0 pwl(0 0 {trise} {vdd} {ttop} {vdd} {tlow} 1 {tlow + 10u} 1)
+Vddf vddf 0 pwl(0 0 1u {vdd})
+.csparam ttopv={ttop}
+.csparam tend={tlow + 10u}
 Vss vss 0 0
+
+* loads
 Cph ph 0 30f
 Cphb phb 0 15f
 Crst rst 0 40f
 Cenb enb 0 300f
+Cphf phf 0 30f
+Cphbf phbf 0 15f
+Crstf rstf 0 40f
+Cenbf enbf 0 300f
 
 .control
 * Ramp from all zero: the control has no operating point at a low supply that ngspice finds, and
 * a DC sweep fell back to a transient operating point at ss_cold and ff_cold.
-save v(vdd) v(xctl.vok) i(vdd)
-tran 100n $&tend 0 100n uic
+save v(vdd) v(xctl.vok) i(vdd) v(vddf) v(xfast.vok)
+tran 20n $&tend 0 20n uic
+echo slow ramp done
+
+* rising trip and the level at 1.5 V
 meas tran ttrip when v(xctl.vok)=0.5*v(vdd) rise=1 td=130u
 meas tran vok_trip_v find v(vdd) at=ttrip
 meas tran vok_at_1v5 find v(xctl.vok) at=150u
+
+* check current, settled at the top
 let idd = -i(vdd)
-let tflat = tend - 5u
-meas tran idd_top avg idd from=$&tflat to=$&tend
+let tflat = ttopv - 5u
+meas tran idd_top avg idd from=$&tflat to=$&ttopv
 let ctl_idd_ua = 1e6*idd_top
-print vok_trip_v vok_at_1v5 ctl_idd_ua
+
+* falling level
+meas tran tfall when v(xctl.vok)=0.5*v(vdd) fall=1 td=$&ttopv
+meas tran vok_fall_v find v(vdd) at=tfall
+let vok_hyst_v = vok_trip_v - vok_fall_v
+echo rise at $&vok_trip_v V, fall at $&vok_fall_v V
+
+* fast ramp
+* vok's last rise marks the trip. Every rise of vok above half of VDD while VDD is still under
+* the falling level counts as an early release.
+meas tran tfast when v(xfast.vok)=0.5*v(vddf) rise=last
+meas tran vok_fast_trip_v find v(vddf) at=tfast
+let early = (v(xfast.vok) gt 0.5*v(vddf)) * (v(vddf) lt vok_fall_v)
+let npts = length(early)
+let early_rises = (early[1,npts-1] gt early[0,npts-2])
+let vok_fast_early = mean(early_rises)*length(early_rises) + early[0]
+echo fast ramp: vok rises at $&vok_fast_trip_v V
+
+print vok_trip_v vok_at_1v5 ctl_idd_ua vok_fall_v vok_hyst_v vok_fast_trip_v vok_fast_early
 .endc
 .end

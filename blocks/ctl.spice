@@ -8,38 +8,55 @@ Xn0 enb en vss vss sg13_hv_nmos w=2u l=0.45u
 * ---- supply check: vok rises once VDD carries a PMOS and two NMOS thresholds
 * On a slow ramp the op-amp and the comparator do not work below about 2 V at ss_cold, and a
 * start released there decides its first turn from a wrong state (first full period 19% short
-* at ss_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over
-* process and temperature: the trip is 2.3 V at tt, 2.8 V at ss_cold and 2.0 V at ss_hot. The
-* load on vb is twelve 10 um NMOS gated by en and the stack's top is switched by enb, so the check
-* draws 0.5 to 1.6 uA over the corners while running (supply_check bench) and nothing while
-* disabled.
-* top switch: 1u/0.4u drops a few mV at the stack's current of about 1 uA
-Xvs vs enb vdd vdd sg13_hv_pmos w=1u l=0.4u
-* diodes 0.5u/2u: narrow and long, so that each needs about a threshold plus 0.1 V at the load's
-* current and the trip sits near |Vtp| + 2 Vtn; 1 um2 of gate keeps their mismatch to a few mV
-Xvp va va vs vs sg13_hv_pmos w=0.5u l=2u
-Xvn va va vb vss sg13_hv_nmos w=0.5u l=2u
-Xvl1 vb en vl1 vss sg13_hv_nmos w=0.3u l=10u
-Xvl2 vl1 en vl2 vss sg13_hv_nmos w=0.3u l=10u
-Xvl3 vl2 en vl3 vss sg13_hv_nmos w=0.3u l=10u
-Xvl4 vl3 en vl4 vss sg13_hv_nmos w=0.3u l=10u
-Xvl5 vl4 en vl5 vss sg13_hv_nmos w=0.3u l=10u
-Xvl6 vl5 en vl6 vss sg13_hv_nmos w=0.3u l=10u
-Xvl7 vl6 en vl7 vss sg13_hv_nmos w=0.3u l=10u
-Xvl8 vl7 en vl8 vss sg13_hv_nmos w=0.3u l=10u
-Xvl9 vl8 en vl9 vss sg13_hv_nmos w=0.3u l=10u
-Xvl10 vl9 en vl10 vss sg13_hv_nmos w=0.3u l=10u
-Xvl11 vl10 en vl11 vss sg13_hv_nmos w=0.3u l=10u
-Xvl12 vl11 en vss vss sg13_hv_nmos w=0.3u l=10u
-* detector: its pull-up mirrors a quarter of the stack's own current, so it trips where vb
-* reaches about one NMOS threshold, whatever that current is
-* Md 2 um long: below about 1.2 V its leakage at vb would beat the mirrored current and raise vok
-Xvd lowv vb vss vss sg13_hv_nmos w=1u l=2u
-Xvu lowv va vdd vdd sg13_hv_pmos w=0.3u l=5u
-* EN low holds lowv at vdd and vb at vss: no floating node and no current (minimum clamps)
-Xvc lowv en vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-Xvb vb enb vss vss sg13_hv_nmos w=0.3u l=0.45u
-* output inverter: minimum, it drives one NAND input
+* at ss_cold on a 20 us ramp). |Vtp| + 2 Vtn tracks those blocks' headroom over process and
+* temperature.
+
+* load: PMOS units with their gates at vss, from vdd down to vt
+* The load carries the check's whole current. PMOS units give about three times the resistance
+* of NMOS ones per unit, so 14 of them hold the current under 0.5 uA at 3.6 V.
+Xvl1 vdd vss vl1 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl2 vl1 vss vl2 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl3 vl2 vss vl3 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl4 vl3 vss vl4 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl5 vl4 vss vl5 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl6 vl5 vss vl6 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl7 vl6 vss vl7 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl8 vl7 vss vl8 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl9 vl8 vss vl9 vdd sg13_hv_pmos w=0.3u l=10u
+* bypass: shorts the lower five units while okd is low, for about 0.2 V of hysteresis
+Xvy vl9 okd vt vdd sg13_hv_pmos w=0.3u l=0.4u
+Xvl10 vl9 vss vl10 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl11 vl10 vss vl11 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl12 vl11 vss vl12 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl13 vl12 vss vl13 vdd sg13_hv_pmos w=0.3u l=10u
+Xvl14 vl13 vss vt vdd sg13_hv_pmos w=0.3u l=10u
+
+* diodes and the EN switch at the foot
+* narrow and long: a threshold plus about 0.15 V at the load's current
+Xvh vt vt va vss sg13_hv_nmos w=0.3u l=4u
+* as Xvh; 1.2 um2 of gate keeps their mismatch to a few mV
+Xvn va va vsw vss sg13_hv_nmos w=0.3u l=4u
+* a few mV at well under 1 uA; open while EN is low
+Xvs vsw en vss vss sg13_hv_nmos w=1u l=0.45u
+
+* detector: Xvd sees the load's drop and beats a mirrored share of the load's current once
+* that drop reaches about one PMOS threshold
+Xvd okd vt vdd vdd sg13_hv_pmos w=1u l=2u
+* 0.4 of the diode's W/L
+Xvu okd va vsw vss sg13_hv_nmos w=0.3u l=10u
+
+* power-up state
+* The load's gate capacitance holds vt back on a fast ramp, which would turn Xvd on early.
+* Cvt lifts vt with VDD and Cok holds okd at vss, so vok stays low until the check has current.
+XCvt vdd vt cap_cmim w=7u l=7u
+XCok okd vss cap_cmim w=3.6u l=3.6u
+* EN low holds okd at vss (minimum clamp); vt then sits at vdd, Xvd is off and nothing draws
+* current
+Xvc okd enb vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* output: lowv = not okd, vok = not lowv; minimum, vok drives one NAND input
+Xlp lowv okd vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+Xln lowv okd vss vss sg13_hv_nmos w=0.3u l=0.45u
 Xvip vok lowv vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 Xvin vok lowv vss vss sg13_hv_nmos w=0.3u l=0.45u
 
@@ -122,11 +139,12 @@ Cw_phb phb vss 15f
 Cw_okb okb vss 2f
 Cw_n1m n1m vss 1f
 Cw_n1n n1n vss 1f
-Cw_vs vs vss 1f
+Cw_vt vt vss 1f
 Cw_va va vss 1f
-Cw_vb vb vss 1f
-* the load chain: 12 devices in one row, 60 um
-Cw_vl vl6 vss 6f
+Cw_vsw vsw vss 1f
+Cw_okd okd vss 1f
+* the load: 14 devices in one row, 150 um
+Cw_vl vl7 vss 15f
 Cw_lowv lowv vss 1f
 Cw_vok vok vss 1f
 Cw_tsrc tsrc vss 1f
