@@ -2,8 +2,7 @@ Derlo supply check trip
 * derlo_ctl with EN and bias_ok tied to VDD, as in a power-up with EN high, and cmp at VSS.
 * Two copies run side by side. Xctl sees VDD rise from 0 at 10 mV/us, slowly against every node
 * of the check, hold for 20 us and fall at the same rate to 1.0 V. Xfast sees VDD rise from 0 in
-* 1 us and stay. The search on the slow rise starts at 1.3 V: below about 1.2 V at -40 C no gate
-* of the control switches.
+* 1 us and stay.
 Xctl vdd vdd vss enb ph phb rst vdd vss derlo_ctl
 Xfast vddf vddf vss enbf phf phbf rstf vddf vss derlo_ctl
 .param trise={vdd*100u} ttop={vdd*100u + 20u} tlow={vdd*100u + 20u + (vdd - 1)*100u}
@@ -31,8 +30,14 @@ tran 20n $&tend 0 20n uic
 echo slow ramp done
 
 * rising trip and the level at 1.5 V
-meas tran ttrip when v(xctl.vok)=0.5*v(vdd) rise=1 td=130u
-meas tran vok_trip_v find v(vdd) at=ttrip
+* The trip is vok's last rise through half of VDD before the top. Below about 1.2 V at -40 C no
+* gate switches and vok may follow VDD, so an earlier rise is not the trip. With no rise at all
+* the figure is not printed and the run fails.
+let above = (v(xctl.vok) gt 0.5*v(vdd)) * (time lt ttopv)
+let npts = length(above)
+let rise_index = (above[1,npts-1] gt above[0,npts-2]) * vector(npts-1)
+let itrip = vecmax(rise_index) + 1
+let vok_trip_v = v(vdd)[itrip]
 meas tran vok_at_1v5 find v(xctl.vok) at=150u
 
 * check current, settled at the top
@@ -58,6 +63,11 @@ let early_rises = (early[1,npts-1] gt early[0,npts-2])
 let vok_fast_early = mean(early_rises)*length(early_rises) + early[0]
 echo fast ramp: vok rises at $&vok_fast_trip_v V
 
-print vok_trip_v vok_at_1v5 ctl_idd_ua vok_fall_v vok_hyst_v vok_fast_trip_v vok_fast_early
+if vecmax(rise_index) > 0
+  print vok_trip_v vok_at_1v5 ctl_idd_ua vok_fall_v vok_hyst_v vok_fast_trip_v vok_fast_early
+else
+  echo no rise of vok on the slow ramp
+  print vok_at_1v5 ctl_idd_ua vok_fall_v vok_fast_trip_v vok_fast_early
+end
 .endc
 .end
