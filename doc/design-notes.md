@@ -566,3 +566,32 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     carriage return is compared as 8'd13.
 79. **The sweep's results always read '-dirty'.** The script named its commit after it had
     rewritten doc/sweep. Fix: it names the commit first.
+
+## The supply check's power-up state, current and hysteresis (DR-27, DR-28, DR-35)
+
+80. **A longer NMOS load powered up "good" and gave too much hysteresis.** The load on vb was a
+    chain of NMOS units gated by EN. On a ramp their gate capacitance lifts the chain's inner
+    nodes, which share charge into vb and turn the detector on: with 24 units bypassed out of 48,
+    vok rose at 1.66 to 1.99 V on 1 to 5 us ramps at tt, under the falling level (sizing runs).
+    The 60-unit chain of the first attempt held the current to 0.11 to 0.36 uA but cut it fivefold
+    between the two states, and the hysteresis came out 0.41 to 0.63 V, the falling level 1.36 V at
+    ss_hot (supply_check runs in /work/runs/ctl-a1-supply_check-*). Fix: the load is 14 PMOS units
+    with their gates at vss, above two NMOS diodes, and the EN switch sits at the foot. Each PMOS
+    unit has about three times the resistance of an NMOS one. Five units are bypassed while okd is
+    low, which gives 0.17 to 0.28 V of hysteresis.
+81. **The PMOS load held vt back on fast ramps.** Its gate capacitance to vss slows vt, so Xvd saw
+    a large drop and vok rose at 1.4 to 1.7 V on 1 to 5 us ramps at tt (sizing runs). Fix: 73 fF
+    from vdd to vt and 19 fF from okd to vss. On ramps of 1, 2, 3, 5, 10 and 30 us vok then rises
+    above the falling level at tt, ss_hot_lowrc, ss_cold and ff_cold (sizing runs), and
+    supply_check_fast reads 0 at all five corners (/work/runs/ctl-c1-supply_check-*).
+82. **Open: the check misses a fast fall.** The same 73 fF pulls vt down as VDD falls, so vok
+    stays high through a 1 us drop to 1.0 V and through a 10 us drop with 10 us at 1.0 V. A 100 us
+    drop trips at 2.07 V at tt (a plain ngspice run of derlo_ctl, not committed). The start
+    bench's dip still closes rst at tt and ss_hot_lowrc, so another input of the NAND closes it
+    there. Tried: the capacitor switched in only while okd was low (it ran as a relaxation
+    oscillator at the trip), and the capacitor coupled through an NMOS diode (too little lift, so
+    vok rose at 1.0 to 1.7 V).
+83. **The trip search voided the planted fault.** The bench looked for vok's first rise after
+    1.3 V, and with Xvh shorted the check trips at 1.18 V at tt, so every run of the fault gave no
+    figure. Fix: the trip is vok's last rise through half of VDD before the top of the ramp. The
+    run fails when vok never rises.
