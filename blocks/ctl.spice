@@ -32,9 +32,9 @@ Xvl13 vl12 vss vl13 vdd sg13_hv_pmos w=0.3u l=10u
 Xvl14 vl13 vss vt vdd sg13_hv_pmos w=0.3u l=10u
 
 * diodes and the EN switch at the foot
-* narrow and long: a threshold plus about 0.15 V at the load's current
+* narrow and long, so that each needs a little more than a threshold at the load's current
 Xvh vt vt va vss sg13_hv_nmos w=0.3u l=4u
-* as Xvh; 1.2 um2 of gate keeps their mismatch to a few mV
+* as Xvh, 1.2 um2 of gate each (trip sigma 17 mV at ss_cold)
 Xvn va va vsw vss sg13_hv_nmos w=0.3u l=4u
 * a few mV at well under 1 uA; open while EN is low
 Xvs vsw en vss vss sg13_hv_nmos w=1u l=0.45u
