@@ -566,12 +566,14 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     carriage return is compared as 8'd13.
 79. **The sweep's results always read '-dirty'.** The script named its commit after it had
     rewritten doc/sweep. Fix: it names the commit first.
+## bias_ok's current and the missing-bias sense (DR-28, DR-29)
+
 80. **bias_ok drew 1.9 to 2.9 uA of its own.** Above the trip the IBIAS/2 copy pulled d to vss,
     so Rd took VDD/Rd, and the detector load took 0.15 IBIAS on top (sizing runs of derlo_bias
     alone at 4 uA). Fix: an IBIAS/12 copy into 11.5 MOhm, so the branch takes the copy's current
     or VDD/Rd, whichever is less, and no IBIAS load on the detector. With 4 uA in, bias_ok's own
     current is 0.25 and 0.29 uA at tt, 3.0 and 3.6 V (`signoff sim signoff/derlo.toml bias --corner
-    tt --at vdd=3.0,3.6`, run bias-bias-tt). Three problems came with the large Rd:
+    tt --at vdd=3.0,3.6` at 282890f). Three problems came with the large Rd:
     - Its line, on the substrate, lagged VDD by up to 0.3 V on a 1 us ramp, the detector read
       the lag as a drop, and bias_ok powered up high. Rd now sits over an n-well on VDD, so that
       its own capacitance follows the supply. Note that the first cut also powered up high, and
@@ -591,14 +593,14 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
 81. **The comparator's missing-bias sense acted above bias_ok's fall.** Its follower Xcq starts to
     drive u2 (first 1 nA while u2 is low) at IBIAS 0.52 uA at ff_cold and 3.6 V with Xqn at 2u
     (sizing run of the comparator alone), above the 0.42 uA at which the first cut's bias_ok fell
-    (nobias at ff_cold, 3.6 V, run bias-nobias-ff_cold-attempt). Its onset follows VDD and the
+    (nobias at ff_cold, 3.6 V, on the first cut's bias_ok). Its onset follows VDD and the
     NMOS corner, and bias_ok's fall does not. Fix: Xqn at 4u, which halves the onset, and bias_ok's
     smaller hysteresis, which raises its fall. The nobias bench now lets IBIAS fall slowly with the
     oscillator running and reads both crossings: at tt the sense starts at 8.6 and 26.8% of
-    bias_ok's fall at 3.0 and 3.6 V (run bias-nobias-tt).
+    bias_ok's fall at 3.0 and 3.6 V (nobias at tt, 282890f).
 82. **The falling-IBIAS run stopped at ff_cold.** With a 200 ns step ceiling the nobias bench's
     second run stopped at 3.0 V with 'timestep too small' on the IBIAS node, 1.2 us after EN
-    (run bias-nobias-ff_cold), the stop of item 7. Fix: the 10 ns ceiling of the osc bench, which
+    (nobias at ff_cold), the stop of item 7. Fix: the 10 ns ceiling of the osc bench, which
     runs through (about 2.7 minutes for that run).
 83. **The start was released near 1 V of VDD on fast ramps.** The start bench's first cut, on the
     control of the first cut, read rst opening at VDD = 1.03 V on the 1 us power-up and 0.97 V on
@@ -606,4 +608,33 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     tt` at 7fc2aa6). This is the design review's DR-27: the supply check's detector node starts
     at 0 V and reads "supply good" until its small current catches up. A count of CLK edges at
     half the final VDD would not see it, so the bench reads VDD at the moment rst opens and
-    compares CLK and ph with half the instantaneous VDD. Fix: see item 84.
+    compares CLK and ph with half the instantaneous VDD. Fix: items 84 and 85.
+
+## The supply check's power-up state, current and hysteresis (DR-27, DR-28, DR-35)
+
+84. **A longer NMOS load powered up "good" and gave too much hysteresis.** The load on vb was a
+    chain of NMOS units gated by EN. On a ramp their gate capacitance lifts the chain's inner
+    nodes, which share charge into vb and turn the detector on: with 24 units bypassed out of 48,
+    vok rose at 1.66 to 1.99 V on 1 to 5 us ramps at tt, under the falling level (sizing runs).
+    The 60-unit chain of the first attempt held the current to 0.11 to 0.36 uA but cut it fivefold
+    between the two states, and the hysteresis came out 0.41 to 0.63 V, the falling level 1.36 V at
+    ss_hot (supply_check at every corner on that attempt). Fix: the load is 14 PMOS units
+    with their gates at vss, above two NMOS diodes, and the EN switch sits at the foot. Each PMOS
+    unit has about three times the resistance of an NMOS one. Five units are bypassed while okd is
+    low, which gives 0.17 to 0.28 V of hysteresis.
+85. **The PMOS load held vt back on fast ramps.** Its gate capacitance to vss slows vt, so Xvd saw
+    a large drop and vok rose at 1.4 to 1.7 V on 1 to 5 us ramps at tt (sizing runs). Fix: 73 fF
+    from vdd to vt and 19 fF from okd to vss. On ramps of 1, 2, 3, 5, 10 and 30 us vok then rises
+    above the falling level at tt, ss_hot_lowrc, ss_cold and ff_cold (sizing runs), and
+    supply_check_fast reads 0 at all five corners (`signoff sim signoff/derlo.toml supply_check` at every corner, at 930a6e6).
+86. **Open: the check misses a fast fall.** The same 73 fF pulls vt down as VDD falls, so vok
+    stays high through a 1 us drop to 1.0 V and through a 10 us drop with 10 us at 1.0 V. A 100 us
+    drop trips at 2.07 V at tt (a plain ngspice run of derlo_ctl, not committed). The start
+    bench's dip still closes rst at tt and ss_hot_lowrc, so another input of the NAND closes it
+    there. Tried: the capacitor switched in only while okd was low (it ran as a relaxation
+    oscillator at the trip), and the capacitor coupled through an NMOS diode (too little lift, so
+    vok rose at 1.0 to 1.7 V).
+87. **The trip search voided the planted fault.** The bench looked for vok's first rise after
+    1.3 V, and with Xvh shorted the check trips at 1.18 V at tt, so every run of the fault gave no
+    figure. Fix: the trip is vok's last rise through half of VDD before the top of the ramp. The
+    run fails when vok never rises.
