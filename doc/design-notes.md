@@ -566,6 +566,7 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     carriage return is compared as 8'd13.
 79. **The sweep's results always read '-dirty'.** The script named its commit after it had
     rewritten doc/sweep. Fix: it names the commit first.
+
 ## bias_ok's current and the missing-bias sense (DR-28, DR-29)
 
 80. **bias_ok drew 1.9 to 2.9 uA of its own.** Above the trip the IBIAS/2 copy pulled d to vss,
