@@ -54,6 +54,20 @@ XCok okd vss cap_cmim w=3.6u l=3.6u
 * current
 Xvc okd enb vss vss sg13_hv_nmos w=0.3u l=0.45u
 
+* supply fall
+* Cvt drags vt down with a falling VDD and keeps Xvd on, and with no current in the stack
+* nothing pulls okd low. Cg keeps VDD's last level less one NMOS threshold. Once VDD falls more
+* than a PMOS threshold below it, Xf passes that charge to h, which lifts vt to VDD and empties
+* okd. The check then reads "supply low" until VDD rises through its trip again.
+Xgd vdd vdd g vss sg13_hv_nmos w=0.3u l=1u
+XCg g vss cap_cmim w=5u l=5u
+Xf h vdd g g sg13_hv_pmos w=0.3u l=0.4u
+* h leaks down to about one NMOS threshold, where Xr still holds okd against leakage but gives
+* way to Xvd once the stack conducts again
+Xhl h h vss vss sg13_hv_nmos w=0.3u l=10u
+Xpu vdd h vt vss sg13_hv_nmos w=0.5u l=0.45u
+Xr okd h vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * output: lowv = not okd, vok = not lowv; minimum, vok drives one NAND input
 Xlp lowv okd vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 Xln lowv okd vss vss sg13_hv_nmos w=0.3u l=0.45u
