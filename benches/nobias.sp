@@ -24,11 +24,12 @@ Ctri tri 0 3p
 * IBIAS from a PMOS mirror like the bench reference's, on its own supply
 * Vib carries the pin's current alone. With fall = 0 it gives 0 A throughout. With fall = 1 it
 * gives 4 uA, holds until the oscillator has started, drops to 1.2 uA and then falls to zero at
-* 0.01 uA per us, through both trips.
+* 0.02 uA per us, through both trips. bias_ok lags the ramp by a few microseconds, so its fall
+* reads low by up to 0.1 uA, which only narrows the margin to the sense.
 Vib vib 0 pwl(0 0 200n {vdd})
 Esup sup 0 vib 0 1
 Iref rg 0 pwl(0 0 200n 0 210n {4u*fall} {tslow} {4u*fall} {tslow + 5u} {1.2u*fall}
-+ {tslow + 125u} 0)
++ {tslow + 65u} 0)
 Xrd rg rg sup sup sg13_hv_pmos w=2u l=4u
 Xro ibias rg vib vib sg13_hv_pmos w=2u l=4u
 Cibias ibias 0 1p
@@ -116,7 +117,7 @@ reset
 save i(vib) v(xosc.bias_ok) @n.xosc.xcmp.xcq.nsg13_hv_nmos[ids]
 * Hold the step to 10 ns, as the osc bench does: at 200 ns the run stopped at ff_cold and 3.0 V
 * with 'timestep too small' on the IBIAS node, 1.2 us after EN.
-tran 20n 160u 0 10n uic
+tran 20n 100u 0 10n uic
 
 * read the pin current where bias_ok falls and where the sense's follower Xcq first passes 1 nA
 * The follower only conducts while u2 is low, so its first 1 nA marks where the sense starts to
