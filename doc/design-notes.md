@@ -628,14 +628,32 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     from vdd to vt and 19 fF from okd to vss. On ramps of 1, 2, 3, 5, 10 and 30 us vok then rises
     above the falling level at tt, ss_hot_lowrc, ss_cold and ff_cold (sizing runs), and
     supply_check_fast reads 0 at all five corners (`signoff sim signoff/derlo.toml supply_check` at every corner, at 930a6e6).
-86. **Open: the check misses a fast fall.** The same 73 fF pulls vt down as VDD falls, so vok
-    stays high through a 1 us drop to 1.0 V and through a 10 us drop with 10 us at 1.0 V. A 100 us
-    drop trips at 2.07 V at tt (a plain ngspice run of derlo_ctl, not committed). The start
-    bench's dip still closes rst at tt and ss_hot_lowrc, so another input of the NAND closes it
-    there. Tried: the capacitor switched in only while okd was low (it ran as a relaxation
-    oscillator at the trip), and the capacitor coupled through an NMOS diode (too little lift, so
-    vok rose at 1.0 to 1.7 V).
+86. **The check missed a fast fall.** Cvt pulls vt down as VDD falls, so Xvd stays on, and with
+    no current in the stack nothing pulls okd low: vok stayed high through a 1 us drop to 1.0 V
+    held 10 us at every corner, and okd sat above VDD (supply_check's dip case at a9c51ea). In the
+    start bench's dip rst still closed at tt, ss_hot and ss_hot_lowrc, where bias_ok fell, and
+    stayed open at ss_cold and ff_cold (start_faults 1 there). Tried first: Cvt switched in only
+    while okd was low (it ran as a relaxation oscillator at the trip), Cvt coupled through an NMOS
+    diode (too little lift on a fast rise), and a fall detector whose node h leaked through an
+    NMOS gated by VDD (h drained while VDD was still above 2 V and never reached a threshold).
+    Fix: Cg holds VDD's last level less an NMOS threshold, and Xf passes it to h once VDD falls a
+    PMOS threshold below that. h turns on Xr, which empties okd, and Xpu, which lifts vt to VDD. h
+    leaks through a long diode-connected NMOS, so it settles near a threshold, where Xr holds okd
+    against leakage and gives way to Xvd once the stack conducts again. vok now falls in the dip
+    at every corner (supply_check_dip 0). Note that the detector also sets the falling level
+    where it comes before the stack's own: 1.75 V at ss_hot and ss_hot_lowrc and 2.23 V at
+    ff_cold, against 1.70 and 2.18 V, so it depends on the highest VDD since the last dip.
 87. **The trip search voided the planted fault.** The bench looked for vok's first rise after
     1.3 V, and with Xvh shorted the check trips at 1.18 V at tt, so every run of the fault gave no
     figure. Fix: the trip is vok's last rise through half of VDD before the top of the ramp. The
     run fails when vok never rises.
+88. **The supply check's floors.** The op-amp's gain bench and the comparator's bench were run at
+    VDD from 1.4 to 2.6 V at every corner (`signoff sim signoff/derlo.toml gain comp --corner C
+    --at vdd=...` at 7fc2aa6). The comparator held its hysteresis under 1 mV at every point,
+    down to 1.4 V at tt, ss_hot and ss_hot_lowrc and to 1.6 V at ss_cold and ff_cold. The op-amp's
+    least gain was 93, 81 and 80 dB at 1.4 V at tt, ss_hot and ss_hot_lowrc (60 dB at 1.3 V at
+    tt). At ss_cold and ff_cold some output levels' operating points came from ngspice's
+    transient fallback (ss_cold at 1.8, 2.0 and 2.4 V, ff_cold at 1.6 and 1.8 V), which the sign-off
+    counts as no figure, so the floor is taken where every level converged: 2.2 V at ss_cold
+    (108 dB) and 2.0 V at ff_cold (104 dB). The rows hold the check's falling level above these
+    floors, so its rising trip is above them too.
