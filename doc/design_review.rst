@@ -208,16 +208,18 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - The supply check powered up reading "supply good", and on 4 and 6 us supply ramps at
        ss_hot_lowrc CLK pulsed near 1.1 V of VDD.
      - High
-     - The check powers up reading "supply low" (SUPPLYFIX), with hysteresis. bias_ok powers up
-       low as well, from a bias line that follows VDD.
+     - The check's detector node is held at VSS by a capacitor and its stack's top is lifted
+       with VDD by another, so it powers up reading "supply low", with 0.12 to 0.23 V of
+       hysteresis. A fall detector empties it when VDD dips fast. bias_ok powers up low as
+       well, from a resistor line over an n-well on VDD.
      - start at every corner (supply ramps of 1, 2, 4, 6, 10 and 20 us, a VDD dip, an IBIAS loss),
-       rows release_vdd, start_faults, startup_ramps, startup_dip and startup_ibias_loss;
-       supply_check, row supply_check_fast; bias, row bias_ok_powerup
+       rows release_vdd_CORNER, start_faults, startup_ramps, startup_dip and startup_ibias_loss;
+       supply_check, rows supply_check_fast and supply_check_dip; bias, row bias_ok_powerup
    * - DR-28
      - bias_ok's own branches drew 1.9 to 2.9 uA and the supply check 0.46 to 1.6 uA.
      - Medium
      - An IBIAS/12 copy into an 11.5 MOhm Rd, with a detector load gated by d, leaves bias_ok 0.17
-       to 0.38 uA. CHECKCURRENT
+       to 0.38 uA. The check's load is 14 long PMOS units, which leave it 0.16 to 0.42 uA.
      - bias and supply_check at every corner at 3.0 and 3.6 V, rows bias_ok_current and
        supply_check_current; osc at tt, row supply_budget
    * - DR-29
@@ -259,8 +261,11 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - A row on the slow ramp's first period, and a floor at each corner on the check's rising and
        falling levels, the lowest supply at which that corner's op-amp and comparator work. A
        planted fault shorts one device of the check's stack.
-     - start at every corner, row slow_ramp_first_period; supply_check at every corner and over
-       30 samples, rows FLOORROWS; the planted fault, caught by FAULTROW
+     - start at every corner, row slow_ramp_first_period; supply_check at every corner, rows
+       supply_check_floor_warm, supply_check_floor_ss_cold and supply_check_floor_ff_cold;
+       supply_trip over 30 samples, rows supply_check_trip_mismatch (ss_cold) and
+       supply_check_floor_mismatch (ff_cold); the planted stack short, caught by
+       supply_check_floor_warm
    * - DR-36
      - EN came from an ideal source in every bench, and the jitter bench kept its own R.
      - Low

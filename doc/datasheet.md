@@ -61,9 +61,10 @@ The core-side cells, placed in the core next to the SoC's logic:
 | VDDC (derlo_ls, derlo_qual) | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | -40 | 27 | 125 | C |
 | IBIAS | 3.2 | 4 | 4.8 | uA |
-| IBIAS at which a start is allowed (bias_ok rises), every corner, 3.0 and 3.6 V (bench bias, sign-off run of 6acc449) | 0.56 | 0.70 | 1.10 | uA |
-| IBIAS at which the oscillator is held again (bias_ok falls), same conditions (bench bias, sign-off run of 6acc449) | 0.22 | 0.32 | 0.46 | uA |
-| VDD at which a start is allowed (supply check), every corner (bench supply_check, signoff sim at 144b57e) | 1.97 | 2.32 | 2.78 | V |
+| IBIAS at which a start is allowed (bias_ok rises), every corner, 3.0 and 3.6 V (bench bias, sign-off run of 459a3d0) | 0.65 | 0.83 | 1.11 | uA |
+| IBIAS at which the oscillator is held again (bias_ok falls), same conditions (bench bias, sign-off run of 459a3d0) | 0.43 | 0.58 | 0.85 | uA |
+| VDD at which a start is allowed (supply check rises), every corner (bench supply_check, sign-off run of 459a3d0) | 1.98 | 2.31 | 2.73 | V |
+| VDD at which the oscillator is held again (supply check falls), every corner (same run) | 1.75 | 2.11 | 2.54 | V |
 | CLK load | | 1 | | pF |
 | TRI load | | 3 | 3 | pF |
 
@@ -84,20 +85,28 @@ first full period ends one period after that, within 30 us of EN at every corner
 by levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply that dips below the
 check's level gives a full new start.
 
-bias_ok rises at 0.56 to 1.10 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again at
-about half that (bench bias, sign-off run of 6acc449), so any reference from 3.2 to 4.8 uA starts
-the oscillator and a missing one holds it. With EN high and no IBIAS, CLK stays low, the
-comparator's output is held low and the IP draws 1.7 to 5.4 uA (bench nobias, the same run).
+bias_ok rises at 0.65 to 1.11 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
+23 to 39% below that (bench bias, sign-off run of 459a3d0), so any reference from 3.2 to 4.8 uA
+starts the oscillator and a missing one holds it. Its own branches draw 0.17 to 0.38 uA beyond
+IBIAS. When IBIAS fades, bias_ok falls before the comparator's missing-bias sense acts, which it
+does at no more than 30% of bias_ok's fall (bench nobias, the same run). With EN high and no IBIAS,
+CLK stays low, the comparator's output is held low and the IP draws 1.2 to 4.2 uA (bench nobias).
 
-The supply check lets a start through at 1.97 to 2.78 V (bench supply_check, signoff sim at
-144b57e), which is below the 3.0 V minimum at every corner. With EN tied to VDD and VDD ramped from
+The supply check lets a start through at 1.98 to 2.73 V and holds the oscillator again below 1.75
+to 2.54 V (bench supply_check, sign-off run of 459a3d0), which is below the 3.0 V minimum at every
+corner, and it draws 0.16 to 0.42 uA. It powers up reading "supply low" on any ramp from 1 us, so
+rst never opens below its falling level. A dip of VDD to 1.0 V in 1 us also holds the oscillator,
+through a fall detector that acts once VDD drops about 1.5 V below its highest level since the
+last dip; slower falls are met by the check's own falling level. The levels follow the devices'
+thresholds: at the fast, hot crossing the check rises at 1.56 V and falls at 1.44 V, where the
+op-amp and the comparator still work (design notes, item 89). With EN tied to VDD and VDD ramped from
 0, the oscillator therefore starts while VDD is still rising. Because its thresholds and its slope
 both scale with VDD, a half period that lies wholly inside a linear ramp is still RC, but the half
 period in which the ramp ends is short by about s·a·(RC − a)/(2·VDD), for a ramp rate s that ends a
-into it. On a 20 us ramp that is the first full period, -1.47 to +0.06% from 2RC over the corners
-(start bench, sign-off run of 6acc449). On a 1 ms ramp the first full period lies inside the ramp
-and is +0.05 to +0.37% from 2RC (make crossings at 6acc449). The first full period ends 1.3 to 21.6
-us after VDD reaches 3.0 V on the 20 us ramp. Where a period's length matters, let the supply settle
+into it. On a 20 us ramp that is the first full period, -0.99 to +0.06% from 2RC over the corners
+(start bench, sign-off run of 459a3d0). On a 1 ms ramp the first full period lies inside the ramp
+and is +0.05 to +0.37% from 2RC (make crossings at 6acc449). The first full period ends 1.8 to 21.7
+us after VDD reaches 3.0 V on the 20 us ramp, and 7.3 to 22.9 us after it on ramps of 2 to 10 us. Where a period's length matters, let the supply settle
 before you use the clock.
 
 On the core side, route CLK to derlo_ls and its output to derlo_qual. READY rises with the clock
@@ -154,16 +163,26 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | duty cycle, 30 mismatch samples | tt | 49.51 | | 50.15 | % | extracted | osc |
 | period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
 | first full period after EN | every corner | 7.8 | 14.3 | 23.0 | us | extracted | osc |
-| first full period, IBIAS 5 us after EN | every corner | 13.2 | 19.7 | 28.3 | us | extracted | start |
-| first full period after VDD reaches 3.0 V, 20 us ramp with EN tied to VDD | every corner | 1.3 | 10.7 | 21.6 | us | extracted | start |
-| first full period against 2RC, 20 us ramp | every corner | -1.47 | -0.97 | +0.06 | % | extracted | start |
+| first full period, IBIAS 5 us after EN | every corner | 13.5 | 20.0 | 28.6 | us | extracted | start |
+| first full period after VDD reaches 3.0 V, ramps of 2 to 10 us with EN tied to VDD (longest) | every corner | 7.3 | 14.0 | 22.9 | us | extracted | start |
+| first full period after a VDD dip to 1.0 V, from VDD's return | every corner | 7.6 | 14.1 | 23.0 | us | extracted | start |
+| first full period after IBIAS is lost and comes back, from its return | every corner | 7.9 | 14.3 | 22.8 | us | extracted | start |
+| VDD at which rst opens, power-up, ramps of 1 to 20 us and the dip (least) | every corner | 2.27 | 2.75 | 3.00 | V | extracted | start |
+| first full period after VDD reaches 3.0 V, 20 us ramp with EN tied to VDD | every corner | 1.8 | 11.1 | 21.7 | us | extracted | start |
+| first full period against 2RC, 20 us ramp | every corner | -0.99 | -0.68 | +0.06 | % | extracted | start |
 | first full period against 2RC, 1 ms ramp | ss_cold, ff_cold, both crossings | +0.05 | | +0.37 | % | extracted | start (make crossings at 6acc449) |
-| IBIAS at which bias_ok rises, 3.0 and 3.6 V | every corner | 0.56 | 0.70 | 1.10 | uA | schematic | bias |
+| IBIAS at which bias_ok rises, 3.0 and 3.6 V | every corner | 0.65 | 0.83 | 1.11 | uA | schematic | bias |
 | IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V | ss_hot_lowrc | 1.055 | | 1.128 | uA | schematic | bias |
-| bias_ok hysteresis, share of the rising trip | every corner, 3.0 and 3.6 V | 50.0 | 54.7 | 67.0 | % | schematic | bias |
-| supply level at which a start is let through | every corner | 1.97 | 2.32 | 2.78 | V | schematic | supply_check (signoff sim at 144b57e) |
+| bias_ok hysteresis, share of the rising trip | every corner, 3.0 and 3.6 V | 23.2 | 29.9 | 38.6 | % | schematic | bias |
+| bias_ok's own current beyond IBIAS, 4 uA in | every corner, 3.0 and 3.6 V | 0.17 | 0.27 | 0.38 | uA | schematic | bias |
+| comparator's missing-bias sense onset, share of bias_ok's fall | every corner, 3.0 and 3.6 V | 0.1 | 16 | 29 | % | extracted | nobias |
+| supply level at which a start is let through | every corner | 1.98 | 2.31 | 2.73 | V | schematic | supply_check |
+| supply level at which the oscillator is held again | every corner | 1.75 | 2.11 | 2.54 | V | schematic | supply_check |
+| supply level at which a start is let through, 30 mismatch samples | ss_cold | 2.70 | | 2.78 | V | schematic | supply_trip |
+| supply level at which the oscillator is held again, 30 mismatch samples | ff_cold | 2.21 | | 2.26 | V | schematic | supply_trip |
+| supply check current, EN high | every corner, 3.0 and 3.6 V | 0.16 | 0.27 | 0.42 | uA | schematic | supply_check |
 | supply current, running | tt | | 66.3 | | uA | extracted | osc |
-| supply current, EN high and no IBIAS | every corner | 1.7 | 3.3 | 5.4 | uA | extracted | nobias |
+| supply current, EN high and no IBIAS | every corner | 1.2 | 2.7 | 4.2 | uA | extracted | nobias |
 | supply current, EN low | tt | | 0.00027 | | uA | extracted | off |
 | supply current, EN low | every corner | 0.000045 | | 0.0052 | uA | extracted | off (signoff sim at 6acc449) |
 | period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim at 6acc449) |

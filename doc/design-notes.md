@@ -657,3 +657,16 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     counts as no figure, so the floor is taken where every level converged: 2.2 V at ss_cold
     (108 dB) and 2.0 V at ff_cold (104 dB). The rows hold the check's falling level above these
     floors, so its rising trip is above them too.
+89. **The changed benches at the specification's crossings.** start, bias, nobias, supply_check and
+    supply_trip were run at ss_cold_lowrc and ff_hot_highrc at 3.0 V and at ff_hot_highrc at
+    3.6 V (`signoff sim tests/cases/crossings.toml start bias nobias supply_check supply_trip
+    --corner ss_cold_lowrc,ff_hot_highrc`, and again with `--at vdd=3.6` at ff_hot_highrc, at
+    459a3d0). Every row that holds at every corner is met there. The check trips at 2.73 V and
+    falls at 2.55 V at ss_cold_lowrc, and trips at 1.56 V and falls at 1.44 V at ff_hot_highrc,
+    where gain and comp at 1.3 to 1.5 V show the op-amp (88 dB at 1.3 V) and the comparator
+    (0.15 mV of hysteresis) still working. On the slow fall at 125 C the fall detector's node
+    follows VDD down through leakage, so the stack sets the falling level there. The start is
+    released at 1.95 V or above at ff_hot_highrc and at 3.0 V at ss_cold_lowrc, with no start
+    fault. bias_ok falls at 0.38 to 0.85 uA and the comparator's sense starts at 0.0005 to
+    0.22 uA, at most 52% of bias_ok's fall (ff_hot_highrc at 3.6 V, against the row's 70%). The
+    first full period after the 20 us ramp is -1.48% from 2RC at ff_hot_highrc at 3.0 V.
