@@ -43,7 +43,9 @@ Xvs vsw en vss vss sg13_hv_nmos w=1u l=0.45u
 * that drop reaches about one PMOS threshold
 Xvd okd vt vdd vdd sg13_hv_pmos w=1u l=2u
 * 0.4 of the diode's W/L
-Xvu okd va vsw vss sg13_hv_nmos w=0.3u l=10u
+* Source on vss, not on the foot switch's node: with EN low that node would feed the load's
+* current through Xvu into the clamped okd (1.8 uA at tt).
+Xvu okd va vss vss sg13_hv_nmos w=0.3u l=10u
 
 * power-up state
 * The load's gate capacitance holds vt back on a fast ramp, which would turn Xvd on early.

@@ -670,3 +670,14 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     fault. bias_ok falls at 0.38 to 0.85 uA and the comparator's sense starts at 0.0005 to
     0.22 uA, at most 52% of bias_ok's fall (ff_hot_highrc at 3.6 V, against the row's 70%). The
     first full period after the 20 us ramp is -1.48% from 2RC at ff_hot_highrc at 3.0 V.
+90. **The supply check leaked 1.8 uA with EN low.** The clean-clone CI run at 459a3d0 read
+    off_current 1.84 uA at tt (limit 1 uA). With EN low the foot switch Xvs is open, but Xvu's
+    source sat on the foot switch's node vsw, so the load's current ran from vdd through the
+    diodes to vsw and through Xvu, conducting backwards, into okd, which Xvc clamps to vss. No
+    bench of the check's own ran with EN low. Tried first: the load's gates on enb instead of vss
+    (off_current 17.8 uA at tt, because vt then floats low and Xvd drives okd against the clamp).
+    Fix: Xvu's source on vss. The mirror then differs from the diode by the foot switch's few
+    millivolts. `signoff sim signoff/derlo.toml off` reads 0.00028 uA at tt and 0.00046 uA at
+    ff_cold, and supply_check at tt and ff_cold reads the trip, the falling level and the current
+    within 1 mV and 1 nA of the CI run's.
+
