@@ -146,7 +146,8 @@ model_match), and within 0.06% from -40 to 125 C (doc/sweep/results.md).
 
 Each figure is the least and the most over the five corners, and the value at tt, from the
 sign-off run `signoff run signoff/derlo.toml` that `.ci/run` made on a clean clone of commit
-6acc449, unless the run column says otherwise.
+459a3d0, unless the run column says otherwise. That run failed one row, the current with EN low,
+which the commit after it fixes (README, results).
 The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
 wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
 (no op-amp in the bench), model (the real-number model with parameters from block runs), or
@@ -155,14 +156,14 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | parameter | condition | min | typ | max | unit | source | run (bench) |
 |---|---|---|---|---|---|---|---|
 | period error against 2RC | every corner | -0.23 | +0.01 | +0.17 | % | extracted | osc |
-| period error, 30 mismatch samples | ss_hot_lowrc | -0.39 | | +0.97 | % | extracted | osc |
+| period error, 30 mismatch samples | ss_hot_lowrc | -0.39 | | +0.65 | % | extracted | osc |
 | period error, IBIAS 3.2 and 4.8 uA | every corner | -0.26 | | +0.20 | % | extracted | osc (make ibias at 6f0fcd6) |
 | period error, model | every corner | -0.20 | +0.06 | +0.25 | % | model | model |
-| model against transistors | tt, ss_hot_lowrc | | 0.048 | 0.085 | % | model, extracted | model |
+| model against transistors | tt, ss_hot_lowrc | | 0.047 | 0.084 | % | model, extracted | model |
 | duty cycle | every corner | 49.87 | 49.89 | 49.92 | % | extracted | osc |
-| duty cycle, 30 mismatch samples | tt | 49.51 | | 50.15 | % | extracted | osc |
+| duty cycle, 30 mismatch samples | tt | 49.70 | | 50.35 | % | extracted | osc |
 | period change, VDD 3.0 to 3.6 V | tt, 27 C | | 0.044 | | % | extracted | supply |
-| first full period after EN | every corner | 7.8 | 14.3 | 23.0 | us | extracted | osc |
+| first full period after EN | every corner | 7.9 | 14.4 | 23.2 | us | extracted | osc |
 | first full period, IBIAS 5 us after EN | every corner | 13.5 | 20.0 | 28.6 | us | extracted | start |
 | first full period after VDD reaches 3.0 V, ramps of 2 to 10 us with EN tied to VDD (longest) | every corner | 7.3 | 14.0 | 22.9 | us | extracted | start |
 | first full period after a VDD dip to 1.0 V, from VDD's return | every corner | 7.6 | 14.1 | 23.0 | us | extracted | start |
@@ -172,7 +173,7 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | first full period against 2RC, 20 us ramp | every corner | -0.99 | -0.68 | +0.06 | % | extracted | start |
 | first full period against 2RC, 1 ms ramp | ss_cold, ff_cold, both crossings | +0.05 | | +0.37 | % | extracted | start (make crossings at 6acc449) |
 | IBIAS at which bias_ok rises, 3.0 and 3.6 V | every corner | 0.65 | 0.83 | 1.11 | uA | schematic | bias |
-| IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V | ss_hot_lowrc | 1.055 | | 1.128 | uA | schematic | bias |
+| IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V | ss_hot_lowrc | 1.064 | | 1.140 | uA | schematic | bias |
 | bias_ok hysteresis, share of the rising trip | every corner, 3.0 and 3.6 V | 23.2 | 29.9 | 38.6 | % | schematic | bias |
 | bias_ok's own current beyond IBIAS, 4 uA in | every corner, 3.0 and 3.6 V | 0.17 | 0.27 | 0.38 | uA | schematic | bias |
 | comparator's missing-bias sense onset, share of bias_ok's fall | every corner, 3.0 and 3.6 V | 0.1 | 16 | 29 | % | extracted | nobias |
@@ -181,16 +182,16 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | supply level at which a start is let through, 30 mismatch samples | ss_cold | 2.70 | | 2.78 | V | schematic | supply_trip |
 | supply level at which the oscillator is held again, 30 mismatch samples | ff_cold | 2.21 | | 2.26 | V | schematic | supply_trip |
 | supply check current, EN high | every corner, 3.0 and 3.6 V | 0.16 | 0.27 | 0.42 | uA | schematic | supply_check |
-| supply current, running | tt | | 66.3 | | uA | extracted | osc |
+| supply current, running | tt | | 64.0 | | uA | extracted | osc |
 | supply current, EN high and no IBIAS | every corner | 1.2 | 2.7 | 4.2 | uA | extracted | nobias |
-| supply current, EN low | tt | | 0.00027 | | uA | extracted | off |
+| supply current, EN low | tt | | 0.00028 | | uA | extracted | off (signoff sim at 059a7f0) |
 | supply current, EN low | every corner | 0.000045 | | 0.0052 | uA | extracted | off (signoff sim at 6acc449) |
 | period jitter, rms (estimate) | every corner | 1.5 | 2.4 | 4.3 | ns | extracted | jitter (signoff sim at 6acc449) |
 | op-amp DC gain, outputs 0.2 to 0.8 VDD | every corner | 99.2 | 102.9 | 103.3 | dB | extracted | gain |
 | integrator loop phase margin | every corner | 63.5 | 65.9 | 68.0 | deg | extracted | loop |
 | op-amp input error while slewing | every corner | -0.69 | -0.60 | -0.02 | mV | extracted | osc |
 | loop delay, share of the period (4·t_loop/T) | every corner | 0.46 | 0.46 | 0.97 | % | extracted | osc |
-| comparator delay | ss_hot, ss_hot_lowrc | 11.9 | | 13.3 | ns | extracted | osc |
+| comparator delay | ss_hot, ss_hot_lowrc | 11.9 | | 13.2 | ns | extracted | osc |
 | comparator hysteresis | every corner | 0.062 | 0.078 | 0.097 | mV | schematic | comp |
 | comparator offset difference between thresholds, mean ± 3 sigma of 30 samples | ss_hot_lowrc, ss_cold | -6.5 | | +6.1 | mV | schematic | comp |
 | virtual-ground offset | every corner | -11.5 | -7.9 | -4.7 | mV | extracted | vos |
