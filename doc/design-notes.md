@@ -681,3 +681,11 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
     ff_cold, and supply_check at tt and ff_cold reads the trip, the falling level and the current
     within 1 mV and 1 nA of the CI run's.
 
+91. **CI outgrew its CPU budget.** The clean-clone CI run at 459a3d0 on two cores took well over
+    the 150 CPU-minutes (README, results). The run folders' times put the oscillator sign-off's
+    benches at about 188 CPU-minutes: osc 43, bias 38, start 28, nobias 28, supply_trip 19,
+    supply_check 15, the rest under 20 together. The additions of this issue cost about 90 of
+    them. The bias bench runs its two power-up ramps in each of its 30 mismatch samples as well
+    as at the corners, nobias runs its falling-IBIAS case at three supplies a corner, and each
+    start run now holds twelve starts. Not done yet: the power-up ramps and the falling-IBIAS case
+    as benches of their own, run at the corners only and at the supply that the rows need.
