@@ -209,7 +209,15 @@ and the op-amp's and the comparator's benches at low VDD for the supply check's 
 bias bank, the comparator's missing-bias sense and the control (at 6f0fcd6 and 6acc449, recorded in
 the design notes), and wait for the drawn tree.
 
-CITIME
+`time bash .ci/run` on a clean clone of commit 459a3d0 with an empty HOME and CI=true, confined to
+two of this machine's cores as a 2-core CI machine would be (`taskset -c 0,1`): 108 min 13 s of
+wall time and 212 CPU-minutes of user time, against the limits of 150 CPU-minutes and CI's 120
+minutes of wall time, and it exits non-zero on off_current. The six planted faults were caught
+(414 s). Other runs used cores 2 to 7 during it. The CPU time is over its limit, mostly from this
+issue's benches (design notes, item 91), and is not fixed yet. The commits after 459a3d0 move
+Xvu's source to VSS (off_current) and change documents. The sign-off runs' logs are in
+build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are in
+build/signoff/derlo/spec/values.csv.
 
 ## Design review
 
