@@ -61,12 +61,16 @@ Xvc okd enb vss vss sg13_hv_nmos w=0.3u l=0.45u
 * nothing pulls okd low. Cg keeps VDD's last level less one NMOS threshold. Once VDD falls more
 * than a PMOS threshold below it, Xf passes that charge to h, which lifts vt to VDD and empties
 * okd. The check then reads "supply low" until VDD rises through its trip again.
+* minimum width: it only tops up Cg
 Xgd vdd vdd g vss sg13_hv_nmos w=0.3u l=1u
+* 37 fF: enough charge to lift h past a threshold through the gates of Xpu and Xr
 XCg g vss cap_cmim w=5u l=5u
+* minimum switch, body on g so that it stays reverse-biased while VDD is below g
 Xf h vdd g g sg13_hv_pmos w=0.3u l=0.4u
 * h leaks down to about one NMOS threshold, where Xr still holds okd against leakage but gives
 * way to Xvd once the stack conducts again
 Xhl h h vss vss sg13_hv_nmos w=0.3u l=10u
+* short and 0.5u wide: each beats Xvd (1u/2u) within a fraction of a microsecond
 Xpu vdd h vt vss sg13_hv_nmos w=0.5u l=0.45u
 Xr okd h vss vss sg13_hv_nmos w=0.5u l=0.45u
 
