@@ -88,7 +88,8 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - The real-number model (model/derlo_osc.sv) carries R and C, the taps where the triangle
        meets them, the drive switches, Rz, the op-amp's offset, gain, input error while slewing
        and settling at each turn, and the comparator's offset and loop delay at each threshold,
-       each from a block run at the corner.
+       each from a block run at the corner but the loop delay, which comes from the whole
+       oscillator's run there (DR-32, open).
      - model at every corner, rows model_match (tt and ss_hot_lowrc), model_period_error and
        model_period_error_margin (ss_hot_lowrc); planted fault comp_tail_narrow
    * - DR-12
@@ -134,10 +135,12 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - bias_ok's pull-up followed VDD and the PMOS corner, so it tripped at 3.83 uA at ff_cold and
        3.6 V, and the oscillator did not start at an IBIAS 5% low.
      - High
-     - bias_ok compares a copy of IBIAS/2 across a 2.46 MOhm rhigh with a PMOS detector on VDD,
-       so the trip is about |Vgs|/(Rd·IBIAS/2) and does not follow VDD; a switched copy gives
-       about 50% hysteresis. With EN high and no IBIAS, the comparator holds z low through a
-       missing-bias sense, so nothing fights the control's keeper.
+     - bias_ok compares a copy of IBIAS/12 across an 11.5 MOhm rhigh line with a PMOS detector on
+       VDD, so the trip is about 12·|Vgs|/Rd and does not follow VDD. Shorting 4 of Rd's 28 units
+       while bias_ok is low gives 1 - 24/28 = 14.3% hysteresis when IBIAS changes slowly; the
+       bench's 100 us ramp, which Rd's line lags, reads 23 to 39%. With EN high and no IBIAS,
+       the comparator holds z low through a missing-bias sense, so nothing fights the control's
+       keeper.
      - bias at every corner at 3.0 and 3.6 V and over 30 samples, rows bias_trip,
        bias_trip_high_supply, bias_trip_mismatch and bias_hysteresis; nobias, row nobias_state;
        make ibias (osc and start at 3.2 and 4.8 uA, every corner)
@@ -243,7 +246,7 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - The model's loop delay comes from the oscillator run that model_match compares it with.
      - Medium
      - Not fixed yet.
-     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+     - open, listed under model_loop_delay in the pending list
    * - DR-33
      - The model has two of the IP's six pins and does not stop on a bias or supply loss.
      - Medium

@@ -115,7 +115,8 @@ op-amp is simulated from its extracted netlist (C only) in every bench that hold
 block is a schematic with estimated wire loads, so a row that holds the whole oscillator is judged
 on a mixed netlist (the sign-off calls it "met on the schematic"). Rows on the op-amp alone
 (opamp_gain, opamp_level) are extracted, the model rows come from the real-number model with its
-parameters from block runs, and the qualifier's rows from its RTL and its routed layout. Corners
+parameters from block runs and its loop delay from the whole oscillator's run at that corner, and
+the qualifier's rows from its RTL and its routed layout. Corners
 are those of the locked limits: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, high R and C),
 ss_hot_lowrc (3.0 V, 125 C, low R and C), ss_cold (3.0 V, -40 C, high R and C), ff_cold (3.6 V,
 -40 C, low R and C). A dash is a corner where the row is not judged.
@@ -171,10 +172,10 @@ item 90).
 | supply_check_dip (project, DR-27), dip to 1.0 V missed | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply_check_trip_mismatch (project, DR-35), 30 samples, V | ≤ 2.9 | – | – | – | 2.70 to 2.78 | – |
 | supply_check_floor_mismatch (project, DR-35), falling level, 30 samples, V | ≥ 2.0 | – | – | – | – | 2.21 to 2.26 |
-| bias_trip (project, DR-16), IBIAS at 3.0 V, uA | 0.4 to 2.0 | 0.80 | 0.65 | 1.02 | 0.72 | 0.98 |
-| bias_trip_high_supply (project, DR-16), IBIAS at 3.6 V, uA | 0.4 to 2.0 | 0.85 | 0.71 | 1.11 | 0.75 | 1.04 |
-| bias_trip_mismatch (project, DR-16), 30 samples at 3.6 V, uA | 0.4 to 2.0 | – | – | 1.064 to 1.140 | – | – |
-| bias_hysteresis (project, DR-16), 3.0 and 3.6 V, % | ≥ 10 | 30.4, 29.6 | 34.7, 33.4 | 24.0, 23.2 | 38.6, 36.8 | 26.0, 25.4 |
+| bias_trip (project, DR-16), IBIAS at 3.0 V, ramped 2.5 uA in 100 us, uA | 0.4 to 2.0 | 0.80 | 0.65 | 1.02 | 0.72 | 0.98 |
+| bias_trip_high_supply (project, DR-16), IBIAS at 3.6 V, ramped 2.5 uA in 100 us, uA | 0.4 to 2.0 | 0.85 | 0.71 | 1.11 | 0.75 | 1.04 |
+| bias_trip_mismatch (project, DR-16), 30 samples at 3.6 V, ramped 2.5 uA in 100 us, uA | 0.4 to 2.0 | – | – | 1.064 to 1.140 | – | – |
+| bias_hysteresis (project, DR-16), 3.0 and 3.6 V, IBIAS ramped 2.5 uA in 100 us, % | ≥ 10 | 30.4, 29.6 | 34.7, 33.4 | 24.0, 23.2 | 38.6, 36.8 | 26.0, 25.4 |
 | bias_ok_current (project, DR-28), 3.0 and 3.6 V, uA | ≤ 0.5 | 0.25, 0.29 | 0.24, 0.29 | 0.36, 0.38 | 0.17, 0.21 | 0.28, 0.33 |
 | bias_ok_powerup (project, DR-27), ramps on which bias_ok rises early | 0 | 0 | 0 | 0 | 0 | 0 |
 | nobias_state (project, DR-6), faults with EN high and no IBIAS | 0 | 0 | 0 | 0 | 0 | 0 |

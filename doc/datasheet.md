@@ -61,8 +61,8 @@ The core-side cells, placed in the core next to the SoC's logic:
 | VDDC (derlo_ls, derlo_qual) | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | -40 | 27 | 125 | C |
 | IBIAS | 3.2 | 4 | 4.8 | uA |
-| IBIAS at which a start is allowed (bias_ok rises), every corner, 3.0 and 3.6 V (bench bias, sign-off run of 459a3d0) | 0.65 | 0.83 | 1.11 | uA |
-| IBIAS at which the oscillator is held again (bias_ok falls), same conditions (bench bias, sign-off run of 459a3d0) | 0.43 | 0.58 | 0.85 | uA |
+| IBIAS at which a start is allowed (bias_ok rises), every corner, 3.0 and 3.6 V, IBIAS ramped 2.5 uA in 100 us (bench bias, sign-off run of 459a3d0) | 0.65 | 0.83 | 1.11 | uA |
+| IBIAS at which the oscillator is held again (bias_ok falls), same conditions, IBIAS ramped 2.5 uA in 100 us (bench bias, sign-off run of 459a3d0) | 0.43 | 0.58 | 0.85 | uA |
 | VDD at which a start is allowed (supply check rises), every corner (bench supply_check, sign-off run of 459a3d0) | 1.98 | 2.31 | 2.73 | V |
 | VDD at which the oscillator is held again (supply check falls), every corner (same run) | 1.75 | 2.11 | 2.54 | V |
 | CLK load | | 1 | | pF |
@@ -86,11 +86,13 @@ by levels only, so a short EN-low pulse, IBIAS arriving after EN, or a supply th
 check's level gives a full new start.
 
 bias_ok rises at 0.65 to 1.11 uA of IBIAS over the corners and at 3.0 and 3.6 V, and falls again
-23 to 39% below that (bench bias, sign-off run of 459a3d0), so any reference from 3.2 to 4.8 uA
-starts the oscillator and a missing one holds it. Its own branches draw 0.17 to 0.38 uA beyond
-IBIAS. When IBIAS fades, bias_ok falls before the comparator's missing-bias sense acts, which it
-does at no more than 30% of bias_ok's fall (bench nobias, the same run). With EN high and no IBIAS,
-CLK stays low, the comparator's output is held low and the IP draws 1.2 to 4.2 uA (bench nobias).
+about 14% below that when IBIAS changes slowly (Rd's 24 of its 28 units); on the bias bench's 100 us
+ramp the detector lags and the fall reads 23 to 39% below the rise (bench bias, sign-off run of
+459a3d0). So any reference from 3.2 to 4.8 uA starts the oscillator and a missing one holds it. Its
+own branches draw 0.17 to 0.38 uA beyond IBIAS. When IBIAS fades, bias_ok falls before the
+comparator's missing-bias sense acts, which it does at no more than 30% of bias_ok's fall (bench
+nobias, the same run). With EN high and no IBIAS, CLK stays low, the comparator's output is held low
+and the IP draws 1.2 to 4.2 uA (bench nobias).
 
 The supply check lets a start through at 1.98 to 2.73 V and holds the oscillator again below 1.75
 to 2.54 V (bench supply_check, sign-off run of 459a3d0), which is below the 3.0 V minimum at every
@@ -137,10 +139,10 @@ comparator's offset at each threshold and the loop delay) and starts and stops a
 do. Its parameters are plain `key = value` lines in a file that you name with the plusarg
 `+derlo_params=FILE`. Every key is required: a missing file, a line that does not parse, and a
 missing, unknown or repeated key each stop the simulation with the file and the line or key. The
-model bench writes the file for each corner from block simulations
-(build/signoff/derlo/spec/model/CORNER/model_params.txt after a sign-off run). The model matches
-the transistors' period within 0.048% at typical and 0.085% at ss_hot_lowrc (row
-model_match), and within 0.06% from -40 to 125 C (doc/sweep/results.md).
+model bench writes the file for each corner from block simulations, and its loop delay from the
+whole oscillator's run at that corner (build/signoff/derlo/spec/model/CORNER/model_params.txt after
+a sign-off run). The model matches the transistors' period within 0.048% at typical and 0.085% at
+ss_hot_lowrc (row model_match), and within 0.06% from -40 to 125 C (doc/sweep/results.md).
 
 ## Electrical characteristics
 
@@ -150,8 +152,9 @@ sign-off run `signoff run signoff/derlo.toml` that `.ci/run` made on a clean clo
 which the commit after it fixes (README, results).
 The source says how the circuit was simulated: extracted (the op-amp from its layout, with its
 wiring capacitance, and every other block as a schematic with estimated wire loads), schematic
-(no op-amp in the bench), model (the real-number model with parameters from block runs), or
-routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
+(no op-amp in the bench), model (the real-number model with parameters from block runs, and its
+loop delay from the whole oscillator's run at that corner), or routed (the qualifier after the
+kit's stock flow, timed with the kit's Liberty).
 
 | parameter | condition | min | typ | max | unit | source | run (bench) |
 |---|---|---|---|---|---|---|---|
@@ -172,9 +175,9 @@ routed (the qualifier after the kit's stock flow, timed with the kit's Liberty).
 | first full period after VDD reaches 3.0 V, 20 us ramp with EN tied to VDD | every corner | 1.8 | 11.1 | 21.7 | us | extracted | start |
 | first full period against 2RC, 20 us ramp | every corner | -0.99 | -0.68 | +0.06 | % | extracted | start |
 | first full period against 2RC, 1 ms ramp | ss_cold, ff_cold, both crossings | +0.05 | | +0.37 | % | extracted | start (make crossings at 6acc449) |
-| IBIAS at which bias_ok rises, 3.0 and 3.6 V | every corner | 0.65 | 0.83 | 1.11 | uA | schematic | bias |
-| IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V | ss_hot_lowrc | 1.064 | | 1.140 | uA | schematic | bias |
-| bias_ok hysteresis, share of the rising trip | every corner, 3.0 and 3.6 V | 23.2 | 29.9 | 38.6 | % | schematic | bias |
+| IBIAS at which bias_ok rises, 3.0 and 3.6 V, IBIAS ramped 2.5 uA in 100 us | every corner | 0.65 | 0.83 | 1.11 | uA | schematic | bias |
+| IBIAS at which bias_ok rises, 30 mismatch samples at 3.6 V, IBIAS ramped 2.5 uA in 100 us | ss_hot_lowrc | 1.064 | | 1.140 | uA | schematic | bias |
+| bias_ok hysteresis, share of the rising trip, IBIAS ramped 2.5 uA in 100 us | every corner, 3.0 and 3.6 V | 23.2 | 29.9 | 38.6 | % | schematic | bias |
 | bias_ok's own current beyond IBIAS, 4 uA in | every corner, 3.0 and 3.6 V | 0.17 | 0.27 | 0.38 | uA | schematic | bias |
 | comparator's missing-bias sense onset, share of bias_ok's fall | every corner, 3.0 and 3.6 V | 0.1 | 16 | 29 | % | extracted | nobias |
 | supply level at which a start is let through | every corner | 1.98 | 2.31 | 2.73 | V | schematic | supply_check |

@@ -584,7 +584,8 @@ and 9.3 us after VDD reached 3.0 V, and +0.05 to +0.37% from 2RC.
       rise, which put the fall at half the rise or below. The detector's load is now two NMOS
       gated by d over a diode: it holds det low while d is near VDD, with or without IBIAS, and is
       off above the trip. The hysteresis comes from a PMOS that shorts 4 of Rd's 28 units while
-      bias_ok is low (static 19 to 21%, 30 to 37% on the bench's 100 us ramp).
+      bias_ok is low (1 - 24/28 = 14.3% when IBIAS changes slowly; the bench's 100 us ramp, which
+      Rd's line lags, about doubles it).
     - Below about 1.5 V of VDD det floats halfway, and the first inverter read it high. Its
       threshold is now near 1 V (PMOS 1u/0.4u, NMOS 0.3u/4u), so bias_ok stays low on 1 us to
       100 us ramps at every corner with no IBIAS (sizing runs).
