@@ -125,10 +125,12 @@ The op-amp's sign-off ends in SIGNOFF PASS. The oscillator's ends in SIGNOFF FAI
 off_current read 1.84 uA at tt with EN low, against 1 uA. The supply check of this issue leaked
 there: with EN low its foot switch is open, but the mirror Xvu, whose source sat on the foot
 switch's node, carried the load's current into the clamped detector node. Every other row held.
-The fix (Xvu's source on VSS, commit after 459a3d0) came after that run and has not been through
-a clean-clone CI run. `signoff sim` on the fixed tree gives off_current 0.00028 uA at tt and
-0.00046 uA at ff_cold, and the supply check's figures within 1 mV of those above (design notes,
-item 90).
+The fix (Xvu's source on VSS, commit after 459a3d0) came after that run. `signoff sim` on the
+fixed tree gives off_current 0.00028 uA at tt and 0.00046 uA at ff_cold, and the supply check's
+figures within 1 mV of those above (design notes, item 90). The clean-clone CI run of c10f620,
+which holds the fix and changes only documents beyond it, ends both sign-offs in SIGNOFF PASS,
+with off_current at 0.00028 uA at tt; the table below is still that of 459a3d0's run and was not
+compared row by row with it.
 
 | row | limit | tt | ss_hot | ss_hot_lowrc | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -214,11 +216,17 @@ the design notes), and wait for the drawn tree.
 two of this machine's cores as a 2-core CI machine would be (`taskset -c 0,1`): 108 min 13 s of
 wall time and 212 CPU-minutes of user time, against the limits of 150 CPU-minutes and CI's 120
 minutes of wall time, and it exits non-zero on off_current. The six planted faults were caught
-(414 s). Other runs used cores 2 to 7 during it. The CPU time is over its limit, mostly from this
-issue's benches (design notes, item 91), and is not fixed yet. The commits after 459a3d0 move
-Xvu's source to VSS (off_current) and change documents. The sign-off runs' logs are in
-build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are in
-build/signoff/derlo/spec/values.csv.
+(414 s). Other runs used cores 2 to 7 during it. The same confined run on a clean clone of
+c10f620, with an empty HOME (CI unset; nothing in the tree reads it) and no other run on the
+machine's cores, took 154 min 45 s of wall time and 303 CPU-minutes of user time and exited 0
+(SIGNOFF PASS on both configurations, the oscillator's six planted faults caught in 576 s). Its
+run folders put every bench about 1.5 times longer than at 459a3d0 (osc 65, bias 56, nobias 43,
+start 41 minutes), though the only netlist change between the two commits is the supply check's
+Xvu (its source moved to VSS).
+The CPU time is over its limit on this machine, mostly from the start, bias, nobias, supply_check
+and supply_trip benches (design notes, item 91), and is not fixed yet. The sign-off runs' logs
+are in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are
+in build/signoff/derlo/spec/values.csv.
 
 ## Design review
 
