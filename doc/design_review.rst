@@ -7,7 +7,7 @@ landed design, with the op-amp drawn, the model, the logic and the datasheet, wa
 more (DR-16 to DR-24), and so was the plan for drawing the comparator, the ladder and the whole
 oscillator (DR-25, DR-26). A review of the bias, start and bench repairs raised DR-27 to DR-36,
 of which DR-27 to DR-29, DR-35 and DR-36 are closed here, and DR-30 to DR-34, on the model and the
-documents, are still open with the model's issue. Each
+documents, are still open and on the pending list. Each
 finding is listed below with the failing case, its severity, what the design does about it and the
 run that shows where it stands. The runs are ``signoff sim signoff/derlo.toml BENCH --corner C``
 or the sign-off run (``signoff run signoff/derlo.toml``), and their figures are in the README's
@@ -137,10 +137,9 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - High
      - bias_ok compares a copy of IBIAS/12 across an 11.5 MOhm rhigh line with a PMOS detector on
        VDD, so the trip is about 12·|Vgs|/Rd and does not follow VDD. Shorting 4 of Rd's 28 units
-       while bias_ok is low gives 1 - 24/28 = 14.3% hysteresis when IBIAS changes slowly; the
-       bench's 100 us ramp, which Rd's line lags, reads 23 to 39%. With EN high and no IBIAS,
-       the comparator holds z low through a missing-bias sense, so nothing fights the control's
-       keeper.
+       while bias_ok is low gives about 14% hysteresis when IBIAS changes slowly. With EN high and
+       no IBIAS, the comparator holds z low through a missing-bias sense, so nothing fights the
+       control's keeper.
      - bias at every corner at 3.0 and 3.6 V and over 30 samples, rows bias_trip,
        bias_trip_high_supply, bias_trip_mismatch and bias_hysteresis; nobias, row nobias_state;
        make ibias (osc and start at 3.2 and 4.8 uA, every corner)
@@ -236,12 +235,12 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - The model never clocks with EN tied high from time zero.
      - High
      - Not fixed yet.
-     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+     - open, listed under model_dropin in the pending list
    * - DR-31
      - The model accepts a parameter of '.' as 0, and values outside their physical range.
      - Medium
      - Not fixed yet.
-     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+     - open, listed under model_param_ranges in the pending list
    * - DR-32
      - The model's loop delay comes from the oscillator run that model_match compares it with.
      - Medium
@@ -251,12 +250,12 @@ results table. Unmet rows stay on the pending list, ``signoff/pending``.
      - The model has two of the IP's six pins and does not stop on a bias or supply loss.
      - Medium
      - Not fixed yet.
-     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+     - open, listed under model_dropin in the pending list
    * - DR-34
      - Some ranges in the datasheet and the README do not cover every run made on the tree.
      - Low
      - Not fixed yet.
-     - open, with the issue on the model as a drop-in for the IP and the documents' ranges
+     - open, listed under doc_ranges in the pending list
    * - DR-35
      - No row judged the first period after a slow ramp, and the supply check's trip had no lower
        bound.

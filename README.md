@@ -219,7 +219,7 @@ minutes of wall time, and it exits non-zero on off_current. The six planted faul
 (414 s). Other runs used cores 2 to 7 during it. The same confined run on a clean clone of
 c10f620, with an empty HOME (CI unset; nothing in the tree reads it) and no other run on the
 machine's cores, took 154 min 45 s of wall time and 303 CPU-minutes of user time and exited 0
-(SIGNOFF PASS on both configurations, the oscillator's six planted faults caught in 576 s). Its
+(the oscillator's six planted faults caught in 576 s). Its
 run folders put every bench about 1.5 times longer than at 459a3d0 (osc 65, bias 56, nobias 43,
 start 41 minutes), though the only netlist change between the two commits is the supply check's
 Xvu (its source moved to VSS).
