@@ -219,11 +219,9 @@ minutes of wall time, and it exits non-zero on off_current. The six planted faul
 (414 s). Other runs used cores 2 to 7 during it. The same confined run on a clean clone of
 c10f620, with an empty HOME (CI unset; nothing in the tree reads it) and no other run on the
 machine's cores, took 154 min 45 s of wall time and 303 CPU-minutes of user time and exited 0
-(the oscillator's six planted faults caught in 576 s). Its
-run folders put every bench about 1.5 times longer than at 459a3d0 (osc 65, bias 56, nobias 43,
-start 41 minutes), though the only netlist change between the two commits is the supply check's
-Xvu (its source moved to VSS).
-The CPU time is over its limit on this machine, mostly from the start, bias, nobias, supply_check
+(the oscillator's six planted faults caught in 576 s). Its run folders put every bench about 1.5
+times longer than at 459a3d0 (osc 65, bias 56, nobias 43, start 41 minutes), though the only
+netlist change between the two commits is the supply check's Xvu (its source moved to VSS). The CPU time is over its limit on this machine, mostly from the start, bias, nobias, supply_check
 and supply_trip benches (design notes, item 91), and is not fixed yet. The sign-off runs' logs
 are in build/signoff/opamp and build/signoff/derlo; the per-sample figures of the mismatch rows are
 in build/signoff/derlo/spec/values.csv.
